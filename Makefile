@@ -1,0 +1,54 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS = $(basename $(notdir $(wildcard xschem/cumlo_*.sch)))
+NETLISTS = $(CELLS:%=build/spice/%.spice)
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+CORNER ?= typical
+TEMP ?= 27
+BAND ?= 0
+VTUNE ?= 1.2
+EN_EDGE ?= 2ns
+
+.PHONY: all netlist logic tb sweep startup cal test check lock
+all: netlist logic
+
+netlist: $(NETLISTS)
+
+build/spice/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/spice $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/spice $*.sch
+	@test -s $@
+
+include rtl/logic.mk
+
+logic: build/logic/cumlo_search.vvp build/logic/cumlo_search_cells.spice
+
+# the whole circuit at one band and tuning voltage
+tb: all
+	signoff sim signoff/cumlo.toml tb --corner $(CORNER) --at temp=$(TEMP),band=$(BAND),vtune=$(VTUNE)
+
+# frequency, amplitude and current over every band, code and tuning voltage
+sweep: all
+	python3 scripts/sweep.py --corner $(CORNER) --out results/sweep_$(CORNER).csv
+
+startup: all
+	signoff sim signoff/cumlo.toml wake --corner $(CORNER) --at en_edge=$(EN_EDGE)
+	python3 scripts/plot_wake.py build/signoff/cumlo.sim.wake docs/wake.png
+
+cal: all
+	signoff sim signoff/cumlo.toml search --corner $(CORNER)
+
+test: all
+	python3 -m pytest -q tests
+	$(MAKE) logic-test
+
+lock:
+	signoff lock
+
+check: all test
+	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+	@echo "pending:"; cat signoff/pending

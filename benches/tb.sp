@@ -1,0 +1,74 @@
+* cumlo tb: the whole circuit wakes in one band at one tuning voltage and searches its code
+.include spice/cumlo.spice
+.include spice/cumlo_search_cosim.spice
+.include benches/board.inc
+.param band=0 vtune=1.2
+
+* supplies, reference and tuning voltage through their source impedance
+vdd vdd_s 0 {vdd}
+rdd vdd_s vdd 0.2
+vddl vddl_s 0 {vddl}
+rddl vddl_s vddl 0.2
+iref iref 0 pwl(0 0 0.5u 0 0.51u 10u)
+riref iref 0 10meg
+vtune vtune_s 0 {vtune}
+rtune vtune_s vtune 1k
+
+* 1.2 V controls with 2 ns edges through 1 kohm
+vclk nclk 0 pulse(0 {vddl} 10n 2n 2n 60.5n 125n)
+vrst nrst 0 pwl(0 0 0.3u 0 0.302u {vddl})
+ven nen 0 pwl(0 0 0.5u 0 0.502u {vddl})
+vband0 nb0 0 {vddl*(floor(band/1)%2)}
+vband1 nb1 0 {vddl*(floor(band/2)%2)}
+vband2 nb2 0 {vddl*(floor(band/4)%2)}
+vband3 nb3 0 {vddl*(floor(band/8)%2)}
+vreq nreq 0 0
+r1 nclk clk 1k
+r2 nrst rst_n 1k
+r3 nen en 1k
+r4 nb0 band0 1k
+r5 nb1 band1 1k
+r6 nb2 band2 1k
+r7 nb3 band3 1k
+r8 nreq req 1k
+
+* 1 mV differential imbalance at the enable edge
+ikick vb va pulse(0 24u 0.5u 0.1n 0.1n 1n 1)
+
+xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
++ seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddl 0 cumlo
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.save v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(seg0) v(seg1) v(seg2) v(seg3) v(seg4) i(vdd) i(vddl)
+
+.control
+tran 0.25n 13.5u 0 0.25n
+let vd = v(va) - v(vb)
+let half = mean(v(vddl_s)) / 2
+let code = (v(seg0) > half) + 2 * (v(seg1) > half) + 4 * (v(seg2) > half) + 8 * (v(seg3) > half) + 16 * (v(seg4) > half)
+let tr = -1
+meas tran tr when v(ready)=half rise=1 from=0.5u
+if tr > 0
+  let trus = 1e6 * (tr - 0.5u)
+  echo "t_ready_us = $&trus"
+  meas tran code_found find code at=13.4u
+  meas tran amp_ok find v(amp_ok) at=13.4u
+  meas tran vmax max vd from=12.5u to=13.4u
+  meas tran vmin min vd from=12.5u to=13.4u
+  meas tran t1 when vd=0 rise=1 from=12.5u
+  meas tran t2 when vd=0 rise=21 from=12.5u
+  meas tran idd avg i(vdd) from=12.5u to=13.4u
+  meas tran iddl avg i(vddl) from=12.5u to=13.4u
+  let f = 20 / (t2 - t1) / 1e6
+  let vpp = vmax - vmin
+  let iu = -idd * 1e6
+  let ilu = -iddl * 1e6
+  echo "code = $&code_found"
+  echo "f_mhz = $&f"
+  echo "vpp = $&vpp"
+  echo "i_vdd_ua = $&iu"
+  echo "i_vddl_ua = $&ilu"
+end
+.endc
+.end
