@@ -29,15 +29,17 @@ logic: build/logic/cumlo_search.vvp build/logic/cumlo_search_cells.spice
 
 # the whole circuit at one band and tuning voltage
 tb: all
-	signoff sim signoff/cumlo.toml tb --corner $(CORNER) --at temp=$(TEMP),band=$(BAND),vtune=$(VTUNE)
+	signoff sim benches/design.toml tb --corner $(CORNER) --at temp=$(TEMP) --at band=$(BAND) --at vtune=$(VTUNE)
 
 # frequency, amplitude and current over every band, code and tuning voltage
 sweep: all
-	python3 scripts/sweep.py --corner $(CORNER) --out results/sweep_$(CORNER).csv
+	signoff sim benches/design.toml sweep --corner $(CORNER) --at band=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
+	  --out build/sweep_$(CORNER); status=$$?; mkdir -p results; \
+	  cat build/sweep_$(CORNER)/spec/sweep/*/sweep.csv | awk 'NR == 1 || !/^band/' > results/sweep_$(CORNER).csv; exit $$status
 
 startup: all
 	signoff sim signoff/cumlo.toml wake --corner $(CORNER) --at en_edge=$(EN_EDGE)
-	python3 scripts/plot_wake.py build/signoff/cumlo.sim.wake docs/wake.png
+	python3 scripts/plot_wake.py build/signoff/cumlo.sim.wake/spec/wake/$(CORNER)*/wake.dat docs/wake_$(CORNER).png "schematic, wake bench, $(CORNER)" 15e-6
 
 cal: all
 	signoff sim signoff/cumlo.toml search --corner $(CORNER)

@@ -1,6 +1,7 @@
 * cumlo search: the whole circuit finds the lowest band's code at vtune 3.0 V from enable,
 * then the highest band's at vtune 0.3 V after a band change
 .include spice/cumlo.spice
+.include spice/cumlo_vco.spice
 .include spice/cumlo_search_cosim.spice
 .include benches/board.inc
 
@@ -37,7 +38,7 @@ xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.save v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(xchip.det_rst) v(seg0) v(seg1) v(seg2) v(seg3) v(seg4)
+.save v(vdd_s) v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(xchip.det_rst) v(seg0) v(seg1) v(seg2) v(seg3) v(seg4)
 .save i(vdd) i(vddl) v(xchip.xvco.xbank.da3) v(xchip.xvco.xbank.db3)
 .save @n.xchip.xvco.xcore.xmc0.nsg13_hv_pmos[ids] @n.xchip.xvco.xcore.xmc1.nsg13_hv_pmos[ids]
 .save @n.xchip.xvco.xcore.xmc2.nsg13_hv_pmos[ids] @n.xchip.xvco.xcore.xmc3.nsg13_hv_pmos[ids]
@@ -47,8 +48,8 @@ cloadn outn 0 1p
 tran 0.25n 26.5u 0 0.25n
 let vd = v(va) - v(vb)
 let half = mean(v(vddl_s)) / 2
-let lock = (v(ready) > half) * (v(amp_ok) > half)
-let code = (v(seg0) > half) + 2 * (v(seg1) > half) + 4 * (v(seg2) > half) + 8 * (v(seg3) > half) + 16 * (v(seg4) > half)
+let lock = (v(ready) gt half) * (v(amp_ok) gt half)
+let code = (v(seg0) gt half) + 2 * (v(seg1) gt half) + 4 * (v(seg2) gt half) + 8 * (v(seg3) gt half) + 16 * (v(seg4) gt half)
 let icore = -(@n.xchip.xvco.xcore.xmc0.nsg13_hv_pmos[ids] + @n.xchip.xvco.xcore.xmc1.nsg13_hv_pmos[ids] + @n.xchip.xvco.xcore.xmc2.nsg13_hv_pmos[ids] + @n.xchip.xvco.xcore.xmc3.nsg13_hv_pmos[ids] + @n.xchip.xvco.xcore.xmc4.nsg13_hv_pmos[ids])
 let ptot = -(v(vdd_s) * i(vdd) + v(vddl_s) * i(vddl))
 
@@ -58,10 +59,11 @@ while k < 12
   let tr = -1
   meas tran tr when v(xchip.det_rst)=half rise=$&k
   if tr > 0
-    meas tran c_at find code at=$&tr
+    let ts = tr + 60n
+    meas tran c_at find code at=$&ts
     let tc = tr + 1.74u
     meas tran a_at find v(amp_ok) at=$&tc
-    let a = a_at > half
+    let a = a_at gt half
     echo "trial_$&k = $&c_at at $&tr s, comparator $&a"
   end
   let k = k + 1

@@ -1,13 +1,15 @@
 * cumlo sleep: enable low, clock stopped, the logic as kit cells; band 0 and band 15
 .include spice/cumlo.spice
+.include spice/cumlo_vco.spice
 .include build/logic/cumlo_search_cells.spice
 .include benches/board.inc
 .param bandv=0
 
-* supplies through their source impedance; the reference is off with enable
+* supplies through their source impedance; the reference is off with enable. The logic's supply
+* ramps up from zero, since its flops' loops have no unique operating point
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 0.2
-vddl vddl_s 0 {vddl}
+vddl vddl_s 0 pwl(0 0 50n 0 150n {vddl})
 rddl vddl_s vddl 0.2
 iref iref 0 0
 riref iref 0 10meg
@@ -16,7 +18,7 @@ rtune vtune_s vtune 1k
 
 * reset pulse for a defined start, then everything static
 vclk nclk 0 0
-vrst nrst 0 pwl(0 0 0.2u 0 0.202u {vddl})
+vrst nrst 0 pwl(0 0 0.3u 0 0.302u {vddl})
 ven nen 0 0
 vband nband 0 {bandv*vddl}
 vreq nreq 0 0
@@ -28,6 +30,12 @@ r5 nband band1 1k
 r6 nband band2 1k
 r7 nband band3 1k
 r8 nreq req 1k
+
+* the bank's off drains start where the last precharge left them
+.ic v(xchip.xvco.xbank.da0)={vdd*(1-bandv)} v(xchip.xvco.xbank.db0)={vdd*(1-bandv)}
+.ic v(xchip.xvco.xbank.da1)={vdd*(1-bandv)} v(xchip.xvco.xbank.db1)={vdd*(1-bandv)}
+.ic v(xchip.xvco.xbank.da2)={vdd*(1-bandv)} v(xchip.xvco.xbank.db2)={vdd*(1-bandv)}
+.ic v(xchip.xvco.xbank.da3)={vdd*(1-bandv)} v(xchip.xvco.xbank.db3)={vdd*(1-bandv)}
 
 xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
 + seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddl 0 cumlo
@@ -46,7 +54,7 @@ foreach b 0 15
     alterparam bandv = 1
   end
   reset
-  tran 1n 2u
+  tran 1n 2u uic
   let ih = 1
   let il = 1
   meas tran ih avg i(vdd) from=1.5u to=2u

@@ -1,5 +1,6 @@
 * cumlo tb: the whole circuit wakes in one band at one tuning voltage and searches its code
 .include spice/cumlo.spice
+.include spice/cumlo_vco.spice
 .include spice/cumlo_search_cosim.spice
 .include benches/board.inc
 .param band=0 vtune=1.2
@@ -46,7 +47,7 @@ cloadn outn 0 1p
 tran 0.25n 13.5u 0 0.25n
 let vd = v(va) - v(vb)
 let half = mean(v(vddl_s)) / 2
-let code = (v(seg0) > half) + 2 * (v(seg1) > half) + 4 * (v(seg2) > half) + 8 * (v(seg3) > half) + 16 * (v(seg4) > half)
+let code = (v(seg0) gt half) + 2 * (v(seg1) gt half) + 4 * (v(seg2) gt half) + 8 * (v(seg3) gt half) + 16 * (v(seg4) gt half)
 let tr = -1
 meas tran tr when v(ready)=half rise=1 from=0.5u
 if tr > 0

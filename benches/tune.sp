@@ -1,47 +1,68 @@
-* cumlo tune: every band at both tuning ends, at its nominal code
-.include spice/cumlo_vco.spice
+* cumlo tune: every band at both tuning ends, at its nominal code; the tank with its loads
 .include benches/board.inc
 .param bsel=0 nom_code=9 cside=6.5p vt=0.3
 
 * supplies and reference
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 0.2
-vddl vddl_s 0 {vddl}
-rddl vddl_s vddl 0.2
 iref iref 0 10u
 riref iref 0 10meg
 vtune vtune_s 0 {vt}
 rtune vtune_s vtune 1k
 
-* 1.2 V controls through 1 kohm; band and code from the control section
-vband0 nb0 0 {vddl*(floor(bsel/1)%2)}
-vband1 nb1 0 {vddl*(floor(bsel/2)%2)}
-vband2 nb2 0 {vddl*(floor(bsel/4)%2)}
-vband3 nb3 0 {vddl*(floor(bsel/8)%2)}
-vseg0 ns0 0 {vddl*(floor(nom_code/1)%2)}
-vseg1 ns1 0 {vddl*(floor(nom_code/2)%2)}
-vseg2 ns2 0 {vddl*(floor(nom_code/4)%2)}
-vseg3 ns3 0 {vddl*(floor(nom_code/8)%2)}
-vseg4 ns4 0 {vddl*(floor(nom_code/16)%2)}
-ven nen 0 {vddl}
-vrst nrst 0 0
-r1 nb0 band0 1k
-r2 nb1 band1 1k
-r3 nb2 band2 1k
-r4 nb3 band3 1k
-r5 ns0 seg0 1k
-r6 ns1 seg1 1k
-r7 ns2 seg2 1k
-r8 ns3 seg3 1k
-r9 ns4 seg4 1k
-r10 nen en 1k
-r11 nrst det_rst 1k
+* 3.3 V controls, as the level shifters drive them, through 200 ohm
+vband0 nb0 0 {vdd*(floor(bsel/1)%2)}
+vband1 nb1 0 {vdd*(floor(bsel/2)%2)}
+vband2 nb2 0 {vdd*(floor(bsel/4)%2)}
+vband3 nb3 0 {vdd*(floor(bsel/8)%2)}
+vbandb0 nbb0 0 {vdd*(1-floor(bsel/1)%2)}
+vbandb1 nbb1 0 {vdd*(1-floor(bsel/2)%2)}
+vbandb2 nbb2 0 {vdd*(1-floor(bsel/4)%2)}
+vbandb3 nbb3 0 {vdd*(1-floor(bsel/8)%2)}
+vseg0 ns0 0 {vdd*(floor(nom_code/1)%2)}
+vseg1 ns1 0 {vdd*(floor(nom_code/2)%2)}
+vseg2 ns2 0 {vdd*(floor(nom_code/4)%2)}
+vseg3 ns3 0 {vdd*(floor(nom_code/8)%2)}
+vseg4 ns4 0 {vdd*(floor(nom_code/16)%2)}
+vsegb0 nsb0 0 {vdd*(1-floor(nom_code/1)%2)}
+vsegb1 nsb1 0 {vdd*(1-floor(nom_code/2)%2)}
+vsegb2 nsb2 0 {vdd*(1-floor(nom_code/4)%2)}
+vsegb3 nsb3 0 {vdd*(1-floor(nom_code/8)%2)}
+vsegb4 nsb4 0 {vdd*(1-floor(nom_code/16)%2)}
+ven en 0 {vdd}
+ven_b en_b 0 0
+vrst rst 0 0
+vrst_b rst_b 0 {vdd}
+r1 nb0 b0 200
+r2 nb1 b1 200
+r3 nb2 b2 200
+r4 nb3 b3 200
+r5 nbb0 b0_b 200
+r6 nbb1 b1_b 200
+r7 nbb2 b2_b 200
+r8 nbb3 b3_b 200
+r9 ns0 s0 200
+r10 ns1 s1 200
+r11 ns2 s2 200
+r12 ns3 s3 200
+r13 ns4 s4 200
+r14 nsb0 s0_b 200
+r15 nsb1 s1_b 200
+r16 nsb2 s2_b 200
+r17 nsb3 s3_b 200
+r18 nsb4 s4_b 200
 
 * 1 mV differential imbalance at 20 ns
 ikick vb va pulse(0 {0.5m*cside/1n} 20n 0.1n 0.1n 1n 1)
 
-xvco va vb vtune iref outp outn en band0 band1 band2 band3 seg0 seg1 seg2 seg3 seg4 det_rst cmp
-+ vdd vddl 0 cumlo_vco
+xcore va vb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vdd 0 cumlo_core
+xbank va vb b0 b1 b2 b3 b0_b b1_b b2_b b3_b rst_b vdd 0 cumlo_bank
+xbias iref en en_b b3 vbp vbc vbt vdd 0 cumlo_bias
+xdet va vb rst rst_b en en_b vbp vbc cmp vdd 0 cumlo_det
+xbuf va vb outp outn vbp vbc vdd 0 cumlo_buf
+* the top level's wire estimates on the tank
+cw_va va 0 250f
+cw_vb vb 0 250f
 cloadp outp 0 1p
 cloadn outn 0 1p
 

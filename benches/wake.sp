@@ -1,5 +1,6 @@
 * cumlo wake: lowest band searched at vtune 3.0 V, 2 us power-down, wake with the kept code
 .include spice/cumlo.spice
+.include spice/cumlo_vco.spice
 .include spice/cumlo_search_cosim.spice
 .include benches/board.inc
 

@@ -1,10 +1,10 @@
 * cumlo_vco: the analog top, leaf cells and level shifters
 .subckt cumlo_vco va vb vtune iref outp outn en band0 band1 band2 band3 seg0 seg1 seg2 seg3 seg4
-+ det_rst cmp vdd vddl vss
++ det_rst prech cmp vdd vddl vss
 
-* tank; the bank precharges its off drains at every detector reset
+* tank
 xcore va vb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vdd vss cumlo_core
-xbank va vb b0 b1 b2 b3 b0_b b1_b b2_b b3_b rst3_b vdd vss cumlo_bank
+xbank va vb b0 b1 b2 b3 b0_b b1_b b2_b b3_b prech3_b vdd vss cumlo_bank
 
 * bias, detector, buffer
 xbias iref en3 en3_b b3 vbp vbc vbt vdd vss cumlo_bias
@@ -23,6 +23,7 @@ xls3 seg3 s3 s3_b vdd vddl vss cumlo_lsup
 xls4 seg4 s4 s4_b vdd vddl vss cumlo_lsup
 xlen en en3 en3_b vdd vddl vss cumlo_lsup
 xlrst det_rst rst3 rst3_b vdd vddl vss cumlo_lsup
+xlpre prech prech3 prech3_b vdd vddl vss cumlo_lsup
 
 
 * 3.3 V to 1.2 V

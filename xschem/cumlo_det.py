@@ -2,7 +2,7 @@ import os
 import sys
 from devicelist import emit, symbol
 
-P = dict(rseg_l='96u', rseg_n=4, cw='46u', cm=4)
+P = dict(rseg_l='8u', rseg_n=4, cw='46u', cm=4)
 for a in sys.argv[1:]:
     k, v = a.split('=')
     P[k] = type(P[k])(v)
@@ -17,33 +17,31 @@ def nm(n, w, l, G, D, S, B='vss', note='', ng=1):
     d.append(('nmos', n, dict(w=w, l=l, ng=ng), dict(G=G, D=D, S=S, B=B), note))
 
 # hold leg
-pm('MI1', '4u', '2u', 'vbp', 'vdd', 'ia1', 'vdd', 'I0 0.5 uA: four units in series for matching')
-pm('MI3', '4u', '2u', 'vbp', 'ia1', 'ia2', 'vdd')
-pm('MI4', '4u', '2u', 'vbp', 'ia2', 'ia3', 'vdd')
-pm('MI5', '4u', '2u', 'vbp', 'ia3', 'ih', 'vdd')
-pm('MI2', '1u', '1u', 'vbc', 'ih', 'th', 'vdd')
+pm('MI1', '48u', '2u', 'vbp', 'vdd', 'ia1', 'vdd', 'I0 6 uA: the hold settles within a trial; four units in series for matching')
+pm('MI3', '48u', '2u', 'vbp', 'ia1', 'ia2', 'vdd')
+pm('MI4', '48u', '2u', 'vbp', 'ia2', 'ia3', 'vdd')
+pm('MI5', '48u', '2u', 'vbp', 'ia3', 'ih', 'vdd')
+pm('MI2', '12u', '1u', 'vbc', 'ih', 'th', 'vdd')
 nodes = ['th'] + [f'r{k}' for k in range(1, P['rseg_n'])] + ['hold']
 for k in range(P['rseg_n']):
     d.append(('rppd', f'R{k + 1}', dict(w='0.5u', l=P['rseg_l']), dict(P=nodes[k], M=nodes[k + 1]),
               'threshold I0 R = 0.1 V: the reading at 0.54 Vpp' if k == 0 else ''))
-pm('MF1', '40u', '1u', 'va', 'hold', 'vss', 'hold', 'follower: gm/Id 24 at I0, 40 um2', ng=4)
+pm('MF1', '40u', '1u', 'va', 'hold', 'vss', 'hold', 'follower: weak inversion at I0, 40 um2', ng=4)
 pm('MF2', '40u', '1u', 'vb', 'hold', 'vss', 'hold', ng=4)
 d.append(('cmim', 'C1', dict(w=P['cw'], l=P['cw'], m=P['cm']), dict(c0='hold', c1='vss'),
-          '12.7 pF: droop 1 mV a cycle at 40 MHz'))
+          '12.7 pF: droop 12 mV a cycle at 40 MHz, 5 mV on the mean'))
 pm('MS1', '1u', '1u', 'en_b', 'vdd', 'sh', 'vdd', 'reset: 60 uA against the followers')
 pm('MS2', '1u', '1u', 'det_rst_b', 'sh', 'hold', 'vdd')
 
 # replica leg
-pm('MJ1', '4u', '2u', 'vbp', 'vdd', 'ja1', 'vdd', 'replica I0')
-pm('MJ3', '4u', '2u', 'vbp', 'ja1', 'ja2', 'vdd')
-pm('MJ4', '4u', '2u', 'vbp', 'ja2', 'ja3', 'vdd')
-pm('MJ5', '4u', '2u', 'vbp', 'ja3', 'ir', 'vdd')
-pm('MJ2', '1u', '1u', 'vbc', 'ir', 'rep', 'vdd')
+pm('MJ1', '48u', '2u', 'vbp', 'vdd', 'ja1', 'vdd', 'replica I0, 6 uA')
+pm('MJ3', '48u', '2u', 'vbp', 'ja1', 'ja2', 'vdd')
+pm('MJ4', '48u', '2u', 'vbp', 'ja2', 'ja3', 'vdd')
+pm('MJ5', '48u', '2u', 'vbp', 'ja3', 'ir', 'vdd')
+pm('MJ2', '12u', '1u', 'vbc', 'ir', 'rep', 'vdd')
 pm('MF3', '40u', '1u', 'vss', 'rep', 'vss', 'rep', 'replica at the tank DC level', ng=4)
 d.append(('cmim', 'C2', dict(w=P['cw'], l=P['cw'], m=P['cm']), dict(c0='rep', c1='vss'),
-          'as C1, so rep settles with hold after reset'))
-pm('MS3', '1u', '1u', 'en_b', 'vdd', 'sr', 'vdd', 'reset with hold')
-pm('MS4', '1u', '1u', 'det_rst_b', 'sr', 'rep', 'vdd')
+          'as C1; the replica is never reset, so it stays settled'))
 
 # comparator
 pm('MT1', '8u', '2u', 'vbp', 'vdd', 'it', 'vdd', 'tail 4 uA')

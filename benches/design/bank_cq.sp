@@ -1,11 +1,6 @@
 cumlo_bank capacitance and q per side, codes 0 to 15
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../build/spice/cumlo_bank.spice
-.param vdd=3.3 code=0
-.temp 27
+.param code=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,11 +1,5 @@
 cumlo_bank drain precharge and common-mode kick, code 15 to 0 and back
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../build/spice/cumlo_bank.spice
-.param vdd=3.3
-.temp 27
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}

@@ -1,0 +1,58 @@
+set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+set liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set out build/logic/cumlo_search_cells.spice
+
+set dont_use {}
+foreach cell {sg13g2_sighold sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1
+              sg13g2_dlygate4sd3_1 sg13g2_sdfbbp_1 sg13g2_antennanp} {
+  lappend dont_use -dont_use $cell
+}
+
+yosys read_verilog -sv rtl/cumlo_search.sv rtl/cumlo_search_pins.sv
+yosys hierarchy -check -top cumlo_search_pins
+yosys synth -top cumlo_search_pins -flatten
+yosys hierarchy -top cumlo_search_pins
+
+yosys dfflibmap {*}$dont_use -liberty $liberty
+yosys abc {*}$dont_use -liberty $liberty
+yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+yosys opt_clean -purge
+yosys rename -enumerate
+yosys rename cumlo_search_pins cumlo_search
+yosys tee -o build/logic/cumlo_search_cells.stat stat -liberty $liberty
+
+# write_spice orders pins as the cell's module does: take the kit netlist's order, supplies included
+set ports {}
+set fh [open $kit/spice/sg13g2_stdcell.spice]
+while {[gets $fh line] >= 0} {
+  if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name pins]} {
+    dict set ports $name [regexp -all -inline {\S+} $pins]
+  }
+}
+close $fh
+
+yosys cd cumlo_search
+set blackboxes ""
+dict for {type pins} $ports {
+  set cells [regexp -all -inline {\S+} [yosys tee -q -s result.string select -list t:$type]]
+  if {[llength $cells] == 0} continue
+  if {[lrange $pins end-1 end] ne {VDD VSS}} { error "$type: supplies are not the last pins" }
+  foreach cell $cells {
+    set name [lindex [split $cell /] end]
+    yosys connect -port $name VDD vddl
+    yosys connect -port $name VSS vss
+  }
+  append blackboxes "(* blackbox *) module $type ([join $pins {, }]);\n"
+  append blackboxes "  inout [join $pins {, }];\nendmodule\n"
+}
+yosys cd ..
+
+set fh [open build/logic/sg13g2_pin_order.v w]
+puts -nonewline $fh $blackboxes
+close $fh
+yosys read_verilog -lib build/logic/sg13g2_pin_order.v
+
+yosys check -assert
+# a top module would be written flat, without its .subckt line
+yosys setattr -mod -unset top cumlo_search
+yosys write_spice -pos vddl -neg vss $out

@@ -42,3 +42,48 @@ An rhigh resistor, or a pMOS with its gate at vss, loaded the tank with 1.5 to 3
 a distributed RC line's loss does not fall with its length. Fix: a diode-connected weak pMOS returned
 to the bit's complement, about 5 nS and 1.2 fF. The drain then rests 0.17 V below vdd (0.34 V at slow
 and cold) once the precharge has leaked away, still well reverse-biased.
+
+## Detector too slow for a trial
+In the first whole-circuit search the lowest band settled on code 25 (0.94 Vpp) and the highest on
+code 8 (0.81 Vpp), against codes of about 16 and 7 that reach the threshold in steady state. Cause:
+after each reset the hold node took about 1 us to come down to its reading, because its final approach
+runs at C·nUT/I0, about 0.9 us with 12.7 pF and 0.5 uA. The replica was reset too, and recovered just as
+slowly. Fix: I0 raised to 6 uA with the threshold resistor cut to 16.7 kohm (I0·R still 0.1 V), and the
+replica is no longer reset. The droop rises to 12 mV a cycle at 40 MHz, about 5 mV on the mean.
+
+## Bank precharge at every trial
+The bank's precharge strobe was first the detector's reset, so it fired at the start of every trial.
+Each strobe kicked the tank and cut the amplitude for most of a microsecond, so trials that should
+have read high read low. Fix: a separate prech output of the search logic (a twelfth level shifter),
+high only for the 250 ns precharge at a band change.
+
+## Level shifter operating point
+With an lv inverter making in_b on vddl, the whole circuit's operating point did not converge (gmin
+and source stepping both failed), though the shifter alone simulated well. Fix: hv devices for that
+inverter; the operating point then converges at once.
+
+## Detector followers at W/L of 1
+With square-law followers and the hold node reset to vdd, the hold node read 0.23 V 1.5 us after the
+reset instead of 0.1 V. Fix: W/L 40 followers, deep in weak inversion, and a current-limited reset.
+
+## Comparator slew
+A mirror-loaded first stage followed by a common-source stage slewed its high-impedance node at
+0.3 V/us, so cmp was still low 1.5 us after a 3.7 mV overdrive. Fix: diode loads and 4× mirrors to
+the output stage.
+
+## Detector offset
+The first sizes gave 3.5 mV sigma, mostly from small I0 sources. Fix: four units in series for each
+I0 and a larger pair, 1.85 mV sigma (30 seeds at 0.5 uA). It is still about twice the offset share of
+the amplitude window.
+
+## Buffer common mode
+A 10 um first follower put the output common mode at 1.69 V. Fix: 20 um, and L of 0.4 um on the
+second stage, 1.55 V.
+
+## Search logic glitches
+Default-then-set non-blocking writes to det_rst in one block gave zero-width glitches in Icarus,
+which the bench counted as edges. Fix: next-state logic in always_comb, one write a register.
+
+## Kit-cell netlist pin order
+Kit cells with no module in Yosys got guessed pin orders and floating supplies in write_spice. Fix:
+blackboxes in the kit's SPICE pin order, with VDD and VSS connected for each cell.

@@ -1,0 +1,56 @@
+# cumlo
+
+cumlo is a wideband VHF LC VCO hard block for a duty-cycled FM and VHF broadcast receiver on IHP
+SG13G2. It covers 40 to 100 MHz in 16 bands on an off-chip 726 nH centre-tapped coil whose tap is
+grounded on the board, from 3.3 V. The negative resistance is split into five binary-weighted pMOS
+cross-coupled cells, each with its own scaled tail that is switched off through its gate, so the
+core's size follows the sixfold change of the tank capacitance (the switchable cross-coupled pair of
+Ning, Wang and Chen, "An Ultra Wideband VHF CMOS LC VCO", Chinese Journal of Semiconductors, 2006,
+section 3). A 4-bit MIM bank sets the band, a pMOS inversion-mode varactor pair tunes within it, and a
+successive-approximation search in SystemVerilog picks the smallest segment code whose amplitude
+crosses a peak detector's threshold.
+
+```
+ iref ─► cumlo_bias ─ vbt, vbc ─► cumlo_core: 5 pMOS cross-coupled segments, tails, varactor pair ─┐
+           │  └─ vbp, vbc ─► cumlo_det: followers, replica, rppd threshold, comparator ─► cmp      │
+           └──────────────► cumlo_buf: two pMOS followers a side ─► outp, outn (1 pF each)        │
+ va, vb ◄── tank: coil (off chip), cumlo_core, cumlo_bank (4-bit cap_cmim, hv nMOS switches) ◄─────┘
+ band[3:0], seg[4:0], en, det_rst (1.2 V) ─► cumlo_lsup ×11 ─► 3.3 V gates
+ cmp ─► cumlo_lsdn ─► cumlo_search (clk 8 MHz, rst_n, req) ─► seg[4:0], ready, det_rst, amp_ok
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs the EDA tools of this machine kind (ngspice 45, xschem, Icarus Verilog, Yosys), the
+IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command
+that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
+
+Two commands set up and run everything on a fresh machine:
+
+```
+make tb                 # builds the netlists and the logic, then runs the whole circuit (CORNER, TEMP, BAND, VTUNE)
+make test               # the project's tests: pytest and the logic's Icarus bench
+```
+
+`make tb CORNER=slow TEMP=-40 BAND=3 VTUNE=1.2` wakes the whole circuit in one band and prints the
+frequency, amplitude, supply currents and the code that the search found. Other targets:
+
+| target | does |
+|---|---|
+| `make netlist` | netlists the xschem leaf cells into build/spice |
+| `make logic` | the search logic for ngspice (Icarus through d_cosim) and as kit cells (Yosys) |
+| `make sweep` | frequency, amplitude and current for every band, code and tuning voltage at one corner, into results/ |
+| `make startup EN_EDGE=1ns` | the wake bench: power-down, then wake with the kept code |
+| `make cal` | the search bench |
+| `make check` | what CI runs: the tests, then `signoff run` on every configuration in signoff/ |
+
+The leaf cells are xschem schematics in xschem/. Each is typed out by the short script beside it
+(cumlo_core.py, cumlo_bank.py and so on) from its device list, which carries the reasons for the
+sizes. The top levels cumlo_vco and cumlo are hand-written SPICE in spice/. The benches in benches/ are
+plain ngspice decks that signoff runs at each corner; benches/design/ holds the design benches
+(varactor C-V, bank C and Q, detector transfer, buffer input admittance, the sweep).
