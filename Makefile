@@ -39,12 +39,13 @@ sweep: all
 
 startup: all
 	signoff sim signoff/cumlo.toml wake --corner $(CORNER) --at en_edge=$(EN_EDGE)
-	python3 scripts/plot_wake.py build/signoff/cumlo.sim.wake/spec/wake/$(CORNER)*/wake.dat docs/wake_$(CORNER).png "schematic, wake bench, $(CORNER)" 15e-6
+	python3 scripts/plot.py wake build/signoff/cumlo.sim.wake/spec/wake/$(CORNER)*/wake.dat docs/wake_$(CORNER).png "schematic, wake bench, $(CORNER)" 15e-6
 
 cal: all
 	signoff sim signoff/cumlo.toml search --corner $(CORNER)
 
 test: all
+	python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q numpy pytest
 	python3 -m pytest -q tests
 	$(MAKE) logic-test
 

@@ -45,7 +45,7 @@ cloadn outn 0 1p
 .save @n.xchip.xvco.xcore.xmc4.nsg13_hv_pmos[ids]
 
 .control
-tran 0.25n 26.5u 0 0.25n
+tran 0.5n 26.5u 0 0.5n
 let vd = v(va) - v(vb)
 let half = mean(v(vddl_s)) / 2
 let lock = (v(ready) gt half) * (v(amp_ok) gt half)
@@ -53,15 +53,15 @@ let code = (v(seg0) gt half) + 2 * (v(seg1) gt half) + 4 * (v(seg2) gt half) + 8
 let icore = -(@n.xchip.xvco.xcore.xmc0.nsg13_hv_pmos[ids] + @n.xchip.xvco.xcore.xmc1.nsg13_hv_pmos[ids] + @n.xchip.xvco.xcore.xmc2.nsg13_hv_pmos[ids] + @n.xchip.xvco.xcore.xmc3.nsg13_hv_pmos[ids] + @n.xchip.xvco.xcore.xmc4.nsg13_hv_pmos[ids])
 let ptot = -(v(vdd_s) * i(vdd) + v(vddl_s) * i(vddl))
 
-* each trial: its code at the detector reset, and the synchronised comparator at its end
+* each trial: its code where the detector reset ends, and the synchronised comparator as it closes
 let k = 1
-while k < 12
+while k < 11
   let tr = -1
-  meas tran tr when v(xchip.det_rst)=half rise=$&k
+  meas tran tr when v(xchip.det_rst)=half fall=$&k
   if tr > 0
-    let ts = tr + 60n
+    let ts = tr + 20n
     meas tran c_at find code at=$&ts
-    let tc = tr + 1.74u
+    let tc = tr + 1.6u
     meas tran a_at find v(amp_ok) at=$&tc
     let a = a_at gt half
     echo "trial_$&k = $&c_at at $&tr s, comparator $&a"

@@ -6,7 +6,7 @@
 .param bandv=0
 
 * supplies through their source impedance; the reference is off with enable. The logic's supply
-* ramps up from zero, since its flops' loops have no unique operating point
+* ramps up from zero after the operating point, since its flops' loops have no unique one
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 0.2
 vddl vddl_s 0 pwl(0 0 50n 0 150n {vddl})
@@ -31,11 +31,11 @@ r6 nband band2 1k
 r7 nband band3 1k
 r8 nreq req 1k
 
-* the bank's off drains start where the last precharge left them
-.ic v(xchip.xvco.xbank.da0)={vdd*(1-bandv)} v(xchip.xvco.xbank.db0)={vdd*(1-bandv)}
-.ic v(xchip.xvco.xbank.da1)={vdd*(1-bandv)} v(xchip.xvco.xbank.db1)={vdd*(1-bandv)}
-.ic v(xchip.xvco.xbank.da2)={vdd*(1-bandv)} v(xchip.xvco.xbank.db2)={vdd*(1-bandv)}
-.ic v(xchip.xvco.xbank.da3)={vdd*(1-bandv)} v(xchip.xvco.xbank.db3)={vdd*(1-bandv)}
+* the bank's drains where the last precharge left them: off drains at vdd; on ones fall at once
+.ic v(xchip.xvco.xbank.da0)={vdd} v(xchip.xvco.xbank.db0)={vdd}
+.ic v(xchip.xvco.xbank.da1)={vdd} v(xchip.xvco.xbank.db1)={vdd}
+.ic v(xchip.xvco.xbank.da2)={vdd} v(xchip.xvco.xbank.db2)={vdd}
+.ic v(xchip.xvco.xbank.da3)={vdd} v(xchip.xvco.xbank.db3)={vdd}
 
 xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
 + seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddl 0 cumlo
@@ -54,7 +54,7 @@ foreach b 0 15
     alterparam bandv = 1
   end
   reset
-  tran 1n 2u uic
+  tran 1n 2u
   let ih = 1
   let il = 1
   meas tran ih avg i(vdd) from=1.5u to=2u

@@ -44,7 +44,7 @@ cloadn outn 0 1p
 .save v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(seg0) v(seg1) v(seg2) v(seg3) v(seg4) i(vdd) i(vddl)
 
 .control
-tran 0.25n 13.5u 0 0.25n
+tran 0.5n 13.5u 0 0.5n
 let vd = v(va) - v(vb)
 let half = mean(v(vddl_s)) / 2
 let code = (v(seg0) gt half) + 2 * (v(seg1) gt half) + 4 * (v(seg2) gt half) + 8 * (v(seg3) gt half) + 16 * (v(seg4) gt half)

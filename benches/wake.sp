@@ -42,7 +42,7 @@ cloadn outn 0 1p
 .save v(va) v(vb) v(ready) v(vddl_s)
 
 .control
-tran 0.25n 21u 0 0.25n
+tran 0.5n 21u 0 0.5n
 let vd = v(va) - v(vb)
 let half = mean(v(vddl_s)) / 2
 meas tran vsleep max vd from=14.5u to=15u

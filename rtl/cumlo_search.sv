@@ -14,7 +14,7 @@ module cumlo_search (
   output logic       amp_ok
 );
 
-  localparam int BOOST = 6;
+  localparam int BOOST = 4;
   localparam int RESTORE = 4;
   localparam int PRECHARGE = 2;
   localparam int W = 14;

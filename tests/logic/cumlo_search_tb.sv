@@ -155,8 +155,8 @@ module cumlo_search_tb;
     if (t_from >= 0.0) begin
       $display("%s: lock %0.3f us from the synchronised en", what, (t_ready - t_from) / 1000.0);
       check(t_ready - t_from <= budget, $sformatf("%s: lock took %0.1f ns", what, t_ready - t_from));
-      check(trial_time.size() > 0 && trial_time[0] - t_from == 9 * PERIOD,
-            $sformatf("%s: first trial not 6 + 2 clocks after the synchronised en", what));
+      check(trial_time.size() > 0 && trial_time[0] - t_from == 7 * PERIOD,
+            $sformatf("%s: first trial not 4 + 2 clocks after the synchronised en", what));
     end
   endtask
 
@@ -165,7 +165,7 @@ module cumlo_search_tb;
     realtime t_sync;
     clear_log();
     wake(t_sync);
-    #(5.5 * PERIOD) check(seg === 5'd31, $sformatf("%s: seg %0d in the boost", what, seg));
+    #(3.5 * PERIOD) check(seg === 5'd31, $sformatf("%s: seg %0d in the boost", what, seg));
     #(1.0 * PERIOD) check(seg === code, $sformatf("%s: seg %0d after the boost, not %0d", what, seg, code));
     #(3.0 * PERIOD) check(ready === 1'b0, $sformatf("%s: ready early", what));
     #(1.0 * PERIOD) check(ready === 1'b1, $sformatf("%s: ready not at boost + 4", what));

@@ -21,7 +21,27 @@ crosses a peak detector's threshold.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (xschem leaf cells with estimated wire loads, kit models), simulated by
+`signoff sim` on 24 December 2026 with the benches named; none is from an extracted layout or from the
+model yet. Tune figures come from a run at reltol 1e-4; the others from runs at reltol 1e-3 and a 0.5 ns
+step, as CI runs them. "typ / slow / fast" are the three corners of the sign-off.
+
+| row | figure | limit | typ / slow / fast | source, run |
+|---|---|---|---|---|
+| coverage_low | lowest frequency, band 15 at vtune 3.0 V | ≤ 40 MHz | 38.0 / 36.8 / 39.3 MHz | schematic, tune |
+| coverage_high | highest frequency, band 0 at vtune 0.3 V | ≥ 100 MHz | 108.3 / 108.1 / 107.6 MHz | schematic, tune |
+| band_overlap | least overlap of adjacent bands | ≥ 3% | 5.29 / 4.32 / 6.42% | schematic, tune |
+| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.666 / 0.669 / 0.621 Vpp (no mismatch) | schematic, search |
+| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.706 / 0.704 / 0.693 Vpp (no mismatch) | schematic, search |
+| function_typical, function | band change to ready with amplitude above threshold | ≤ 12 us | 10.26 / 12.01 (missed) / 10.14 us | schematic and RTL, search |
+| startup | wake with the kept code: within 10% and 0.5% of final | ≤ 4 us | 1.76 / 1.74 / 1.86 us | schematic and RTL, wake |
+| active_power | lowest band at the searched code | ≤ 8 mW | 2.09 mW (typical only) | schematic, search |
+| power_down | vdd and vddl, enable low | ≤ 1 uA | 17.4 uA in band 0, 1.92 uA in band 15 (fast only) | schematic and kit-cell logic, sleep |
+| current_scaling (stretch) | core current, highest band against lowest | ≤ 40% | 28.6 / 27.2 / 32.0% | schematic, search |
+| phase_noise (stretch) | labelled Leeson estimate at 100 kHz, highest band | ≤ −115 dBc/Hz | −94.6 / −95.1 / −93.2 dBc/Hz | schematic, pnoise (estimate) |
+| model rows, logic and flow rows | | | not built yet | signoff/pending |
+
+Every unmet row, and every part not built yet, stands in signoff/pending with its reason.
 
 ## Set-up and use
 

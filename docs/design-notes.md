@@ -87,3 +87,22 @@ which the bench counted as edges. Fix: next-state logic in always_comb, one writ
 ## Kit-cell netlist pin order
 Kit cells with no module in Yosys got guessed pin orders and floating supplies in write_spice. Fix:
 blackboxes in the kit's SPICE pin order, with VDD and VSS connected for each cell.
+
+## Slow bias wake-up
+The first wake bench settled 4.5 us after enable at typical, and the oscillator did not start at all
+for 3.5 us. Cause: every gate of the bias slewed from vdd at 1 uA to 10 uA into several picofarads
+(the cascode gate vbc at 1 uA, the tail reference at 8 uA into 21.6 pF, and the tail's nMOS reference
+behind the buffer's large vbp node). Fix: vr, a reference node with only small gates, feeds the nMOS
+reference; vbp for the detector and buffer is its own 10 uA diode; vbc runs at 10 uA and the tail
+reference at 32 uA into 10.8 pF. The wake then settles in 1.7 to 1.9 us at every corner.
+
+## Boost length and the search time
+With the boost at 6 clocks, the lowest band locked 12.01 us after enable at fast. Fix: the boost is
+4 clocks (0.5 us), which the faster bias allows: fast then locks in 10.14 us. At slow the lock still
+takes 12.01 us (listed), because the logic waits for the comparator after applying a result that had
+already read high.
+
+## Sleep bench start
+With the logic as kit cells the whole circuit's operating point did not converge, and a start with
+uic left the bank's off drains at 0 V, charging through their weak holders for tens of microseconds.
+Fix: the logic's supply ramps up after the operating point, and the bank's drains start at vdd.

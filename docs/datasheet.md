@@ -1,0 +1,71 @@
+# cumlo datasheet
+
+cumlo is an LC VCO hard block for 40 to 100 MHz on IHP SG13G2, with an off-chip 726 nH centre-tapped
+coil. Five binary-weighted pMOS cross-coupled segments, each with its own tail, set the negative
+resistance; a 4-bit MIM bank picks one of 16 bands, a pMOS inversion-mode varactor pair tunes within
+the band, and a successive-approximation search picks the smallest segment code whose amplitude
+crosses the detector's threshold.
+
+Every figure below is from the schematic (leaf cells netlisted from xschem, with estimated wire loads),
+simulated in ngspice by the named bench of the sign-off configuration. None is from an extracted
+layout yet, and none from the model, which does not exist yet.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| va, vb | analog | 0 V DC, ±0.19 V | coil ends, tank nodes |
+| vtune | analog in | 0.3 to 3.0 V | varactor control; frequency falls as vtune rises |
+| iref | analog | 10 uA drawn out of the pin | reference current, off in power-down |
+| outp, outn | analog out | about 1.6 V common mode | buffered tank, 1 pF load each |
+| en | in, 1.2 V | | high: active; low: power-down, the kept code stays |
+| band[3:0] | in, 1.2 V | | bank code: 0 highest band, 15 lowest |
+| clk, rst_n | in, 1.2 V | 8 MHz | search clock (may stop while en is low); reset clears the kept code |
+| req | in, 1.2 V | | a rising edge starts a new search in the present band |
+| seg[4:0] | out, 1.2 V | | segment code in use |
+| ready | out, 1.2 V | | the code is searched, or restored after a wake |
+| amp_ok | out, 1.2 V | | the synchronised comparator: amplitude above threshold |
+| vdd, vddl, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V | |
+
+## Operation
+
+At each rise of en the search logic applies code 31 for 4 clocks (0.5 us), so the oscillator starts
+fast from the 1 mV left by noise. If the kept code was found in the present band and no request is
+pending, the logic restores it and raises ready 4 clocks later without waiting for the comparator;
+amp_ok then tells whether the restored amplitude is still above the threshold (vtune may have moved
+since the search). Otherwise it searches: a 250 ns precharge of the bank's off drains, then five
+trials of 14 clocks, MSB first, each starting with a detector reset, and the result is held until
+amp_ok rises or 12 clocks pass. A band change or a rising req while en is high starts a search too.
+en low clears ready and the search at once, with no clock edge needed.
+
+## Characteristics
+
+Conditions: the bench coil (two 191 nH halves, k = 0.9, Q = 30 at 40 and 100 MHz), 1 pF of pad and
+board a side, 1 pF on each buffer output, iref 10 uA. Corners: typical (tt, 3.3 V, 1.2 V, 27 C), slow
+(ss, 3.0 V, 1.08 V, −40 C, resistors and capacitors wcs), fast (ff, 3.6 V, 1.32 V, 85 C, bcs).
+
+| parameter | condition | typical | slow | fast | unit | bench |
+|---|---|---|---|---|---|---|
+| lowest frequency | band 15, vtune 3.0 V | 38.0 | 36.8 | 39.3 | MHz | tune |
+| highest frequency | band 0, vtune 0.3 V | 108.3 | 108.1 | 107.6 | MHz | tune |
+| least band overlap | adjacent bands | 5.29 | 4.32 | 6.42 | % | tune |
+| amplitude, lowest band | searched at vtune 3.0 V | 0.666 | 0.669 | 0.621 | Vpp diff | search |
+| amplitude, highest band | searched at vtune 0.3 V | 0.706 | 0.704 | 0.693 | Vpp diff | search |
+| code found | lowest / highest band | 19 / 8 | 20 / 8 | 17 / 8 | | search |
+| search time | band change to ready | 10.26 | 12.01 | 10.14 | us | search |
+| wake-up | within 10% and 0.5% of final | 1.76 | 1.74 | 1.86 | us | wake |
+| active power | lowest band | 2.09 | | 2.28 | mW | search |
+| core current | lowest / highest band | 123 / 35 | | 112 / 36 | uA | search |
+| power-down current | band 15 / band 0 | 0.045 / 28.3 | | 1.92 / 17.4 | uA | sleep |
+| phase noise (estimate) | 100 kHz, highest band | −94.6 | −95.1 | −93.2 | dBc/Hz | pnoise |
+| buffer input conductance | 105 MHz, a side | −6.2 | −5.3 | −7.2 | uS | buf_yin |
+| detector threshold | sine, 40 and 105 MHz | 0.534 | | | Vpp diff | det_transfer |
+
+The figures without mismatch are single runs at the nominal corner; the sign-off adds five mismatch
+samples at each corner for the amplitude rows. The power-down current misses its 1 uA limit: the logic
+leaks 1.9 uA on vddl at fast 85 C, and band 0 draws more from vdd, which is not yet traced. The phase
+noise figure is a Leeson estimate from .noise at the DC operating point, not a periodic noise analysis,
+and is dominated by the off segments' devices, whose sources float there.
+
+![Tuning range of the 16 bands, schematic, tune bench, typical](tune_typical.png)
+
