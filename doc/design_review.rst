@@ -39,7 +39,7 @@ run by ``signoff`` at the typical, slow and fast corners.
    * - DR-5
      - At 85 C the kept code's loop gain is near 1, and after a 2 us sleep the tank holds only microvolts, so a noiseless restart never starts.
      - high
-     - Code 31 for 6 clocks at each rise of en, then the kept code; the bench injects the 1 mV imbalance by a current pulse at the enable edge. The bias was also made to settle within about 0.5 us of a wake (design notes).
+     - Code 31 for 4 clocks at each rise of en, then the kept code; the bench injects the 1 mV imbalance by a current pulse at the enable edge. The bias was also made to settle within about 0.5 us of a wake (design notes).
      - wake: settles in 1.76 us (typical), 1.74 us (slow), 1.86 us (fast) against 4 us.. The 50 us sleep case is not run yet (listed).
    * - DR-6
      - At gm/Id 15 the pair does not switch fully, the code step grows and the lowest band at MIM +10% needs more than code 31.
@@ -50,7 +50,7 @@ run by ``signoff`` at the typical, slow and fast corners.
      - The final code was applied only after 11 us, so settling and the synchroniser took the search to 12.4 us.
      - high
      - Trials start right after a 0.25 us precharge; the result is held until the synchronised comparator reads high, at most 12 clocks, then ready. W is 14 clocks (second review, case 5).
-     - search: each trial's code and comparator reading printed; lock in 10.26 us at typical and 10.14 us at fast, 12.01 us at slow against 12 us (missed, listed). Icarus bench: 11.25 us worst case from the synchronised en for a band changed in power-down.
+     - search: each trial's code and comparator reading printed; lock in 10.26 us at typical and 10.14 us at fast, 12.01 us at slow against 12 us (missed, listed). Icarus bench: 11.00 us worst case from the synchronised en for a band changed in power-down.
    * - DR-8
      - Drains biased to vdd through resistors take over 10 us to charge, resistors to vdd draw current in sleep, and a large bit kicks the tank's common mode.
      - high
@@ -89,5 +89,5 @@ run by ``signoff`` at the typical, slow and fast corners.
    * - R2-5
      - A search right after a wake in a new band can take 12.5 us.
      - high
-     - W cut to 14 clocks: 0.75 + 0.25 + 5 × 1.75 + 1.5 us plus synchronisation.
-     - Icarus bench: band change in power-down with the comparator's final high delayed to the end of its wait: 11.25 us from the synchronised en.
+     - W cut to 14 clocks and the boost to 4: 0.5 + 0.25 + 5 × 1.75 + 1.5 us plus synchronisation.
+     - Icarus bench: band change in power-down with the comparator's final high delayed to the end of its wait: 11.00 us from the synchronised en.
