@@ -13,6 +13,7 @@ def fmt(v):
     return s
 def build(P):
     L = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+    L.append('T {typed out by cumlo_bank.py from its device list; edit that, not this file} -400 -700 0 0 0.25 0.25 {}')
     n = [0]
     def lab(x, y, net, flip=0):
         n[0] += 1

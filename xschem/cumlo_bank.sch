@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {typed out by cumlo_bank.py from its device list; edit that, not this file} -400 -700 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=va}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=vb}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=b0}

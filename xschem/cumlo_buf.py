@@ -36,5 +36,5 @@ for net, value in (('va', '10f'), ('vb', '10f'), ('ma', '10f'), ('mb', '10f'), (
     d.append(('capa', f'Cw_{net}', dict(value=value), dict(p=net, m='vss'), ''))
 
 out = P.get('out', os.path.dirname(os.path.abspath(__file__)))
-open(f'{out}/cumlo_buf.sch', 'w').write(emit(ports, d))
+open(f'{out}/cumlo_buf.sch', 'w').write(emit(ports, d, texts=[(-300, -520, 'typed out by cumlo_buf.py from its device list; edit that, not this file')]))
 open(f'{out}/cumlo_buf.sym', 'w').write(symbol(ports))

@@ -94,3 +94,4 @@ C {lab_pin.sym} 1040 470 0 1 {name=l58 lab=vss}
 C {capa.sym} 1300 440 0 0 {name=Cw_outn m=1 value=20f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1300 410 0 1 {name=l59 lab=outn}
 C {lab_pin.sym} 1300 470 0 1 {name=l60 lab=vss}
+T {typed out by cumlo_buf.py from its device list; edit that, not this file} -300 -520 0 0 0.25 0.25 {}

@@ -68,5 +68,5 @@ d.append(('capa', 'Cw_s2', dict(value='5f'), dict(p='s2', m='vss'), ''))
 d.append(('capa', 'Cw_cmp', dict(value='10f'), dict(p='cmp', m='vss'), ''))
 
 out = P.get('out', os.path.dirname(os.path.abspath(__file__)))
-open(f'{out}/cumlo_det.sch', 'w').write(emit(ports, d, texts=[(-300, -60, 'en, det_rst not needed here')]))
+open(f'{out}/cumlo_det.sch', 'w').write(emit(ports, d, texts=[(-300, -60, 'en, det_rst not needed here'), (-300, -520, 'typed out by cumlo_det.py from its device list; edit that, not this file')]))
 open(f'{out}/cumlo_det.sym', 'w').write(symbol(ports))

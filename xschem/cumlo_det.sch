@@ -221,3 +221,4 @@ C {capa.sym} 0 1540 0 0 {name=Cw_cmp m=1 value=10f footprint=1206 device="wire e
 C {lab_pin.sym} 0 1510 0 1 {name=l145 lab=cmp}
 C {lab_pin.sym} 0 1570 0 1 {name=l146 lab=vss}
 T {en, det_rst not needed here} -300 -60 0 0 0.25 0.25 {}
+T {typed out by cumlo_det.py from its device list; edit that, not this file} -300 -520 0 0 0.25 0.25 {}

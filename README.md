@@ -69,8 +69,9 @@ frequency, amplitude, supply currents and the code that the search found. Other 
 | `make cal` | the search bench |
 | `make check` | what CI runs: the tests, then `signoff run` on every configuration in signoff/ |
 
-The leaf cells are xschem schematics in xschem/. Each is typed out by the short script beside it
-(cumlo_core.py, cumlo_bank.py and so on) from its device list, which carries the reasons for the
-sizes. The top levels cumlo_vco and cumlo are hand-written SPICE in spice/. The benches in benches/ are
+The leaf cells are xschem schematics in xschem/. The core, bank, bias, detector and buffer are typed
+out by the short script beside each (cumlo_core.py and so on) from its device list, which carries the
+reasons for the sizes; edit the script and rerun it with python3. The level shifters are written by
+hand. The top levels cumlo_vco and cumlo are hand-written SPICE in spice/. The benches in benches/ are
 plain ngspice decks that signoff runs at each corner; benches/design/ holds the design benches
 (varactor C-V, bank C and Q, detector transfer, buffer input admittance, the sweep).
