@@ -1,7 +1,7 @@
 from schematic import *
 ports = ([('iopin','va'),('iopin','vb'),('ipin','vtune')]
      + [('ipin','s%d'%k) for k in range(5)] + [('ipin','s%d_b'%k) for k in range(5)]
-     + [('ipin','vbt'),('ipin','vbc'),('iopin','vdd'),('iopin','vss')])
+     + [('ipin','vbt'),('ipin','vbc'),('iopin','vddc'),('iopin','vss')])
 pins(ports)
 for k in range(5):
     x = 400 * k
@@ -13,21 +13,18 @@ for k in range(5):
         {'d':'vb','g':'va','s':'n%d'%k,'b':'n%d'%k})
     u = 2 ** k
     dev('pmos','Mc%d'%k, x, -150, 'l=1u w=%du ng=%d m=1 model=sg13_hv_pmos spiceprefix=X'%(4*u, u),
-        {'d':'n%d'%k,'g':'vbc','s':'t%d'%k,'b':'vdd'}, 'cascode: %d x 4/1'%u)
+        {'d':'n%d'%k,'g':'vbc','s':'t%d'%k,'b':'vddc'}, 'cascode: %d x 4/1'%u)
     dev('pmos','Mb%d'%k, x, -300, 'l=2u w=%du ng=%d m=1 model=sg13_hv_pmos spiceprefix=X'%(4*u, u),
-        {'d':'t%d'%k,'g':'g%d'%k,'s':'vdd','b':'vdd'}, 'tail: %d x 4/2, 4 or 6 uA a unit; long L for flicker'%u if k == 0 else 'tail: %d units'%u)
+        {'d':'t%d'%k,'g':'g%d'%k,'s':'vddc','b':'vddc'}, 'tail: %d x 4/2 on vddc, a unit of 2.65, 4 or 6 uA by band; long L for flicker'%u if k == 0 else 'tail: %d units'%u)
     dev('pmos','Sa%d'%k, x, -450, 'l=0.45u w=%su ng=1 m=1 model=sg13_hv_pmos spiceprefix=X'%('1' if k < 3 else str(2*(k-2))),
-        {'d':'g%d'%k,'g':'s%d_b'%k,'s':'vbt','b':'vdd'}, 'on: tail gate to vbt' if k == 0 else None)
+        {'d':'g%d'%k,'g':'s%d_b'%k,'s':'vbt','b':'vddc'}, 'on: tail gate to vbt' if k == 0 else None)
     dev('pmos','Sb%d'%k, x + 150, -450, 'l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
-        {'d':'g%d'%k,'g':'s%d'%k,'s':'vdd','b':'vdd'}, 'off: tail gate to vdd' if k == 0 else None)
+        {'d':'g%d'%k,'g':'s%d'%k,'s':'vddc','b':'vddc'}, 'off: tail gate to vddc' if k == 0 else None)
     cw('Cw_n%d'%k, x + 300, 0, 'n%d'%k, 'vss', '%df' % (5 * u))
 for side, x in (('va', 0), ('vb', 300)):
     dev('pmos','Mv%s'%side[1], x, 300, 'l=1u w=5u ng=1 m=408 model=sg13_hv_pmos spiceprefix=X',
-        {'d':'vtune','g':side,'s':'vtune','b':'vw'},
-        'i-mos varactor: 2040u x 1u, 2.8 to 9.5 pF; short L keeps channel loss low mid-tuning; ng=1 units keep gate and well loss low' if side == 'va' else None)
-dev('res','Rw', 800, 300, 'w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1', {'p':'vdd','m':'vw'},
-    'well filter: 26 kohm')
-dev('cap','Cwl', 1000, 300, 'model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X', {'p':'vw','m':'vss'}, 'well filter: 1.35 pF')
+        {'d':'vtune','g':side,'s':'vtune','b':'vddc'},
+        'i-mos varactor: 2040u x 1u, 2.8 to 9.5 pF; short L keeps channel loss low mid-tuning; ng=1 units keep gate and well loss low; well straight on vddc, since a resistor feed puts its noise on the well, which moves C a fifth as much as vtune' if side == 'va' else None)
 cw('Cw_va', 1200, 300, 'va', 'vss', '50f')
 cw('Cw_vb', 1400, 300, 'vb', 'vss', '50f')
 write('cumlo_core.sch', 'cumlo_core.py')

@@ -20,7 +20,7 @@ C {ipin.sym} -300 -180 0 0 {name=p12 lab=s3_b}
 C {ipin.sym} -300 -160 0 0 {name=p13 lab=s4_b}
 C {ipin.sym} -300 -140 0 0 {name=p14 lab=vbt}
 C {ipin.sym} -300 -120 0 0 {name=p15 lab=vbc}
-C {iopin.sym} -300 -100 0 0 {name=p16 lab=vdd}
+C {iopin.sym} -300 -100 0 0 {name=p16 lab=vddc}
 C {iopin.sym} -300 -80 0 0 {name=p17 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M10 l=0.45u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=va}
@@ -37,26 +37,26 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -150 0 0 {name=Mc0 l=1u w=4u ng=1 m=1 model=sg1
 C {lab_pin.sym} 20 -120 0 1 {name=l9 lab=n0}
 C {lab_pin.sym} -20 -150 0 0 {name=l10 lab=vbc}
 C {lab_pin.sym} 20 -180 0 1 {name=l11 lab=t0}
-C {lab_pin.sym} 20 -150 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 20 -150 0 1 {name=l12 lab=vddc}
 T {cascode: 1 x 4/1} 45 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=Mb0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l13 lab=t0}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=g0}
-C {lab_pin.sym} 20 -330 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=vdd}
-T {tail: 1 x 4/2, 4 or 6 uA a unit; long L for flicker} 45 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -330 0 1 {name=l15 lab=vddc}
+C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=vddc}
+T {tail: 1 x 4/2 on vddc, a unit of 2.65, 4 or 6 uA by band; long L for flicker} 45 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -450 0 0 {name=Sa0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -420 0 1 {name=l17 lab=g0}
 C {lab_pin.sym} -20 -450 0 0 {name=l18 lab=s0_b}
 C {lab_pin.sym} 20 -480 0 1 {name=l19 lab=vbt}
-C {lab_pin.sym} 20 -450 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 20 -450 0 1 {name=l20 lab=vddc}
 T {on: tail gate to vbt} 45 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -450 0 0 {name=Sb0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -420 0 1 {name=l21 lab=g0}
 C {lab_pin.sym} 130 -450 0 0 {name=l22 lab=s0}
-C {lab_pin.sym} 170 -480 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 170 -450 0 1 {name=l24 lab=vdd}
-T {off: tail gate to vdd} 195 -490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 170 -480 0 1 {name=l23 lab=vddc}
+C {lab_pin.sym} 170 -450 0 1 {name=l24 lab=vddc}
+T {off: tail gate to vddc} 195 -490 0 0 0.2 0.2 {}
 C {capa.sym} 300 0 0 0 {name=Cw_n0 m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 300 -30 0 1 {name=l25 lab=n0}
 C {lab_pin.sym} 300 30 0 1 {name=l26 lab=vss}
@@ -75,24 +75,24 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 400 -150 0 0 {name=Mc1 l=1u w=8u ng=2 m=1 model=s
 C {lab_pin.sym} 420 -120 0 1 {name=l35 lab=n1}
 C {lab_pin.sym} 380 -150 0 0 {name=l36 lab=vbc}
 C {lab_pin.sym} 420 -180 0 1 {name=l37 lab=t1}
-C {lab_pin.sym} 420 -150 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 420 -150 0 1 {name=l38 lab=vddc}
 T {cascode: 2 x 4/1} 445 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=Mb1 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -270 0 1 {name=l39 lab=t1}
 C {lab_pin.sym} 380 -300 0 0 {name=l40 lab=g1}
-C {lab_pin.sym} 420 -330 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 420 -300 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 420 -330 0 1 {name=l41 lab=vddc}
+C {lab_pin.sym} 420 -300 0 1 {name=l42 lab=vddc}
 T {tail: 2 units} 445 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -450 0 0 {name=Sa1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -420 0 1 {name=l43 lab=g1}
 C {lab_pin.sym} 380 -450 0 0 {name=l44 lab=s1_b}
 C {lab_pin.sym} 420 -480 0 1 {name=l45 lab=vbt}
-C {lab_pin.sym} 420 -450 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 420 -450 0 1 {name=l46 lab=vddc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 550 -450 0 0 {name=Sb1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 -420 0 1 {name=l47 lab=g1}
 C {lab_pin.sym} 530 -450 0 0 {name=l48 lab=s1}
-C {lab_pin.sym} 570 -480 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 570 -450 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 570 -480 0 1 {name=l49 lab=vddc}
+C {lab_pin.sym} 570 -450 0 1 {name=l50 lab=vddc}
 C {capa.sym} 700 0 0 0 {name=Cw_n1 m=1 value=10f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 700 -30 0 1 {name=l51 lab=n1}
 C {lab_pin.sym} 700 30 0 1 {name=l52 lab=vss}
@@ -111,24 +111,24 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 800 -150 0 0 {name=Mc2 l=1u w=16u ng=4 m=1 model=
 C {lab_pin.sym} 820 -120 0 1 {name=l61 lab=n2}
 C {lab_pin.sym} 780 -150 0 0 {name=l62 lab=vbc}
 C {lab_pin.sym} 820 -180 0 1 {name=l63 lab=t2}
-C {lab_pin.sym} 820 -150 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 820 -150 0 1 {name=l64 lab=vddc}
 T {cascode: 4 x 4/1} 845 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=Mb2 l=2u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 1 {name=l65 lab=t2}
 C {lab_pin.sym} 780 -300 0 0 {name=l66 lab=g2}
-C {lab_pin.sym} 820 -330 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 820 -300 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 820 -330 0 1 {name=l67 lab=vddc}
+C {lab_pin.sym} 820 -300 0 1 {name=l68 lab=vddc}
 T {tail: 4 units} 845 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -450 0 0 {name=Sa2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -420 0 1 {name=l69 lab=g2}
 C {lab_pin.sym} 780 -450 0 0 {name=l70 lab=s2_b}
 C {lab_pin.sym} 820 -480 0 1 {name=l71 lab=vbt}
-C {lab_pin.sym} 820 -450 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 820 -450 0 1 {name=l72 lab=vddc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 950 -450 0 0 {name=Sb2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 970 -420 0 1 {name=l73 lab=g2}
 C {lab_pin.sym} 930 -450 0 0 {name=l74 lab=s2}
-C {lab_pin.sym} 970 -480 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 970 -450 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 970 -480 0 1 {name=l75 lab=vddc}
+C {lab_pin.sym} 970 -450 0 1 {name=l76 lab=vddc}
 C {capa.sym} 1100 0 0 0 {name=Cw_n2 m=1 value=20f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1100 -30 0 1 {name=l77 lab=n2}
 C {lab_pin.sym} 1100 30 0 1 {name=l78 lab=vss}
@@ -147,24 +147,24 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -150 0 0 {name=Mc3 l=1u w=32u ng=8 m=1 model
 C {lab_pin.sym} 1220 -120 0 1 {name=l87 lab=n3}
 C {lab_pin.sym} 1180 -150 0 0 {name=l88 lab=vbc}
 C {lab_pin.sym} 1220 -180 0 1 {name=l89 lab=t3}
-C {lab_pin.sym} 1220 -150 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 1220 -150 0 1 {name=l90 lab=vddc}
 T {cascode: 8 x 4/1} 1245 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=Mb3 l=2u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -270 0 1 {name=l91 lab=t3}
 C {lab_pin.sym} 1180 -300 0 0 {name=l92 lab=g3}
-C {lab_pin.sym} 1220 -330 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 1220 -300 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 1220 -330 0 1 {name=l93 lab=vddc}
+C {lab_pin.sym} 1220 -300 0 1 {name=l94 lab=vddc}
 T {tail: 8 units} 1245 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -450 0 0 {name=Sa3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -420 0 1 {name=l95 lab=g3}
 C {lab_pin.sym} 1180 -450 0 0 {name=l96 lab=s3_b}
 C {lab_pin.sym} 1220 -480 0 1 {name=l97 lab=vbt}
-C {lab_pin.sym} 1220 -450 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 1220 -450 0 1 {name=l98 lab=vddc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -450 0 0 {name=Sb3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 -420 0 1 {name=l99 lab=g3}
 C {lab_pin.sym} 1330 -450 0 0 {name=l100 lab=s3}
-C {lab_pin.sym} 1370 -480 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 1370 -450 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 1370 -480 0 1 {name=l101 lab=vddc}
+C {lab_pin.sym} 1370 -450 0 1 {name=l102 lab=vddc}
 C {capa.sym} 1500 0 0 0 {name=Cw_n3 m=1 value=40f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1500 -30 0 1 {name=l103 lab=n3}
 C {lab_pin.sym} 1500 30 0 1 {name=l104 lab=vss}
@@ -183,24 +183,24 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -150 0 0 {name=Mc4 l=1u w=64u ng=16 m=1 mode
 C {lab_pin.sym} 1620 -120 0 1 {name=l113 lab=n4}
 C {lab_pin.sym} 1580 -150 0 0 {name=l114 lab=vbc}
 C {lab_pin.sym} 1620 -180 0 1 {name=l115 lab=t4}
-C {lab_pin.sym} 1620 -150 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} 1620 -150 0 1 {name=l116 lab=vddc}
 T {cascode: 16 x 4/1} 1645 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=Mb4 l=2u w=64u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -270 0 1 {name=l117 lab=t4}
 C {lab_pin.sym} 1580 -300 0 0 {name=l118 lab=g4}
-C {lab_pin.sym} 1620 -330 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 1620 -300 0 1 {name=l120 lab=vdd}
+C {lab_pin.sym} 1620 -330 0 1 {name=l119 lab=vddc}
+C {lab_pin.sym} 1620 -300 0 1 {name=l120 lab=vddc}
 T {tail: 16 units} 1645 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -450 0 0 {name=Sa4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -420 0 1 {name=l121 lab=g4}
 C {lab_pin.sym} 1580 -450 0 0 {name=l122 lab=s4_b}
 C {lab_pin.sym} 1620 -480 0 1 {name=l123 lab=vbt}
-C {lab_pin.sym} 1620 -450 0 1 {name=l124 lab=vdd}
+C {lab_pin.sym} 1620 -450 0 1 {name=l124 lab=vddc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1750 -450 0 0 {name=Sb4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -420 0 1 {name=l125 lab=g4}
 C {lab_pin.sym} 1730 -450 0 0 {name=l126 lab=s4}
-C {lab_pin.sym} 1770 -480 0 1 {name=l127 lab=vdd}
-C {lab_pin.sym} 1770 -450 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 1770 -480 0 1 {name=l127 lab=vddc}
+C {lab_pin.sym} 1770 -450 0 1 {name=l128 lab=vddc}
 C {capa.sym} 1900 0 0 0 {name=Cw_n4 m=1 value=80f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1900 -30 0 1 {name=l129 lab=n4}
 C {lab_pin.sym} 1900 30 0 1 {name=l130 lab=vss}
@@ -208,24 +208,16 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=Mva l=1u w=5u ng=1 m=408 model=sg
 C {lab_pin.sym} 20 330 0 1 {name=l131 lab=vtune}
 C {lab_pin.sym} -20 300 0 0 {name=l132 lab=va}
 C {lab_pin.sym} 20 270 0 1 {name=l133 lab=vtune}
-C {lab_pin.sym} 20 300 0 1 {name=l134 lab=vw}
-T {i-mos varactor: 2040u x 1u, 2.8 to 9.5 pF; short L keeps channel loss low mid-tuning; ng=1 units keep gate and well loss low} 45 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 300 0 1 {name=l134 lab=vddc}
+T {i-mos varactor: 2040u x 1u, 2.8 to 9.5 pF; short L keeps channel loss low mid-tuning; ng=1 units keep gate and well loss low; well straight on vddc, since a resistor feed puts its noise on the well, which moves C a fifth as much as vtune} 45 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=Mvb l=1u w=5u ng=1 m=408 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 330 0 1 {name=l135 lab=vtune}
 C {lab_pin.sym} 280 300 0 0 {name=l136 lab=vb}
 C {lab_pin.sym} 320 270 0 1 {name=l137 lab=vtune}
-C {lab_pin.sym} 320 300 0 1 {name=l138 lab=vw}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=Rw w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 270 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 800 330 0 1 {name=l140 lab=vw}
-T {well filter: 26 kohm} 845 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=Cwl model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 270 0 1 {name=l141 lab=vw}
-C {lab_pin.sym} 1000 330 0 1 {name=l142 lab=vss}
-T {well filter: 1.35 pF} 1045 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 300 0 1 {name=l138 lab=vddc}
 C {capa.sym} 1200 300 0 0 {name=Cw_va m=1 value=50f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 270 0 1 {name=l143 lab=va}
-C {lab_pin.sym} 1200 330 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 1200 270 0 1 {name=l139 lab=va}
+C {lab_pin.sym} 1200 330 0 1 {name=l140 lab=vss}
 C {capa.sym} 1400 300 0 0 {name=Cw_vb m=1 value=50f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1400 270 0 1 {name=l145 lab=vb}
-C {lab_pin.sym} 1400 330 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 1400 270 0 1 {name=l141 lab=vb}
+C {lab_pin.sym} 1400 330 0 1 {name=l142 lab=vss}

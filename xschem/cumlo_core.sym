@@ -56,9 +56,9 @@ T {vbt} -75 84 0 0 0.2 0.2 {}
 B 5 -102.5 107.5 -97.5 112.5 {name=vbc dir=in}
 L 4 -100 110 -80 110 {}
 T {vbc} -75 104 0 0 0.2 0.2 {}
-B 5 97.5 127.5 102.5 132.5 {name=vdd dir=inout}
+B 5 97.5 127.5 102.5 132.5 {name=vddc dir=inout}
 L 4 100 130 80 130 {}
-T {vdd} 75 124 0 1 0.2 0.2 {}
+T {vddc} 75 124 0 1 0.2 0.2 {}
 B 5 97.5 147.5 102.5 152.5 {name=vss dir=inout}
 L 4 100 150 80 150 {}
 T {vss} 75 144 0 1 0.2 0.2 {}
