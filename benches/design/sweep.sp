@@ -58,7 +58,7 @@ cloadn outn 0 1p
 
 .control
 let trip = 0.54
-let half = 1.65
+let half = 0.5
 echo "band,vtune,code,iref_ua,f_mhz,vpp,cmp,i_vddc_ua,i_vdd_ua" > sweep.csv
 
 * the smallest code whose amplitude reaches the trip at each tuning end, as the search finds it
