@@ -14,18 +14,26 @@ module cumlo_search (
   output logic       amp_ok
 );
 
-  localparam int BOOST = 4;
-  localparam int RESTORE = 4;
-  localparam int PRECHARGE = 2;
-  localparam int W = 14;
-  localparam int HOLD = 12;
+  // clock 8 MHz, 125 ns
+  localparam int BOOST = 4;       // code 31 at each wake, 0.5 us, with the detector held in reset
+  localparam int PRECHARGE = 2;   // the bank's drains at a band change, 0.25 us
+  localparam int W = 14;          // a trial: the reading may rise up to 11 clocks after det_rst falls
+  localparam int LAND = 2;        // code 31 after a last trial that read low, so the amplitude falls
+                                  // onto the result from above (R3-9)
+  localparam int HOLD = W;        // time-out after the landing: the result reads within a trial's window
+  // time-out after a restore (R3-10): the first landing's tank settled 2.1 to 2.5 us after en and the
+  // start-up row allows 4 us; 26 clocks after the kept code is 30 after the synchronised en (3.75 us,
+  // about 4 us after en), where ready rises with amp_ok low so that the receiver can pulse req
+  localparam int RESTORE = 26;
   localparam logic [4:0] BOOST_CODE = 5'd31;
 
+  // binary: seven states in three flops; one-hot would take seven
   typedef enum logic [2:0] {
     BOOSTING,
     RESTORING,
     PRECHARGING,
     TRYING,
+    LANDING,
     HOLDING,
     LOCKED
   } state_t;
@@ -40,9 +48,10 @@ module cumlo_search (
   logic [3:0] band_q;
   logic [3:0] band_sync;
 
+  (* fsm_encoding = "none" *)
   state_t     state;
-  logic [3:0] timer;
-  logic [4:0] probe;
+  logic [4:0] timer;
+  logic [4:0] probe;              // the trial's bit; in the landing, the result
   logic [3:0] target;
   logic       pending;
 
@@ -74,43 +83,50 @@ module cumlo_search (
       band_sync <= band_q;
     end
 
-  logic awake, request, cmp_high, boost_done, can_restore, last_trial, start, store;
+  logic awake, request, cmp_high, seen, boost_done, can_restore, last_trial, trial_end;
+  logic restored, held, start, store;
   logic [4:0] kept_bits, result;
 
   assign awake    = en_sync[1];
   assign request  = req_sync[1] & ~req_sync[2];
   assign cmp_high = cmp_sync[1];
+  // a reading taken with det_rst high for two clocks: no stale high from before the reset
+  assign seen     = cmp_high && timer != '0;
 
   assign boost_done  = state == BOOSTING && timer == BOOST - 1;
   assign last_trial  = probe[0];
+  assign trial_end   = state == TRYING && timer == W - 1;
   assign can_restore = valid && tag == band_sync && !pending;
+  assign restored    = state == RESTORING && (seen || timer == RESTORE - 1);
+  assign held        = state == HOLDING && (seen || timer == HOLD - 1);
 
   always_comb begin
     start = 1'b0;
     case (state)
-      BOOSTING:                      start = boost_done && !can_restore;
-      RESTORING, LOCKED:             start = band_sync != tag || pending;
-      PRECHARGING, TRYING, HOLDING:  start = band_sync != target;
-      default:                       start = 1'b0;
+      BOOSTING:                               start = boost_done && !can_restore;
+      RESTORING, LOCKED:                      start = band_sync != tag || pending;
+      PRECHARGING, TRYING, LANDING, HOLDING:  start = band_sync != target;
+      default:                                start = 1'b0;
     endcase
     start = start && awake;
   end
 
-  assign store = awake && !start && state == HOLDING && (cmp_high || timer == HOLD - 1);
+  // a search ends on a last trial that read high (its code is the result), or after the landing
+  assign store = awake && !start && (trial_end && last_trial && cmp_high || held);
 
-  // a trial that reads low keeps its bit
+  // a trial that reads low keeps its bit; after a last trial that read low, the result is one code up
   assign kept_bits = cmp_high ? seg & ~probe : seg;
-  assign result    = kept_bits == 5'd31 ? 5'd31 : kept_bits + 5'd1;
+  assign result    = seg == 5'd31 ? 5'd31 : seg + 5'd1;
 
   state_t     state_next;
-  logic [3:0] timer_next, target_next;
-  logic [4:0] probe_next, seg_next;
+  logic [4:0] timer_next, probe_next, seg_next;
+  logic [3:0] target_next;
   logic       pending_next, ready_next, det_rst_next, prech_next;
 
   // search sequence
   always_comb begin
     state_next   = state;
-    timer_next   = timer + 4'd1;
+    timer_next   = timer + 5'd1;
     probe_next   = probe;
     target_next  = target;
     pending_next = request | (pending & ~start);
@@ -128,16 +144,19 @@ module cumlo_search (
       prech_next   = 1'b1;
     end else begin
       case (state)
-        BOOSTING:
+        // the detector stays reset until one clock into the kept code
+        BOOSTING: begin
+          det_rst_next = 1'b1;
           if (boost_done) begin
             state_next = RESTORING;
             timer_next = '0;
             seg_next   = code;
           end
+        end
 
-        // ready at a fixed count, the comparator is not awaited
+        // ready once the comparator reads the kept code's amplitude, or at the time-out
         RESTORING:
-          if (timer == RESTORE - 1) begin
+          if (restored) begin
             state_next = LOCKED;
             ready_next = 1'b1;
           end
@@ -155,20 +174,35 @@ module cumlo_search (
         end
 
         TRYING:
-          if (timer == W - 1) begin
+          if (trial_end) begin
             timer_next = '0;
-            if (last_trial) begin
-              state_next = HOLDING;
-              seg_next   = result;
-            end else begin
+            if (!last_trial) begin
               probe_next   = probe >> 1;
               seg_next     = kept_bits | (probe >> 1);
+              det_rst_next = 1'b1;
+            end else if (cmp_high) begin
+              state_next = LOCKED;
+              ready_next = 1'b1;
+            end else begin
+              state_next   = LANDING;
+              probe_next   = result;
+              seg_next     = BOOST_CODE;
               det_rst_next = 1'b1;
             end
           end
 
+        // det_rst through the landing and one clock into the result, as at a trial's start
+        LANDING: begin
+          det_rst_next = 1'b1;
+          if (timer == LAND - 1) begin
+            state_next = HOLDING;
+            timer_next = '0;
+            seg_next   = probe;
+          end
+        end
+
         HOLDING:
-          if (store) begin
+          if (held) begin
             state_next = LOCKED;
             ready_next = 1'b1;
           end

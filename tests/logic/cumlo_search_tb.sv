@@ -7,6 +7,15 @@ module cumlo_search_tb;
   localparam realtime FAST = 200.0;
   // the latest rise a trial still reads: det_rst falls one clock in, the read is 11 clocks later
   localparam realtime SLOW = 1300.0;
+  // a restore's start slower than a trial's window, still inside the restore's time-out; off the clock edges
+  localparam realtime LATE = 2050.0;
+
+  // the sequence's counts, in clocks, as cumlo_search.sv sets them
+  localparam int BOOST = 4;
+  localparam int TRIAL = 14;
+  localparam int LAND = 2;
+  localparam int HOLD = 14;
+  localparam int RESTORE = 26;
 
   logic clk = 1'b0;
   logic clock_on = 1'b0;
@@ -41,8 +50,31 @@ module cumlo_search_tb;
     cmp = working && ($realtime - since >= rise_delay);
   end
 
+  realtime t_cmp_rise = -1.0;
+  always @(posedge cmp) t_cmp_rise = $realtime;
+
   // the bank's precharge only inside a detector reset, never on its own
   always @(posedge clk) if (prech === 1'b1 && det_rst !== 1'b1) check(1'b0, "prech outside det_rst");
+
+  // ready never rises before amp_ok, except at a time-out the test expects
+  logic amp_ok_before = 1'b0;
+  bit timeout_expected = 1'b0;
+  int timeouts = 0;
+  realtime t_ready_rise = -1.0;
+
+  always @(negedge clk) amp_ok_before = amp_ok;
+
+  always @(posedge ready) begin
+    t_ready_rise = $realtime;
+    if (amp_ok_before !== 1'b1) begin
+      timeouts++;
+      check(timeout_expected, "ready rose before amp_ok");
+    end
+  end
+
+  // the search's start: prech rises
+  realtime t_start = -1.0;
+  always @(posedge prech) t_start = $realtime;
 
   // trial log: each trial's code where det_rst falls
   int trial_code[$];
@@ -52,6 +84,27 @@ module cumlo_search_tb;
     trial_code.push_back(seg);
     trial_time.push_back($realtime);
   end
+
+  // code log: every change of seg
+  int seg_value[$];
+  realtime seg_time[$];
+
+  always @(seg) begin
+    seg_value.push_back(seg);
+    seg_time.push_back($realtime);
+  end
+
+  function automatic int seg_at(input realtime t);
+    int v = -1;
+    foreach (seg_time[i]) if (seg_time[i] <= t) v = seg_value[i];
+    return v;
+  endfunction
+
+  function automatic int seg_changes(input realtime t0, input realtime t1);
+    int n = 0;
+    foreach (seg_time[i]) if (seg_time[i] > t0 && seg_time[i] <= t1) n++;
+    return n;
+  endfunction
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -90,6 +143,10 @@ module cumlo_search_tb;
   task automatic clear_log;
     trial_code.delete();
     trial_time.delete();
+    seg_value.delete();
+    seg_time.delete();
+    seg_value.push_back(seg);
+    seg_time.push_back($realtime);
   endtask
 
   // raise en between edges; returns the edge where the synchronised en rises
@@ -117,18 +174,24 @@ module cumlo_search_tb;
     #300 req = 1'b0;
   endtask
 
-  // after the trigger: five SAR trials, then the code and ready
+  // after the trigger: five SAR trials; a last trial that read high gives ready at once, one that read
+  // low code 31 for two clocks, then the result with a detector reset, and ready once amp_ok is high
   task automatic finish_search(input int limit, input string what, input realtime t_from = -1.0,
                                input realtime budget = 0.0);
     int r = 0;
     int probe;
-    realtime t_result, t_ready;
+    bit last_low;
+    realtime t_end, t_ready;
 
+    timeout_expected = limit > 31;
     wait_ready(1'b1, 15000.0, what);
-    t_ready = $realtime;
+    t_ready = t_ready_rise;
+    timeout_expected = 1'b0;
+    check(amp_ok === (limit <= 31), $sformatf("%s: amp_ok %0b at ready", what, amp_ok));
+    check(seg === expected_code(limit), $sformatf("%s: code %0d, not %0d", what, seg, expected_code(limit)));
 
-    check(trial_code.size() == 5, $sformatf("%s: %0d trials, not 5", what, trial_code.size()));
-    if (trial_code.size() == 5) begin
+    check(trial_code.size() >= 5, $sformatf("%s: %0d trials, not 5", what, trial_code.size()));
+    if (trial_code.size() >= 5) begin
       for (int k = 4; k >= 0; k--) begin
         probe = r | (1 << k);
         check(trial_code[4 - k] == probe,
@@ -136,42 +199,83 @@ module cumlo_search_tb;
         if (probe < limit) r = probe;
       end
       for (int k = 1; k < 5; k++)
-        check(trial_time[k] - trial_time[k - 1] == 14 * PERIOD,
+        check(trial_time[k] - trial_time[k - 1] == TRIAL * PERIOD,
               $sformatf("%s: trial %0d lasts %0.1f ns", what, k - 1, trial_time[k] - trial_time[k - 1]));
 
-      t_result = trial_time[4] + 13 * PERIOD;
-      check(t_ready - t_result <= 12 * PERIOD + 1,
-            $sformatf("%s: ready %0.1f ns after the result", what, t_ready - t_result));
-      if (limit > 31)
-        check(t_ready - t_result > 12 * PERIOD - 1,
-              $sformatf("%s: ready %0.1f ns after a result that never reads high", what, t_ready - t_result));
-      else if (rise_delay == FAST)
-        check(t_ready - t_result <= 5 * PERIOD + 1,
-              $sformatf("%s: ready %0.1f ns after the result, cmp not seen", what, t_ready - t_result));
+      // the last trial's code came a clock before its det_rst fell; it is read TRIAL clocks later
+      t_end = trial_time[4] + (TRIAL - 1) * PERIOD;
+      last_low = trial_code[4] < limit;
+
+      if (!last_low) begin
+        check(trial_code.size() == 5, $sformatf("%s: %0d detector resets, not 5", what, trial_code.size()));
+        check(t_ready == t_end, $sformatf("%s: ready %0.1f ns after a last trial that read high",
+                                          what, t_ready - t_end));
+        check(seg_changes(t_end - PERIOD, t_ready) == 0, $sformatf("%s: code moved after the last trial", what));
+      end else begin
+        check(seg_at(t_end + 0.5 * PERIOD) == 31 && seg_at(t_end + (LAND - 0.5) * PERIOD) == 31,
+              $sformatf("%s: code %0d, %0d in the landing, not 31", what,
+                        seg_at(t_end + 0.5 * PERIOD), seg_at(t_end + (LAND - 0.5) * PERIOD)));
+        check(seg_at(t_end + (LAND + 0.5) * PERIOD) == expected_code(limit),
+              $sformatf("%s: code %0d after the landing", what, seg_at(t_end + (LAND + 0.5) * PERIOD)));
+        check(seg_changes(t_end + (LAND + 0.5) * PERIOD, t_ready) == 0,
+              $sformatf("%s: code moved after the result", what));
+        // one more detector reset, ending a clock into the result
+        check(trial_code.size() == 6 && trial_code[5] == expected_code(limit) &&
+              trial_time[5] == t_end + (LAND + 1) * PERIOD,
+              $sformatf("%s: no detector reset ending one clock into the result", what));
+        if (limit > 31)
+          check(t_ready == t_end + (LAND + HOLD) * PERIOD,
+                $sformatf("%s: time-out %0.1f ns after the result", what, t_ready - t_end - LAND * PERIOD));
+        else
+          check(t_cmp_rise > t_end && t_ready - t_cmp_rise > 2 * PERIOD && t_ready - t_cmp_rise <= 3 * PERIOD,
+                $sformatf("%s: ready %0.1f ns after cmp rose", what, t_ready - t_cmp_rise));
+      end
     end
 
-    check(seg === expected_code(limit), $sformatf("%s: code %0d, not %0d", what, seg, expected_code(limit)));
-
+    $display("%s: code %0d, lock %0.0f clocks from the search's start", what, seg, (t_ready - t_start) / PERIOD);
     if (t_from >= 0.0) begin
       $display("%s: lock %0.3f us from the synchronised en", what, (t_ready - t_from) / 1000.0);
       check(t_ready - t_from <= budget, $sformatf("%s: lock took %0.1f ns", what, t_ready - t_from));
-      check(trial_time.size() > 0 && trial_time[0] - t_from == 7 * PERIOD,
-            $sformatf("%s: first trial not 4 + 2 clocks after the synchronised en", what));
+      check(trial_time.size() > 0 && trial_time[0] - t_from == (BOOST + 3) * PERIOD,
+            $sformatf("%s: first trial not 4 + 3 clocks after the synchronised en", what));
     end
   endtask
 
-  // restore: the kept code after the boost, ready at a fixed count
+  // restore: the kept code after the boost, the detector reset until a clock into it, and ready once
+  // the comparator reads high, or at the time-out with amp_ok low
   task automatic check_restore(input int code, input string what);
-    realtime t_sync;
+    realtime t_sync, t_code, t_ready;
+    bit never = threshold > code;
+
     clear_log();
+    timeout_expected = never;
     wake(t_sync);
-    #(3.5 * PERIOD) check(seg === 5'd31, $sformatf("%s: seg %0d in the boost", what, seg));
+    t_code = t_sync + BOOST * PERIOD;
+    #(1.5 * PERIOD) check(det_rst === 1'b1, $sformatf("%s: detector not reset in the boost", what));
+    #(2.0 * PERIOD) check(seg === 5'd31, $sformatf("%s: seg %0d in the boost", what, seg));
     #(1.0 * PERIOD) check(seg === code, $sformatf("%s: seg %0d after the boost, not %0d", what, seg, code));
-    #(3.0 * PERIOD) check(ready === 1'b0, $sformatf("%s: ready early", what));
-    #(1.0 * PERIOD) check(ready === 1'b1, $sformatf("%s: ready not at boost + 4", what));
+    wait_ready(1'b1, (RESTORE + 2) * PERIOD, what);
+    t_ready = t_ready_rise;
+    timeout_expected = 1'b0;
+
+    check(trial_code.size() == 1 && trial_code[0] == code && trial_time[0] == t_code + PERIOD,
+          $sformatf("%s: detector reset not ending one clock into the kept code", what));
+    if (never) begin
+      check(t_ready == t_code + RESTORE * PERIOD,
+            $sformatf("%s: time-out %0.1f ns after the kept code", what, t_ready - t_code));
+      check(amp_ok === 1'b0, $sformatf("%s: amp_ok high at the time-out", what));
+    end else begin
+      check(t_cmp_rise - (t_code + PERIOD) >= rise_delay && t_cmp_rise - (t_code + PERIOD) <= rise_delay + 5.0,
+            $sformatf("%s: cmp rose %0.1f ns after the reset", what, t_cmp_rise - t_code - PERIOD));
+      check(t_ready - t_cmp_rise > 2 * PERIOD && t_ready - t_cmp_rise <= 3 * PERIOD,
+            $sformatf("%s: ready %0.1f ns after cmp rose", what, t_ready - t_cmp_rise));
+      check(amp_ok === 1'b1, $sformatf("%s: amp_ok low at ready", what));
+    end
+    $display("%s: ready %0.0f clocks after the synchronised en", what, (t_ready - t_sync) / PERIOD);
+
     #(20.0 * PERIOD);
     check(ready === 1'b1 && seg === code, $sformatf("%s: restore not held", what));
-    check(trial_code.size() == 0, $sformatf("%s: %0d trials in a restore", what, trial_code.size()));
+    check(trial_code.size() == 1, $sformatf("%s: %0d detector resets in a restore", what, trial_code.size()));
   endtask
 
   int band_list[2] = '{0, 15};
@@ -191,7 +295,8 @@ module cumlo_search_tb;
     repeat (3) @(posedge clk);
     #1 count_unknowns("after reset, en low");
 
-    // band 0 and band 15, every threshold, fast and slow comparator
+    // band 0 and band 15, every threshold, fast and slow comparator; limits 10 and 22 end on a
+    // trial that reads low, NEVER on the time-out
     foreach (band_list[b]) begin
       for (int i = 0; i < 6; i++) begin
         threshold = limits[i];
@@ -224,11 +329,16 @@ module cumlo_search_tb;
     wake(t_sync);
     finish_search(threshold, "band change in power-down", t_sync, 12000.0);
 
-    // restore with the comparator kept low
+    // restore with the comparator kept low: ready at the time-out, amp_ok low
     threshold = NEVER;
     sleep_now();
-    #3000 check_restore(22, "restore, cmp low");
-    check(amp_ok === 1'b0, "amp_ok high in a restore with cmp low");
+    #3000 check_restore(22, "restore, cmp never");
+
+    // restore with the comparator rising after a trial's window: ready waits for it
+    threshold = 22;
+    rise_delay = LATE;
+    sleep_now();
+    #3000 check_restore(22, "restore, cmp late");
 
     // en falls mid-search with the clock stopped: the kept code survives, no stale trial
     threshold = 9;
@@ -259,7 +369,7 @@ module cumlo_search_tb;
     sleep_now();
     #1000 check_restore(17, "restore after a restarted search");
 
-    // reset clears the kept code
+    // reset clears the kept code; limit 10 with the fast comparator ends on a trial that reads low
     sleep_now();
     rst_n = 1'b0;
     #100 count_unknowns("second reset");
@@ -268,6 +378,9 @@ module cumlo_search_tb;
     clear_log();
     wake(t_sync);
     finish_search(threshold, "wake after reset", t_sync, 12000.0);
+
+    // limit NEVER in both bands and the restore with cmp never
+    check(timeouts == 3, $sformatf("%0d time-outs, not 3", timeouts));
 
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
