@@ -9,6 +9,8 @@
 * ramps up from zero after the operating point, since its flops' loops have no unique one
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 0.2
+vddc vddc_s 0 {vdd}
+rddc vddc_s vddc 0.2
 vddl vddl_s 0 pwl(0 0 50n 0 150n {vddl})
 rddl vddl_s vddl 0.2
 iref iref 0 0
@@ -38,11 +40,11 @@ r8 nreq req 1k
 .ic v(xchip.xvco.xbank.da3)={vdd} v(xchip.xvco.xbank.db3)={vdd}
 
 xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
-+ seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddl 0 cumlo
++ seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddc vddl 0 cumlo
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.save i(vdd) i(vddl)
+.save i(vdd) i(vddc) i(vddl)
 
 .control
 let worst = 0
@@ -56,16 +58,20 @@ foreach b 0 15
   reset
   tran 1n 2u
   let ih = 1
+  let ic = 1
   let il = 1
   meas tran ih avg i(vdd) from=1.5u to=2u
+  meas tran ic avg i(vddc) from=1.5u to=2u
   meas tran il avg i(vddl) from=1.5u to=2u
-  if ih = 1 or il = 1
+  if ih = 1 or ic = 1 or il = 1
     let fail = 1
   else
     let ihu = -ih * 1e6
+    let icu = -ic * 1e6
     let ilu = -il * 1e6
-    let itu = ihu + ilu
+    let itu = ihu + icu + ilu
     echo "i_vdd_ua_band$b = $&ihu"
+    echo "i_vddc_ua_band$b = $&icu"
     echo "i_vddl_ua_band$b = $&ilu"
     echo "i_total_ua_band$b = $&itu"
     if itu > worst

@@ -8,6 +8,8 @@
 * supplies, reference and tuning voltage through their source impedance
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 0.2
+vddc vddc_s 0 {vdd}
+rddc vddc_s vddc 0.2
 vddl vddl_s 0 {vddl}
 rddl vddl_s vddl 0.2
 iref iref 0 pwl(0 0 0.5u 0 0.51u 10u)
@@ -33,18 +35,22 @@ r6 nb2 band2 1k
 r7 nb3 band3 1k
 r8 nreq req 1k
 
-* 1 mV differential imbalance at the enable edge
+* the specification's 1 mV differential imbalance at the enable edge: 24 uA for 1 ns is 1 mV on
+* the lowest band's 24 pF a side and 3 mV on the highest band's 8 pF
 ikick vb va pulse(0 24u 0.5u 0.1n 0.1n 1n 1)
 
 xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
-+ seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddl 0 cumlo
++ seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddc vddl 0 cumlo
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.save v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(seg0) v(seg1) v(seg2) v(seg3) v(seg4) i(vdd) i(vddl)
+* trap at 0.4 ns (row tank_q_whole), KLU as in the search bench
+.options klu method=trap reltol=1e-3
+.save v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(seg0) v(seg1) v(seg2) v(seg3) v(seg4) i(vdd) i(vddc) i(vddl)
 
 .control
-tran 0.5n 13.5u 0 0.5n
+set num_threads=1
+tran 0.4n 13.5u 0 0.4n
 let vd = v(va) - v(vb)
 let half = mean(v(vddl_s)) / 2
 let code = (v(seg0) gt half) + 2 * (v(seg1) gt half) + 4 * (v(seg2) gt half) + 8 * (v(seg3) gt half) + 16 * (v(seg4) gt half)
@@ -60,15 +66,18 @@ if tr > 0
   meas tran t1 when vd=0 rise=1 from=12.5u
   meas tran t2 when vd=0 rise=21 from=12.5u
   meas tran idd avg i(vdd) from=12.5u to=13.4u
+  meas tran iddc avg i(vddc) from=12.5u to=13.4u
   meas tran iddl avg i(vddl) from=12.5u to=13.4u
   let f = 20 / (t2 - t1) / 1e6
   let vpp = vmax - vmin
   let iu = -idd * 1e6
   let ilu = -iddl * 1e6
+  let icu = -iddc * 1e6
   echo "code = $&code_found"
   echo "f_mhz = $&f"
   echo "vpp = $&vpp"
   echo "i_vdd_ua = $&iu"
+  echo "i_vddc_ua = $&icu"
   echo "i_vddl_ua = $&ilu"
 end
 .endc

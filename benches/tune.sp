@@ -2,9 +2,11 @@
 .include benches/board.inc
 .param bsel=0 nom_code=9 cside=6.5p vt=0.3
 
-* supplies and reference
+* supplies and reference; the core on its own pin
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 0.2
+vddc vddc_s 0 {vdd}
+rddc vddc_s vddc 0.2
 iref iref 0 10u
 riref iref 0 10meg
 vtune vtune_s 0 {vt}
@@ -52,12 +54,13 @@ r16 nsb2 s2_b 200
 r17 nsb3 s3_b 200
 r18 nsb4 s4_b 200
 
-* 1 mV differential imbalance at 20 ns
-ikick vb va pulse(0 {0.5m*cside/1n} 20n 0.1n 0.1n 1n 1)
+* started near the final amplitude: 0.3 V differential at 20 ns (a charge of 0.15 V x cside a side),
+* so the frequency is read from 0.4 us on instead of after a start from 1 mV
+ikick vb va pulse(0 {0.15*cside/1n} 20n 0.1n 0.1n 1n 1)
 
-xcore va vb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vdd 0 cumlo_core
+xcore va vb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vddc 0 cumlo_core
 xbank va vb b0 b1 b2 b3 b0_b b1_b b2_b b3_b rst_b vdd 0 cumlo_bank
-xbias iref en en_b b3 vbp vbc vbt vdd 0 cumlo_bias
+xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd 0 cumlo_bias
 xdet va vb rst rst_b en en_b vbp vbc cmp vdd 0 cumlo_det
 xbuf va vb outp outn vbp vbc vdd 0 cumlo_buf
 * the top level's wire estimates on the tank
@@ -66,10 +69,13 @@ cw_vb vb 0 250f
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.options method=gear reltol=1e-4
+* trap at 0.25 ns: the tank bench's rows tank_q_tune and tank_f_tune hold Q within 3% and the
+* frequency within 0.3% under these settings
+.options klu method=trap reltol=1e-3
 .save v(va) v(vb)
 
 .control
+set num_threads=1
 let codes = vector(16)
 compose codes values 10 11 12 12 13 14 14 15 11 11 12 12 13 13 13 14
 let flo = vector(16)
@@ -88,12 +94,14 @@ while b < 16
     alterparam cside = $&cs
     alterparam vt = $v
     reset
-    tran 0.25n 1.5u 0 0.25n
+    option method=trap
+    option reltol=1e-3
+    tran 0.25n 0.75u 0 0.25n
     let vd = v(va) - v(vb)
     let t1 = -1
     let t2 = -1
-    meas tran t1 when vd=0 rise=1 from=1.1u
-    meas tran t2 when vd=0 rise=11 from=1.1u
+    meas tran t1 when vd=0 rise=1 from=0.4u
+    meas tran t2 when vd=0 rise=11 from=0.4u
     if t1 < 0 or t2 < 0
       let fail = fail + 1
       echo "no oscillation: band $&b vtune $v"

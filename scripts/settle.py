@@ -53,7 +53,12 @@ def cycles(time, value, crossings):
     return starts, 1.0 / (ends - starts), amplitudes
 
 
-def settle(time, value, t0, amp_tol, freq_tol, final):
+def settle(time, value, t0, amp_tol, freq_tol, final, t1=None):
+    if t1 is not None:
+        if not t0 < t1 <= time[-1]:
+            raise Failure(f"t1 = {t1:g} s lies outside the record after t0 ({t0:g} to {time[-1]:g} s)")
+        inside = time <= t1
+        time, value = time[inside], value[inside]
     if not time[0] <= t0 < time[-1]:
         raise Failure(f"t0 = {t0:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
     window = time[-1] - final
@@ -81,18 +86,28 @@ def main():
     parser.add_argument("--amp-tol", type=float, default=0.10)
     parser.add_argument("--freq-tol", type=float, default=0.005)
     parser.add_argument("--final", type=float, default=0.5e-6, help="final window, s")
+    parser.add_argument("--t1", type=float, help="end of the part of the record to use, s (default: its end)")
+    parser.add_argument("--t1-file", help="a file holding t1 in s, written by the bench")
+    parser.add_argument("--prefix", default="", help="put before each printed name")
     args = parser.parse_args()
     try:
         if min(args.amp_tol, args.freq_tol, args.final) <= 0:
             raise Failure("tolerances and final window must be positive")
+        t1 = args.t1
+        if args.t1_file is not None:
+            try:
+                with open(args.t1_file) as handle:
+                    t1 = float(handle.read().split()[0])
+            except (OSError, ValueError, IndexError) as error:
+                raise Failure(f"cannot read t1 from {args.t1_file}: {error}")
         time, value = read_record(args.file)
-        t_settle, vpp, frequency = settle(time, value, args.t0, args.amp_tol, args.freq_tol, args.final)
+        t_settle, vpp, frequency = settle(time, value, args.t0, args.amp_tol, args.freq_tol, args.final, t1)
     except Failure as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    print(f"t_settle_us = {t_settle * 1e6:.6g}")
-    print(f"vpp_final = {vpp:.6g}")
-    print(f"f_final_mhz = {frequency * 1e-6:.6g}")
+    print(f"{args.prefix}t_settle_us = {t_settle * 1e6:.6g}")
+    print(f"{args.prefix}vpp_final = {vpp:.6g}")
+    print(f"{args.prefix}f_final_mhz = {frequency * 1e-6:.6g}")
     return 0
 
 

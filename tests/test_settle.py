@@ -150,3 +150,22 @@ def test_growing_amplitude_never_settles(tmp_path):
 def test_t0_outside_record_fails(tmp_path, t0):
     time = times()
     assert_fails(run(write(tmp_path / "vd.txt", time, start(time, tau=1e-6)), f"--t0={t0}"), "outside the record")
+
+
+def test_t1_cuts_the_record_before_a_second_start(tmp_path):
+    # a start at T0 settled by 5 us, then the oscillation stops: read up to 5 us it settles at tau ln 10
+    time = times()
+    value = np.where(time < 5e-6, start(time, tau=0.5e-6), 0.0)
+    path = write(tmp_path / "vd.txt", time, value)
+    t1 = tmp_path / "t1.txt"
+    t1.write_text("5e-6\n")
+    out = figures(run(path, "--t0", str(T0), "--t1-file", str(t1), "--prefix", "low_"))
+    assert abs(out["low_t_settle_us"] * 1e-6 - 0.5e-6 * math.log(10)) < PERIOD
+    assert_fails(run(path, "--t0", str(T0)), "0 cycles in the final")
+
+
+def test_t1_outside_the_record_fails(tmp_path):
+    time = times()
+    path = write(tmp_path / "vd.txt", time, start(time, tau=1e-6))
+    assert_fails(run(path, "--t0", str(T0), "--t1", "20e-6"), "outside the record")
+    assert_fails(run(path, "--t0", str(T0), "--t1-file", str(tmp_path / "absent.txt")), "cannot read t1")
