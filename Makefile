@@ -31,15 +31,19 @@ logic: build/logic/cumlo_search.vvp build/logic/cumlo_search_cells.spice
 tb: all
 	signoff sim benches/design.toml tb --corner $(CORNER) --at temp=$(TEMP) --at band=$(BAND) --at vtune=$(VTUNE)
 
-# frequency, amplitude and current over every band, code and tuning voltage
+# the code found at both tuning ends, Kvco over vtune and the amplitude at iref +-10%, in the bands at
+# the tail unit's steps (R3-3), at one corner
+SWEEP_BANDS ?= 0,1,2,3,4,7,8,15
 sweep: all
-	signoff sim benches/design.toml sweep --corner $(CORNER) --at band=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
+	signoff sim benches/design.toml sweep --corner $(CORNER) --samples 0 --at band=$(SWEEP_BANDS) \
 	  --out build/sweep_$(CORNER); status=$$?; mkdir -p results; \
 	  cat build/sweep_$(CORNER)/spec/sweep/*/sweep.csv | awk 'NR == 1 || !/^band/' > results/sweep_$(CORNER).csv; exit $$status
 
 startup: all
-	signoff sim signoff/cumlo.toml wake --corner $(CORNER) --at en_edge=$(EN_EDGE)
-	python3 scripts/plot.py wake build/signoff/cumlo.sim.wake/spec/wake/$(CORNER)*/wake.dat docs/wake_$(CORNER).png "schematic, wake bench, $(CORNER)" 15e-6
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	signoff sim signoff/cumlo.toml wake --corner $(CORNER) --samples 0 --at en_edge=$(EN_EDGE) --out build/startup_$(CORNER)
+	run=$$(ls -d build/startup_$(CORNER)/spec/wake/*/ | head -1); \
+	  python3 scripts/plot.py wake $$run/wake.dat doc/wake_$(CORNER).png "schematic, wake bench, $(CORNER)" $$(cat $$run/t_wake.txt)
 
 cal: all
 	signoff sim signoff/cumlo.toml search --corner $(CORNER)

@@ -53,7 +53,9 @@ cloadn outn 0 1p
 
 * trap at 0.4 ns: the tank bench's row tank_q_whole holds Q within 3% under these settings;
 * KLU gave the same figures as the default solver at a third of its time at -40 C (design notes)
-.options klu method=trap reltol=1e-3
+* rshunt: 1 Tohm from every node to ground; without it KLU found no operating point (gmin and source
+* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical. 3.3 pA a node at most
+.options klu rshunt=1e12 method=trap reltol=1e-3
 .save v(vdd_s) v(vddc_s) v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(xchip.det_rst) v(band0)
 .save v(seg0) v(seg1) v(seg2) v(seg3) v(seg4) v(nr1) v(nr2)
 .save i(vdd) i(vddc) i(vddl) v(xchip.xvco.xbank.da3)

@@ -71,7 +71,9 @@ cloadn outn 0 1p
 
 * trap at 0.25 ns: the tank bench's rows tank_q_tune and tank_f_tune hold Q within 3% and the
 * frequency within 0.3% under these settings
-.options klu method=trap reltol=1e-3
+* rshunt: 1 Tohm from every node to ground; without it KLU found no operating point (gmin and source
+* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical. 3.3 pA a node at most
+.options klu rshunt=1e12 method=trap reltol=1e-3
 .save v(va) v(vb)
 
 .control

@@ -48,7 +48,9 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * trap at 0.4 ns (row tank_q_whole), KLU as in the search bench
-.options klu method=trap reltol=1e-3
+* rshunt: 1 Tohm from every node to ground; without it KLU found no operating point (gmin and source
+* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical. 3.3 pA a node at most
+.options klu rshunt=1e12 method=trap reltol=1e-3
 .save v(va) v(vb) v(ready) v(amp_ok) v(vddl_s)
 
 .control

@@ -7,7 +7,7 @@ xcore va vb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vddc vss cumlo
 xbank va vb b0 b1 b2 b3 b0_b b1_b b2_b b3_b prech3_b vdd vss cumlo_bank
 
 * bias, detector, buffer
-xbias iref en3 en3_b b2 b3 vbp vbc vbt vdd vss cumlo_bias
+xbias iref en3 en3_b b1 b2 b3 vbp vbc vbt vdd vss cumlo_bias
 xdet va vb rst3 rst3_b en3 en3_b vbp vbc cmp3 vdd vss cumlo_det
 xbuf va vb outp outn vbp vbc vdd vss cumlo_buf
 

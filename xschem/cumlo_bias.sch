@@ -10,6 +10,7 @@ en low opens iref and pulls every gate to its rail.} -300 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -280 80 0 1 {name=p1 lab=iref}
 C {ipin.sym} -280 -400 0 0 {name=p2 lab=en}
 C {ipin.sym} -280 -380 0 0 {name=p3 lab=en_b}
+C {ipin.sym} -280 -370 0 0 {name=p11 lab=band1}
 C {ipin.sym} -280 -360 0 0 {name=p4 lab=band2}
 C {ipin.sym} -280 -340 0 0 {name=p5 lab=band3}
 C {opin.sym} 980 0 0 0 {name=p6 lab=vbp}
@@ -83,6 +84,7 @@ N 560 180 860 180 {lab=vn}
 N 860 180 1160 180 {lab=vn}
 N 1160 180 1460 180 {lab=vn}
 N 1460 180 1760 180 {lab=vn}
+N 1760 180 1910 180 {lab=vn}
 
 T {cascode gate: weak 5/4 diode, 0.5 V below vbp;
 10 uA slews every cascode gate
@@ -165,17 +167,19 @@ C {lab_pin.sym} 1370 -230 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 1370 -200 0 1 {name=l33 lab=vdd}
 N 1370 -170 1370 -120 {lab=vbtr}
 
-T {42.4/2: 21.2 uA, a 2.65 uA unit
-in bands 0-3, so that their codes
-lie in 12 to 28} 1240 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=Mt1 l=2u w=42.4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {24/2: 12 uA, a 1.5 uA unit in
+bands 0-1; each band bit adds its
+binary weight, so the unit steps
+0.44 uA a band pair and the codes
+lie in 12 to 28 in every band} 1240 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=Mt1 l=2u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l35 lab=vss}
 N 1180 100 1160 100 {lab=vn}
 N 1160 100 1160 180 {lab=vn}
 
-T {band3: +16 uA,
-6 uA a unit in bands 8-15} 1540 -10 0 0 0.2 0.2 {}
+T {band3: +14 uA,
++1.75 uA a unit in bands 8-15} 1540 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -20 0 0 {name=St2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -20 0 0 {name=l36 lab=band3}
 C {lab_pin.sym} 1520 -20 0 1 {name=l37 lab=vss}
@@ -183,15 +187,15 @@ N 1520 -80 1520 -50 {lab=vbtr}
 N 1520 10 1520 40 {lab=xt2}
 N 1520 40 1520 70 {lab=xt2}
 
-T {32/2: 16 uA} 1540 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=Mt2 l=2u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {28/2: 14 uA} 1540 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=Mt2 l=2u w=28u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 130 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1520 100 0 1 {name=l39 lab=vss}
 N 1480 100 1460 100 {lab=vn}
 N 1460 100 1460 180 {lab=vn}
 
-T {band2 or band3: +10.8 uA,
-4 uA a unit from band 4} 1700 -150 0 0 0.2 0.2 {}
+T {band2: +7 uA, +0.88 uA a unit;
+band1: +3.5 uA, +0.44 uA a unit} 1700 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -20 0 0 {name=St3a l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -20 0 0 {name=l40 lab=band2}
 C {lab_pin.sym} 1820 -20 0 1 {name=l41 lab=vss}
@@ -199,15 +203,22 @@ N 1820 -80 1820 -50 {lab=vbtr}
 N 1820 10 1820 40 {lab=xt3}
 N 1820 40 1820 70 {lab=xt3}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1950 -20 0 0 {name=St3b l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1930 -20 0 0 {name=l42 lab=band3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1950 -20 0 0 {name=St1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1930 -20 0 0 {name=l42 lab=band1}
 C {lab_pin.sym} 1970 -20 0 1 {name=l43 lab=vss}
 N 1970 -80 1970 -50 {lab=vbtr}
-N 1970 10 1970 40 {lab=xt3}
-N 1970 40 1820 40 {lab=xt3}
+N 1970 10 1970 40 {lab=xt1}
+N 1970 40 1970 70 {lab=xt1}
 
-T {21.6/2: 10.8 uA} 1840 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=Mt3 l=2u w=21.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {7/2: 3.5 uA} 1990 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1950 100 0 0 {name=Mt4 l=2u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1970 130 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1970 100 0 1 {name=l53 lab=vss}
+N 1930 100 1910 100 {lab=vn}
+N 1910 100 1910 180 {lab=vn}
+
+T {14/2: 7 uA} 1840 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 100 0 0 {name=Mt3 l=2u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 130 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1820 100 0 1 {name=l45 lab=vss}
 N 1780 100 1760 100 {lab=vn}
@@ -232,3 +243,4 @@ C {lab_pin.sym} 160 40 0 1 {name=l48 lab=vn}
 C {lab_pin.sym} 1220 -80 0 0 {name=l49 lab=vbtr}
 C {lab_pin.sym} 1520 40 0 1 {name=l50 lab=xt2}
 C {lab_pin.sym} 1820 40 0 1 {name=l51 lab=xt3}
+C {lab_pin.sym} 1970 40 0 1 {name=l54 lab=xt1}

@@ -14,12 +14,15 @@ L 4 80 -110 80 110 {}
 B 5 97.5 -102.5 102.5 -97.5 {name=iref dir=inout}
 L 4 100 -100 80 -100 {}
 T {iref} 75 -106 0 1 0.2 0.2 {}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=en dir=in}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=en dir=in}
+L 4 -100 -100 -80 -100 {}
+T {en} -75 -106 0 0 0.2 0.2 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=en_b dir=in}
 L 4 -100 -80 -80 -80 {}
-T {en} -75 -86 0 0 0.2 0.2 {}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=en_b dir=in}
+T {en_b} -75 -86 0 0 0.2 0.2 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=band1 dir=in}
 L 4 -100 -60 -80 -60 {}
-T {en_b} -75 -66 0 0 0.2 0.2 {}
+T {band1} -75 -66 0 0 0.2 0.2 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=band2 dir=in}
 L 4 -100 -40 -80 -40 {}
 T {band2} -75 -46 0 0 0.2 0.2 {}

@@ -53,7 +53,9 @@ xvco va vb vtune iref outp outn en band0 band1 band2 band3 seg0 seg1 seg2 seg3 s
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.options klu
+* rshunt: 1 Tohm from every node to ground; without it KLU found no operating point (gmin and source
+* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical. 3.3 pA a node at most
+.options klu rshunt=1e12
 .save v(va) v(vb) i(vdd) i(vddc) v(cmp) v(nband)
 
 .control
@@ -143,9 +145,11 @@ end
 let c = found[1]
 alterparam code = $&c
 alterparam iu = 10u
-let fprev = 0
-let vprev = 0
-let kmax = 0
+* the previous point lives in shell variables: a vector made here would belong to the last tran's
+* plot and be gone after the next tran
+set fprev = 0
+set vprev = 0
+set kmax = 0
 foreach v 0.3 0.6 0.9 1.2 1.5 1.8 2.4 3.0
   alterparam vt = $v
   reset
@@ -161,16 +165,15 @@ foreach v 0.3 0.6 0.9 1.2 1.5 1.8 2.4 3.0
   end
   meas tran bn find v(nband) at=0.5u
   echo "$&bn,$v,$&c,10,$&f,0,0,0,0" >> sweep.csv
-  let vnow = $v
-  if vprev > 0
-    let k = (fprev - f) / (vnow - vprev)
-    if k > kmax
-      let kmax = k
+  if $vprev > 0
+    let k = ($fprev - f) / ($v - $vprev)
+    if k > $kmax
+      set kmax = "$&k"
     end
   end
-  let fprev = f
-  let vprev = vnow
+  set fprev = "$&f"
+  set vprev = $v
 end
-echo "kvco_max_mhz_per_v = $&kmax"
+echo "kvco_max_mhz_per_v = $kmax"
 .endc
 .end
