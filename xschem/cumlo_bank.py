@@ -1,4 +1,4 @@
-import sys
+from segments import *
 P = dict(
     unit_w=39.9, unit_l=39.9,
     br_w=55, br_ng=6,        # bridge nmos per lsb: width, finger width
@@ -11,34 +11,22 @@ P = dict(
 def fmt(v):
     s = ('%.3f' % v).rstrip('0').rstrip('.')
     return s
+def nmos(x, y, name, d, g, s, b, w, l, ng):
+    dev('nmos', name, x, y, 'l=%su w=%su ng=%d m=1 model=sg13_hv_nmos spiceprefix=X' % (fmt(l), fmt(w), ng),
+        {'g': g, 'd': d, 's': s, 'b': b})
+def pmos(x, y, name, d, g, s, b, w, l, ng):
+    dev('pmos', name, x, y, 'l=%su w=%su ng=%d m=1 model=sg13_hv_pmos spiceprefix=X' % (fmt(l), fmt(w), ng),
+        {'g': g, 's': s, 'd': d, 'b': b})
+def mim(x, y, name, top, bot, w, l):
+    dev('cap', name, x, y, 'model=cap_cmim w=%se-6 l=%se-6 m=1 spiceprefix=X' % (fmt(w), fmt(l)), {'p': top, 'm': bot})
+def rppd(x, y, name, p, m, w, l):
+    dev('res', name, x, y, 'w=%se-6 l=%se-6 model=rppd body=vss spiceprefix=X b=0 m=1' % (fmt(w), fmt(l)), {'p': p, 'm': m})
+def capw(x, y, name, p, m, ff):
+    cw(name, x, y, p, m, '%sf' % fmt(ff))
+ports = [('iopin', 'va'), ('iopin', 'vb')] + [('ipin', 'b%d' % k) for k in range(4)] + \
+        [('ipin', 'b%d_b' % k) for k in range(4)] + [('ipin', 'prech_b'), ('iopin', 'vdd'), ('iopin', 'vss')]
 def build(P):
-    L = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
-    L.append('T {typed out by cumlo_bank.py from its device list; edit that, not this file} -400 -700 0 0 0.25 0.25 {}')
-    n = [0]
-    def lab(x, y, net, flip=0):
-        n[0] += 1
-        L.append('C {lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}' % (x, y, flip, n[0], net))
-    def text(x, y, s):
-        L.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (s, x, y))
-    def nmos(x, y, name, d, g, s, b, w, l, ng):
-        L.append('C {sg13g2_pr/sg13_hv_nmos.sym} %d %d 0 0 {name=%s l=%su w=%su ng=%d m=1 model=sg13_hv_nmos spiceprefix=X}' % (x, y, name, fmt(l), fmt(w), ng))
-        lab(x-20, y, g); lab(x+20, y-30, d, 1); lab(x+20, y+30, s, 1); lab(x+20, y, b, 1)
-    def pmos(x, y, name, d, g, s, b, w, l, ng):
-        L.append('C {sg13g2_pr/sg13_hv_pmos.sym} %d %d 0 0 {name=%s l=%su w=%su ng=%d m=1 model=sg13_hv_pmos spiceprefix=X}' % (x, y, name, fmt(l), fmt(w), ng))
-        lab(x-20, y, g); lab(x+20, y-30, s, 1); lab(x+20, y+30, d, 1); lab(x+20, y, b, 1)
-    def mim(x, y, name, top, bot, w, l):
-        L.append('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%se-6 l=%se-6 m=1 spiceprefix=X}' % (x, y, name, fmt(w), fmt(l)))
-        lab(x, y-30, top, 1); lab(x, y+30, bot, 1)
-    def rppd(x, y, name, p, m, w, l):
-        L.append('C {sg13g2_pr/rppd.sym} %d %d 0 0 {name=%s w=%se-6 l=%se-6 model=rppd body=vss spiceprefix=X b=0 m=1}' % (x, y, name, fmt(w), fmt(l)))
-        lab(x, y-30, p, 1); lab(x, y+30, m, 1)
-    def capw(x, y, name, p, m, ff):
-        L.append('C {capa.sym} %d %d 0 0 {name=%s m=1 value=%sf footprint=1206 device="wire estimate"}' % (x, y, name, fmt(ff)))
-        lab(x, y-30, p, 1); lab(x, y+30, m, 1)
-    ports = [('iopin', 'va'), ('iopin', 'vb')] + [('ipin', 'b%d' % k) for k in range(4)] + \
-            [('ipin', 'b%d_b' % k) for k in range(4)] + [('ipin', 'prech_b'), ('iopin', 'vdd'), ('iopin', 'vss')]
-    for i, (kind, net) in enumerate(ports):
-        L.append('C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}' % (kind, -600 + 20*i, i+1, net))
+    pins(ports, -400, -600)
     capw(-300, -300, 'Cw_va', 'va', 'vss', P['wva'])
     capw(-300, -150, 'Cw_vb', 'vb', 'vss', P['wva'])
     text(-270, -330, 'top metal bus, wire estimate')
@@ -79,7 +67,6 @@ def build(P):
                 mim(x0 + 60*u, yy, 'C%s%d_%d' % (s, k, u), 'v%s' % s, 'd%s%d' % (s, k), P['unit_w'], P['unit_l'])
         X0 += max(400, 60*wt + 100)
     text(0, 660, 'unit 2.39 pf, repeated for the binary ratio')
-    return '\n'.join(L) + '\n'
 def symbol():
     left = ['va', 'vb', 'b0', 'b1', 'b2', 'b3', 'b0_b', 'b1_b', 'b2_b', 'b3_b', 'prech_b', 'vdd', 'vss']
     dirs = {'va': 'inout', 'vb': 'inout', 'vdd': 'inout', 'vss': 'inout'}
@@ -95,8 +82,6 @@ def symbol():
     L.append('T {@symname} -60 %d 0 0 0.2 0.2 {}' % (-top+5))
     L.append('T {@name} -60 %d 0 0 0.2 0.2 {}' % (top-25))
     return '\n'.join(L) + '\n'
-if __name__ == '__main__':
-    if len(sys.argv) > 1 and sys.argv[1] == 'sym':
-        sys.stdout.write(symbol())
-    else:
-        sys.stdout.write(build(P))
+build(P)
+write('cumlo_bank.sch', 'cumlo_bank.py', -400, -700)
+open('cumlo_bank.sym', 'w').write(symbol())

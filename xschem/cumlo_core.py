@@ -1,4 +1,4 @@
-from schematic import *
+from segments import *
 ports = ([('iopin','va'),('iopin','vb'),('ipin','vtune')]
      + [('ipin','s%d'%k) for k in range(5)] + [('ipin','s%d_b'%k) for k in range(5)]
      + [('ipin','vbt'),('ipin','vbc'),('iopin','vddc'),('iopin','vss')])

@@ -1,17 +1,22 @@
-cumlo_det transfer: reading and comparator state for tank sines at 40 and 105 MHz
+cumlo_det transfer: reading and comparator state for tank sines at 40 and 105 MHz, bias from cumlo_bias
+
+* R3-2: the threshold current I0 comes from cumlo_bias (vbp, vbc) fed with 10 uA, band pins as for
+* band 0, as in the whole circuit. Trip at the threshold resistor of 4 x 6.8u/0.5u rppd, schematic,
+* printed by `signoff sim benches/design.toml det_transfer --corner C --samples 0`:
+*   typical  vth 0.545 / 0.545 Vpp at 40 / 105 MHz, I0*R 95.8 mV
+*   slow     vth 0.579 / 0.579 Vpp, I0*R 102.1 mV
+*   fast     vth 0.496 / 0.496 Vpp, I0*R 89.2 mV
+* Slow (+7.2%) and fast (-8.2%) miss the +-3% of the trip. I0 comes from iref and R from the rppd
+* sheet, so I0*R follows the resistor corner (+-10%) while the reading stays within 1.5 mV.
 
 .param fr=40e6 vpp=0.54
 .options method=gear reltol=1e-4
 
-* supplies and bias stand-in
+* supplies; iref drawn out of the pin through a 10 Mohm source
 vsup vdd 0 {vdd}
-vbias vddb 0 {vdd}
 vgnd vss 0 0
-iref vbp 0 1u
-xmr1 vx vbp vddb vddb sg13_hv_pmos w=2u l=2u ng=1
-xmr2 vbp vbc vx vddb sg13_hv_pmos w=2u l=1u ng=1
-xmr3 vbc vbc vddb vddb sg13_hv_pmos w=0.5u l=4u ng=1
-ic vbc 0 1u
+iref iref 0 10u
+riref iref 0 10meg
 
 * tank sides through 100 ohm each, about 0 V
 vsa sa 0 dc 0 sin(0 {vpp/4} {fr})
@@ -29,10 +34,13 @@ rrstb rstb0 det_rst_b 1k
 ren en0 en 1k
 renb enb0 en_b 1k
 
+* band 0: band2 and band3 low
+xbias iref en en_b vss vss vss vbp vbc vbt vdd vss cumlo_bias
 xdut va vb det_rst det_rst_b en en_b vbp vbc cmp vdd vss cumlo_det
 ccmp cmp 0 5f
 
 .control
+set num_threads=1
 save v(xdut.rep) v(xdut.hold) v(xdut.th) v(cmp) v(vdd) i(vsup)
 foreach fm 40 105
   let fr = $fm * 1e6
@@ -43,7 +51,9 @@ foreach fm 40 105
     reset
     tran 0.1n 1.5u
     let reading = v(xdut.rep) - v(xdut.hold)
+    let i0r = v(xdut.th) - v(xdut.hold)
     meas tran rd avg reading from=1.4u to=1.5u
+    meas tran vir avg i0r from=1.4u to=1.5u
     meas tran vc find v(cmp) at=1.5u
     meas tran ic avg i(vsup) from=1.4u to=1.5u
     meas tran vd find v(vdd) at=1.5u
@@ -52,17 +62,19 @@ foreach fm 40 105
       let state = 1
     end
     echo "read_{$fm}m_{$ac} = $&rd"
-    let cin = v(xdut.rep) - v(xdut.th)
-    meas tran dif find cin at=1.5u
     echo "cmp_{$fm}m_{$ac} = $&state"
     let iua = -ic * 1e6
     echo "idet_{$fm}m_{$ac}_ua = $&iua"
+    if $ac = 054
+      let mv = vir * 1e3
+      echo "i0r_{$fm}m_mv = $&mv"
+    end
   end
 
-  * bisection of the comparator's crossing, 0.35 to 0.75 Vpp
-  set lo = 0.35
-  set hi = 0.75
-  repeat 6
+  * bisection of the comparator's crossing, 0.40 to 0.70 Vpp, to 1.2 mV
+  set lo = 0.40
+  set hi = 0.70
+  repeat 8
     let vpp = ($lo + $hi) / 2
     set mid = $&vpp
     alterparam vpp = $mid

@@ -1,33 +1,52 @@
-import sys
 PIN = {
- 'pmos': {'d': (20, 30), 'g': (-20, 0), 's': (20, -30), 'b': (20, 0)},
- 'nmos': {'d': (20, -30), 'g': (-20, 0), 's': (20, 30), 'b': (20, 0)},
- 'cap': {'p': (0, -30), 'm': (0, 30)},
- 'res': {'p': (0, -30), 'm': (0, 30)},
+    'pmos': {'d': (20, 30), 'g': (-20, 0), 's': (20, -30), 'b': (20, 0)},
+    'nmos': {'d': (20, -30), 'g': (-20, 0), 's': (20, 30), 'b': (20, 0)},
+    'cap': {'p': (0, -30), 'm': (0, 30)},
+    'res': {'p': (0, -30), 'm': (0, 30)},
 }
 SYM = {'pmos': 'sg13g2_pr/sg13_hv_pmos.sym', 'nmos': 'sg13g2_pr/sg13_hv_nmos.sym',
        'cap': 'sg13g2_pr/cap_cmim.sym', 'res': 'sg13g2_pr/rppd.sym'}
+
 out = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
-lab = [0]
+count = [0]
+
+
 def label(x, y, net, flip):
-    lab[0] += 1
-    out.append('C {lab_pin.sym} %g %g 0 %d {name=l%d lab=%s}' % (x, y, 1 if flip else 0, lab[0], net))
+    count[0] += 1
+    out.append('C {lab_pin.sym} %g %g 0 %d {name=l%d lab=%s}' % (x, y, 1 if flip else 0, count[0], net))
+
+
+def text(x, y, words):
+    out.append('T {%s} %g %g 0 0 0.2 0.2 {}' % (words, x, y))
+
+
 def dev(kind, name, x, y, attrs, nets, note=None):
     out.append('C {%s} %g %g 0 0 {name=%s %s}' % (SYM[kind], x, y, name, attrs))
     for pin, net in nets.items():
         px, py = PIN[kind][pin]
         label(x + px, y + py, net, px >= 0)
     if note:
-        out.append('T {%s} %g %g 0 0 0.2 0.2 {}' % (note, x + 45, y - 40))
-def pins(ports):
+        text(x + 45, y - 40, note)
+
+
+def pins(ports, x=-300, y=-400):
     for i, (kind, net) in enumerate(ports):
-        out.append('C {%s.sym} -300 %d 0 0 {name=p%d lab=%s}' % (kind, -400 + 20 * i, i + 1, net))
+        out.append('C {%s.sym} %g %d 0 0 {name=p%d lab=%s}' % (kind, x, y + 20 * i, i + 1, net))
+
+
 def cw(name, x, y, a, b, value):
-    out.append('C {capa.sym} %g %g 0 0 {name=%s m=1 value=%s footprint=1206 device="wire estimate"}' % (x, y, name, value))
-    label(x, y - 30, a, True); label(x, y + 30, b, True)
-def write(path, script):
-    out.insert(6, 'T {typed out by %s from its device list; edit that, not this file} -300 -480 0 0 0.25 0.25 {}' % script)
+    out.append('C {capa.sym} %g %g 0 0 {name=%s m=1 value=%s footprint=1206 device="wire estimate"}'
+               % (x, y, name, value))
+    label(x, y - 30, a, True)
+    label(x, y + 30, b, True)
+
+
+def write(path, script, x=-300, y=-480):
+    out.insert(6, 'T {typed out by %s from its device list; edit that, not this file} %g %g 0 0 0.25 0.25 {}'
+               % (script, x, y))
     open(path, 'w').write('\n'.join(out) + '\n')
+
+
 def symbol(path, ports):
     ports = [('inout' if k == 'iopin' else 'in' if k == 'ipin' else 'out', n) for k, n in ports]
     s = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}',

@@ -11,12 +11,14 @@ successive-approximation search in SystemVerilog picks the smallest segment code
 crosses a peak detector's threshold.
 
 ```
- iref ─► cumlo_bias ─ vbt, vbc ─► cumlo_core: 5 pMOS cross-coupled segments, tails, varactor pair ─┐
-           │  └─ vbp, vbc ─► cumlo_det: followers, replica, rppd threshold, comparator ─► cmp      │
-           └──────────────► cumlo_buf: two pMOS followers a side ─► outp, outn (1 pF each)        │
- va, vb ◄── tank: coil (off chip), cumlo_core, cumlo_bank (4-bit cap_cmim, hv nMOS switches) ◄─────┘
- band[3:0], seg[4:0], en, det_rst (1.2 V) ─► cumlo_lsup ×11 ─► 3.3 V gates
- cmp ─► cumlo_lsdn ─► cumlo_search (clk 8 MHz, rst_n, req) ─► seg[4:0], ready, det_rst, amp_ok
+ iref ─► cumlo_bias ─ vbt (tail unit stepped by band[3:1]), vbc ─► cumlo_core: 5 pMOS cross-coupled
+           │                                                       segments, tails, varactor pair ─┐
+           ├─ vbp, vbc ─► cumlo_det: followers, replica, rppd threshold, comparator ─► cmp (3.3 V) │
+           └─ vbp, vbc ─► cumlo_buf: two pMOS followers a side ─► outp, outn (1 pF each)           │
+ va, vb ◄── tank: coil (off chip), cumlo_core (on vddc), cumlo_bank (4-bit cap_cmim) ◄─────────────┘
+ band[3:0], seg[4:0], en, det_rst, prech (1.2 V) ─► cumlo_lsup ×12 ─► 3.3 V gates and their complements
+ cmp ─► cumlo_lsdn ─► cumlo_search (clk 8 MHz, rst_n, req; on vddl) ─► seg[4:0], ready,
+                                                                          det_rst, prech, amp_ok
 ```
 
 ## Results
@@ -64,14 +66,16 @@ frequency, amplitude, supply currents and the code that the search found. Other 
 |---|---|
 | `make netlist` | netlists the xschem leaf cells into build/spice |
 | `make logic` | the search logic for ngspice (Icarus through d_cosim) and as kit cells (Yosys) |
-| `make sweep` | frequency, amplitude and current for every band, code and tuning voltage at one corner, into results/ |
+| `make sweep` | the code found at both tuning ends, Kvco over vtune and the amplitude at iref ±10% in bands 0-4, 7, 8 and 15 at one corner, into results/ |
 | `make startup EN_EDGE=1ns` | the wake bench: power-down, then wake with the kept code |
 | `make cal` | the search bench |
 | `make check` | what CI runs: the tests, then `signoff run` on every configuration in signoff/ |
 
-The leaf cells are xschem schematics in xschem/. The core, bank, bias, detector and buffer are typed
-out by the short script beside each (cumlo_core.py and so on) from its device list, which carries the
-reasons for the sizes; edit the script and rerun it with python3. The level shifters are written by
-hand. The top levels cumlo_vco and cumlo are hand-written SPICE in spice/. The benches in benches/ are
-plain ngspice decks that signoff runs at each corner; benches/design/ holds the design benches
-(varactor C-V, bank C and Q, detector transfer, buffer input admittance, the sweep).
+The leaf cells are xschem schematics in xschem/. The bias, detector, buffer and level shifters are
+drawn by hand, the .sch being the source, with the reason for each size beside its device. Only the
+regular core (five binary-weighted segments and the varactor pair) and bank (four binary-weighted
+units) are typed out, by cumlo_core.py and cumlo_bank.py from their device lists through the one
+helper module segments.py; edit the script and rerun it with python3. The top levels cumlo_vco and
+cumlo are hand-written SPICE in spice/. The benches in benches/ are plain ngspice decks that signoff
+runs at each corner; benches/design/ holds the design benches (varactor C-V, bank C and Q, detector
+transfer and offset, buffer input admittance, the sweep).
