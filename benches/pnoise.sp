@@ -324,5 +324,7 @@ while k < 2
   echo "kvco_vddc_hz_v = $&kc" >> pnoise.txt
   let k = k + 1
 end
+* ngspice's own count of the deck's total time, for the bench table in the design notes
+rusage totalcputime
 .endc
 .end

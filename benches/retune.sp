@@ -17,17 +17,18 @@ riref iref 0 10meg
 
 * the receiver's loop, as ramps of 1 V/us on 1 pF. Ramp 1 runs while the circuit is locked (ready and
 * amp_ok high) and falls back when it is not, until it passes 1 V: 1 us after the first lock. Then it
-* runs on regardless: at 1 V vtune moves to 0.3 V (in about 10 ns), at 1.5 V req is pulsed for 0.1 us.
-* Ramp 2 runs while locked after the pulse; the run stops 1 us after the second lock.
-b1 0 nr1 i = ((v(ready) > {vddl/2}) * (v(amp_ok) > {vddl/2}) + (v(nr1) > 1) > 0) * (v(nr1) < 2) * 1u
+* runs on regardless: at 1 V vtune moves to 0.3 V (in about 10 ns), from 1.5 to 1.8 V req is high for
+* 0.3 us (a 0.1 us pulse fell between two clocks and was missed, typical). Ramp 2 runs while locked once
+* ramp 1 passes 2.3 V, 0.8 us after req rose; the run stops 1 us after the second lock.
+b1 0 nr1 i = ((v(ready) > {vddl/2}) * (v(amp_ok) > {vddl/2}) + (v(nr1) > 1) > 0) * (v(nr1) < 2.5) * 1u
 + - (1 - (v(ready) > {vddl/2}) * (v(amp_ok) > {vddl/2})) * (v(nr1) < 1) * v(nr1) / 10k
 c1 nr1 0 1p
-b2 0 nr2 i = (v(ready) > {vddl/2}) * (v(amp_ok) > {vddl/2}) * (v(nr1) > 1.7) * (v(nr2) < 1.2) * 1u
+b2 0 nr2 i = (v(ready) > {vddl/2}) * (v(amp_ok) > {vddl/2}) * (v(nr1) > 2.3) * (v(nr2) < 1.2) * 1u
 + - (1 - (v(ready) > {vddl/2}) * (v(amp_ok) > {vddl/2})) * v(nr2) / 10k
 c2 nr2 0 1p
 btune vtune_s 0 v = 0.3 + 2.7 * 0.5 * (1 - tanh((v(nr1) - 1) / 0.003))
 rtune vtune_s vtune 1k
-breq nreq 0 v = {vddl} * 0.25 * (1 + tanh((v(nr1) - 1.5) / 0.003)) * (1 - tanh((v(nr1) - 1.6) / 0.003))
+breq nreq 0 v = {vddl} * 0.25 * (1 + tanh((v(nr1) - 1.5) / 0.003)) * (1 - tanh((v(nr1) - 1.8) / 0.003))
 
 * 1.2 V controls with 2 ns edges through 1 kohm; band 0
 vclk nclk 0 pulse(0 {vddl} 10n 2n 2n 60.5n 125n)
@@ -52,9 +53,10 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * trap at 0.4 ns (row tank_q_whole), KLU as in the search bench
-* rshunt: 1 Tohm from every node to ground; without it KLU found no operating point (gmin and source
-* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical. 3.3 pA a node at most
-.options klu rshunt=1e12 method=trap reltol=1e-3
+* rshunt: 10 Gohm from every node to ground; without it KLU found no operating point (gmin and source
+* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical, and with 1 Tohm not in the
+* midtune bench at slow. 0.33 nA a node at most
+.options klu rshunt=1e10 method=trap reltol=1e-3
 .save v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(req) v(vtune) v(nr1) v(nr2)
 .save v(seg0) v(seg1) v(seg2) v(seg3) v(seg4)
 
@@ -107,5 +109,8 @@ if tl1 > 0 and tm > tl1 and tq > tm and tl2 > tq
   echo "code_after = $&code_after"
   echo "vpp_after = $&vpp"
 end
+* ngspice's own counts, for the bench table in the design notes: the deck's total time, timepoints
+* and iterations of its last transient
+rusage totalcputime tranpoints traniter
 .endc
 .end

@@ -52,10 +52,11 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * trap at 0.4 ns: the tank bench's row tank_q_whole holds Q within 3% under these settings;
-* KLU gave the same figures as the default solver at a third of its time at -40 C (design notes)
-* rshunt: 1 Tohm from every node to ground; without it KLU found no operating point (gmin and source
-* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical. 3.3 pA a node at most
-.options klu rshunt=1e12 method=trap reltol=1e-3
+* KLU: the third review ran this deck with it at slow in 466 CPU s against about 2,100, every figure unchanged
+* rshunt: 10 Gohm from every node to ground; without it KLU found no operating point (gmin and source
+* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical, and with 1 Tohm not in the
+* midtune bench at slow. 0.33 nA a node at most
+.options klu rshunt=1e10 method=trap reltol=1e-3
 .save v(vdd_s) v(vddc_s) v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(xchip.det_rst) v(band0)
 .save v(seg0) v(seg1) v(seg2) v(seg3) v(seg4) v(nr1) v(nr2)
 .save i(vdd) i(vddc) i(vddl) v(xchip.xvco.xbank.da3)
@@ -176,7 +177,10 @@ end
 let tb_us = tb * 1e6
 echo "t_band_us = $&tb_us"
 echo "$&tb" > t_band.txt
-linearize vd
+* the simulator's own time points: the run stops early, and linearize would fill the rest of the tran interval with zeros
 wrdata search.dat vd
+* ngspice's own counts, for the bench table in the design notes: the deck's total time, timepoints
+* and iterations of its last transient
+rusage totalcputime tranpoints traniter
 .endc
 .end

@@ -82,5 +82,8 @@ end
 if fail = 0
   echo "i_total_ua = $&worst"
 end
+* ngspice's own counts, for the bench table in the design notes: the deck's total time, timepoints
+* and iterations of its last transient
+rusage totalcputime tranpoints traniter
 .endc
 .end

@@ -73,5 +73,8 @@ foreach band 105 38
     let k = k + 1
   end
 end
+* ngspice's own counts, for the bench table in the design notes: the deck's total time, timepoints
+* and iterations of its last transient
+rusage totalcputime tranpoints traniter
 .endc
 .end

@@ -45,9 +45,10 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * trap at 0.4 ns (row tank_q_whole), KLU as in the search bench
-* rshunt: 1 Tohm from every node to ground; without it KLU found no operating point (gmin and source
-* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical. 3.3 pA a node at most
-.options klu rshunt=1e12 method=trap reltol=1e-3
+* rshunt: 10 Gohm from every node to ground; without it KLU found no operating point (gmin and source
+* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical, and with 1 Tohm not in the
+* midtune bench at slow. 0.33 nA a node at most
+.options klu rshunt=1e10 method=trap reltol=1e-3
 .save v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(seg0) v(seg1) v(seg2) v(seg3) v(seg4) i(vdd) i(vddc) i(vddl)
 
 .control
@@ -82,5 +83,8 @@ if tr > 0
   echo "i_vddc_ua = $&icu"
   echo "i_vddl_ua = $&ilu"
 end
+* ngspice's own counts, for the bench table in the design notes: the deck's total time, timepoints
+* and iterations of its last transient
+rusage totalcputime tranpoints traniter
 .endc
 .end

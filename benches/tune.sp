@@ -71,15 +71,18 @@ cloadn outn 0 1p
 
 * trap at 0.25 ns: the tank bench's rows tank_q_tune and tank_f_tune hold Q within 3% and the
 * frequency within 0.3% under these settings
-* rshunt: 1 Tohm from every node to ground; without it KLU found no operating point (gmin and source
-* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical. 3.3 pA a node at most
-.options klu rshunt=1e12 method=trap reltol=1e-3
+* rshunt: 10 Gohm from every node to ground; without it KLU found no operating point (gmin and source
+* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical, and with 1 Tohm not in the
+* midtune bench at slow. 0.33 nA a node at most
+.options klu rshunt=1e10 method=trap reltol=1e-3
 .save v(va) v(vb)
 
 .control
 set num_threads=1
+* each band at the code the sweep found at vtune 3.0 V (make sweep, typical, schematic: bands 0 to 4, 7,
+* 8 and 15; the others from their neighbours), the larger of its two ends, so both ends oscillate
 let codes = vector(16)
-compose codes values 10 11 12 12 13 14 14 15 11 11 12 12 13 13 13 14
+compose codes values 19 22 20 22 21 21 22 22 20 20 20 20 20 20 20 20
 let flo = vector(16)
 let fhi = vector(16)
 let fail = 0
@@ -137,5 +140,8 @@ if fail = 0
   echo "f_max_mhz = $&fmax"
   echo "overlap_min_pct = $&ov"
 end
+* ngspice's own counts, for the bench table in the design notes: the deck's total time, timepoints
+* and iterations of its last transient
+rusage totalcputime tranpoints traniter
 .endc
 .end

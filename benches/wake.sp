@@ -6,10 +6,11 @@
 
 * sleep from 13 us for tsleep (2 us, and 50 us for the long-sleep row); the wake edge tw
 .param en_edge=2n tsleep=2u
-.param tw={13u + tsleep}
+.param sleep_len={tsleep}
+.param tw={13u + sleep_len}
 * the same times for the control section: 6 us after the wake edge for the settling and the final window
-.csparam tw={13u + tsleep}
-.csparam tstop={13u + tsleep + 6u}
+.csparam tw={13u + sleep_len}
+.csparam tstop={13u + sleep_len + 6u}
 
 * supplies, reference and tuning voltage through their source impedance; the core on its own pin
 vdd vdd_s 0 {vdd}
@@ -48,9 +49,10 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * trap at 0.4 ns (row tank_q_whole), KLU as in the search bench
-* rshunt: 1 Tohm from every node to ground; without it KLU found no operating point (gmin and source
-* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical. 3.3 pA a node at most
-.options klu rshunt=1e12 method=trap reltol=1e-3
+* rshunt: 10 Gohm from every node to ground; without it KLU found no operating point (gmin and source
+* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical, and with 1 Tohm not in the
+* midtune bench at slow. 0.33 nA a node at most
+.options klu rshunt=1e10 method=trap reltol=1e-3
 .save v(va) v(vb) v(ready) v(amp_ok) v(vddl_s)
 
 .control
@@ -73,7 +75,10 @@ if tr > 0
   echo "amp_ok_at_ready = $&a"
 end
 echo "$&tw" > t_wake.txt
-linearize vd
+* the simulator's own time points, as the search bench writes them
 wrdata wake.dat vd
+* ngspice's own counts, for the bench table in the design notes: the deck's total time, timepoints
+* and iterations of its last transient
+rusage totalcputime tranpoints traniter
 .endc
 .end

@@ -167,12 +167,15 @@ C {lab_pin.sym} 1370 -230 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 1370 -200 0 1 {name=l33 lab=vdd}
 N 1370 -170 1370 -120 {lab=vbtr}
 
-T {24/2: 12 uA, a 1.5 uA unit in
-bands 0-1; each band bit adds its
+T {28/2: 14 uA, a 1.75 uA unit in
+bands 0-1, so that band 0 at
+mid-tuning, with the varactor's
+channel loss, is found below
+code 31; each band bit adds its
 binary weight, so the unit steps
 0.44 uA a band pair and the codes
-lie in 12 to 28 in every band} 1240 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=Mt1 l=2u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+at the tuning ends lie in 12 to 28} 1240 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=Mt1 l=2u w=28u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l35 lab=vss}
 N 1180 100 1160 100 {lab=vn}

@@ -2,10 +2,10 @@ cumlo_det offset: comparator state at 0.54 Vpp and trip point at 40 MHz, one mis
 
 * Run with mismatch samples; each run is one draw, kept across alterparam and reset.
 * The reading does not depend on frequency (det_transfer: 40 and 105 MHz agree within 1 uV), so
-* 40 MHz alone is run, and each step to 1.0 us instead of 1.5 us, so a sample takes 70 to 90 s.
-* At 1.0 us the comparator is still slewing near its trip: without mismatch this deck finds 0.562 Vpp
-* against 0.545 in det_transfer (typical, schematic), so a sample's offset is its trip less 0.562.
-* Typical, schematic, five samples (--samples 5 -j 1): 0.566, 0.577, 0.552, 0.573, 0.563 Vpp.
+* 40 MHz alone is run, each step to 1.5 us as in det_transfer, with six bisection steps (3 mV).
+* A first version ran each step to 1.0 us, where the comparator is still slewing near its trip: it found
+* 0.562 Vpp without mismatch against 0.545 in det_transfer (typical, schematic), and 0.566, 0.577,
+* 0.552, 0.573, 0.563 Vpp in five samples (--samples 5 -j 1), a sigma of about 10 mVpp.
 
 .param fr=40e6 vpp=0.54
 .options method=gear reltol=1e-4
@@ -42,13 +42,13 @@ set num_threads=1
 save v(xdut.rep) v(xdut.hold) v(xdut.th) v(cmp) v(vdd)
 
 * at the nominal trip
-tran 0.1n 1.0u
+tran 0.1n 1.5u
 let reading = v(xdut.rep) - v(xdut.hold)
 let i0r = v(xdut.th) - v(xdut.hold)
-meas tran rd avg reading from=0.9u to=1.0u
-meas tran vir avg i0r from=0.9u to=1.0u
-meas tran vc find v(cmp) at=1.0u
-meas tran vd find v(vdd) at=1.0u
+meas tran rd avg reading from=1.4u to=1.5u
+meas tran vir avg i0r from=1.4u to=1.5u
+meas tran vc find v(cmp) at=1.5u
+meas tran vd find v(vdd) at=1.5u
 let state = 0
 if vc gt vd / 2
   let state = 1
@@ -59,17 +59,17 @@ let mv = vir * 1e3
 echo "i0r_mv = $&mv"
 echo "cmp_054 = $&state"
 
-* bisection of the comparator's crossing, 0.45 to 0.65 Vpp, to 1.6 mV
+* bisection of the comparator's crossing, 0.45 to 0.65 Vpp, to 3 mV
 set lo = 0.45
 set hi = 0.65
-repeat 7
+repeat 6
   let vpp = ($lo + $hi) / 2
   set mid = $&vpp
   alterparam vpp = $mid
   reset
-  tran 0.1n 1.0u
-  meas tran vc find v(cmp) at=1.0u
-  meas tran vd find v(vdd) at=1.0u
+  tran 0.1n 1.5u
+  meas tran vc find v(cmp) at=1.5u
+  meas tran vd find v(vdd) at=1.5u
   if vc gt vd / 2
     set hi = $mid
   else

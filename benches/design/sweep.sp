@@ -53,9 +53,10 @@ xvco va vb vtune iref outp outn en band0 band1 band2 band3 seg0 seg1 seg2 seg3 s
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* rshunt: 1 Tohm from every node to ground; without it KLU found no operating point (gmin and source
-* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical. 3.3 pA a node at most
-.options klu rshunt=1e12
+* rshunt: 10 Gohm from every node to ground; without it KLU found no operating point (gmin and source
+* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical, and with 1 Tohm not in the
+* midtune bench at slow. 0.33 nA a node at most
+.options klu rshunt=1e10
 .save v(va) v(vb) i(vdd) i(vddc) v(cmp) v(nband)
 
 .control

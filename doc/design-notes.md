@@ -106,3 +106,53 @@ already read high.
 With the logic as kit cells the whole circuit's operating point did not converge, and a start with
 uic left the bank's off drains at 0 V, charging through their weak holders for tens of microseconds.
 Fix: the logic's supply ramps up after the operating point, and the bank's drains start at vdd.
+
+## Gear damps the tank
+The search, wake and sleep benches first ran gear with a 0.5 ns ceiling, 18 points a cycle at 105 MHz.
+The bench coil with 5.33 pF a side then decays as a tank of Q 21.6 instead of 29.4 and runs 3% low
+(third review, R3-1), so every highest-band code and amplitude came from a lossier tank than the coil.
+Fix: each bench's method and ceiling from benches/tank.sp, which rings the coil alone and compares Q
+and frequency with a 10 ps reference: trap at 0.25 ns for tune and pnoise, trap at 0.4 ns for the
+whole-circuit benches; the tank bench's rows hold each within 3% (Q) and 0.3% (frequency).
+
+## Tail unit by band
+With one 2.65 uA tail unit for bands 0 to 3 (a step on band[2] and band[3] only), the sweep at typical
+found codes 9 and 12 in band 0 at vtune 0.3 and 3.0 V and 15 and 17 in band 3: band 0 sits below the
+window of codes 12 to 28 in which one code step stays smaller than the amplitude window (R3-3), and
+bands 0 to 3 need currents that differ by a factor of two, more than one unit can cover with margin.
+Fix: every band bit adds its binary weight to the tail reference (12 uA base, +3.5, +7 and +14 uA for
+band[1], band[2] and band[3]), so the unit steps by about 0.44 uA a band pair, from 1.5 uA in bands 0
+and 1 (1.66 uA measured in the core) to 4.6 uA in bands 14 and 15. Sweep at typical, schematic:
+codes 15/19 (band 0), 19/22 (band 1), 18/20 (band 2), 20/22 (band 3) at vtune 0.3/3.0 V.
+
+## KLU's operating point
+With KLU, the sweep's first run (band 0, code 16, vtune 0.3 V, typical) found no operating point:
+gmin stepping, source stepping and the transient op all failed, the run was counted as a low reading
+and the bisection went one code high. The default solver finds the point (va = vb = 29 uV) from the
+same deck. Fix: rshunt from every node to ground in every KLU bench, which gives KLU the same point. 1 Tohm
+was enough there, but not in the midtune bench at slow (the same failure); 10 Gohm finds the point in
+both, and adds at most 0.33 nA a node.
+
+## Sweep's tuning curve
+The sweep's Kvco loop kept the previous point in vectors made after the first transient; each new
+transient made a new plot, the vectors were gone, and the run ended with an error after writing the
+curve. Fix: the previous point and the largest Kvco live in shell variables.
+
+## Search ending below the threshold
+At slow, after a last trial that read low, the result code regrew from a tank that had decayed in
+that trial; the hold timed out, ready rose with amp_ok low and the lock came at 12.01 us (R3-9).
+Fix: code 31 for two clocks after such a trial, so that the amplitude falls onto the result from
+above; a last trial that read high is itself the result and raises ready at once.
+
+## Ready after a restore
+A restored code raised ready 4 clocks after the boost, 1.1 us after en, with the tank at 1 to 2% of
+its final amplitude (R3-10). Fix: ready waits for the synchronised comparator, with a time-out of 26
+clocks that raises ready with amp_ok low so that the receiver can pulse req.
+
+## Threshold from the real bias
+det_transfer first fed the detector from a stand-in bias (I0 5.80 uA); cumlo_bias gives more, and the
+comparator tripped at 0.636 Vpp at typical, not 0.534 (R3-2). Fix: det_transfer takes its bias from
+cumlo_bias, and the four threshold resistors went from 0.5/8 um to 0.5/6.8 um each (14.4 kohm). Trip
+(det_transfer, schematic): 0.545 Vpp typical, 0.579 slow, 0.496 fast, the same at 40 and 105 MHz.
+I0 is copied from iref, so I0·R follows the rppd corner (about ±8%); the plan's window budget carries
+that spread, and the searched amplitudes stay inside 0.45 to 0.75 Vpp with it.
