@@ -2,8 +2,9 @@
 *
 * The varactor's loss is largest near the inversion edge, where its channel is weakly inverted and the
 * gate charge reaches source and drain through the channel's resistance. A quasi-static model leaves that
-* loss out. The core's varactors therefore use the kit's non-quasi-static model (rfmode=1), so the loss
-* is simulated, not bounded. Design runs (one 5u/1u unit, gate at 0 V, source and drain on vtune, well
+* loss out. This bench sets varactor_rf = 1, so that the core's varactors use the kit's non-quasi-static
+* model (rfmode=1) and the loss is simulated, not bounded; the other benches keep the quasi-static
+* model, with which band 0 runs about twice as fast. Design runs (one 5u/1u unit, gate at 0 V, source and drain on vtune, well
 * on vddc, .ac at 92.7 MHz, typical, schematic): the loss conductance peaks at 0.52 uS a unit at vtune
 * 1.35 to 1.37 V (Q 18 to 20); at 1.333 V Q is 17.9 against 1680 with rfmode=0. This bench runs at
 * vtune 1.36 V, where the loss peaks; band 0's mid-tuning (the frequency halfway between the ends) lies
@@ -22,6 +23,8 @@
 .include benches/board.inc
 
 .param vtmid=1.36
+* the varactors on the kit's non-quasi-static model; it follows the core's netlist, whose header sets 0
+.param varactor_rf=1
 
 * supplies, reference and tuning voltage through their source impedance; the core on its own pin
 vdd vdd_s 0 {vdd}

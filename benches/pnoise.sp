@@ -10,12 +10,11 @@
 * An estimate from .noise, not a periodic noise analysis: no noise folding, no tail noise at 2 f0.
 .include benches/board.inc
 
-* code 18: the code the search is expected to find in band 0 at typical with the tail unit being
-* changed (R3-3 puts every found code in 12 to 28). It is an expected code, not one a search run found;
-* set it from the search bench once that is rerun. pnoise prints the amplitude at this code, which must
-* lie in the 0.45 to 0.75 Vpp window. osc = 1 applies the code, osc = 0 turns every segment off (code 0)
+* code 13: the code the search bench found in band 0 at vtune 0.3 V at typical (search, schematic, the
+* tail unit stepped by every band bit); slow also found 13 and fast 12. pnoise prints the amplitude at
+* this code, which must lie in the 0.45 to 0.75 Vpp window. osc = 1 applies the code, osc = 0 turns every segment off (code 0)
 * for the small-signal runs. vt: the tuning voltage of the present point; dvt, dvc: the steps for Kvco
-.param code=18 osc=1 vt=0.3 dvt=0 dvc=0
+.param code=13 osc=1 vt=0.3 dvt=0 dvc=0
 * the code as a vector for the control section's messages
 .csparam code={code}
 

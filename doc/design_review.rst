@@ -91,3 +91,53 @@ run by ``signoff`` at the typical, slow and fast corners.
      - high
      - W cut to 14 clocks and the boost to 4: 0.5 + 0.25 + 5 × 1.75 + 1.5 us plus synchronisation.
      - Icarus bench: band change in power-down with the comparator's final high delayed to the end of its wait: 11.00 us from the synchronised en.
+   * - R3-1
+     - Gear with a 0.5 ns ceiling damps the bench coil's tank to Q 21.6 instead of 29.4 and runs it 3% low, so every highest-band code and amplitude came from a lossier tank than the coil.
+     - high
+     - Each transistor bench's method and ceiling from a tank-only bench with a 10 ps reference: trap at 0.25 ns for tune and pnoise, trap at 0.4 ns for the whole-circuit benches. Project rows tank_q_tune, tank_f_tune, tank_q_whole and tank_q_pnoise hold them.
+     - @TANK@
+   * - R3-2
+     - det_transfer fed the detector from a stand-in bias, so the real trip was about 0.64 Vpp, not 0.534.
+     - high
+     - det_transfer takes its bias from cumlo_bias; the threshold resistors cut from 0.5/8 to 0.5/6.8 um each.
+     - det_transfer (design bench): trip 0.545, 0.579 and 0.496 Vpp at typical, slow and fast, the same at 40 and 105 MHz. det_offset (design bench), typical, five mismatch samples: 0.533 to 0.561 Vpp. @CODES@
+   * - R3-3
+     - One code step spans the amplitude window in the highest band (codes 6 to 9).
+     - high
+     - The tail unit is stepped by every band bit with binary weights (14 uA base, +3.5, +7 and +14 uA for band[1], band[2] and band[3] into the tail reference), 1.75 uA a unit in bands 0 and 1, 0.44 uA more a band pair.
+     - @SWEEP@
+   * - R3-6
+     - The search bench read the core's current by device name, which an extracted netlist renumbers.
+     - high
+     - The core on its own supply pin vddc; every bench reads i(vddc).
+     - @VDDC@ The run with the extracted core comes with the drawn core (a later issue).
+   * - R3-7
+     - .noise ran on the operating point left by the transient (va = vb = 5.5 V).
+     - high
+     - A fresh operating point, checked (va, vb within 10 mV of 0); F as the noise current of every device into a noiseless differential short, over 4kT/Rp of the code-0 .ac of the same deck.
+     - @PNOISE@
+   * - R3-8
+     - CI took 85 minutes, mostly whole-circuit searches at slow.
+     - high
+     - KLU (with rshunt, see the design notes) in every transient bench but pnoise; the search bench changes band once the lowest band is locked for 1 us and stops 1 us after the second lock; tune runs start near their final amplitude; the bank fault runs the tune bench only; a bench table in the design notes.
+     - @CITIME@
+   * - R3-9
+     - After a last trial that read low, the result regrew from a decayed tank and the lock came at 12.01 us at slow.
+     - high
+     - Code 31 for two clocks after such a trial, then the result; a last trial that read high raises ready at once.
+     - Icarus bench: both endings, 88 clocks at most from the search's start, 11.5 us from the synchronised en for a band changed in power-down. @FUNCTION@
+   * - R3-10
+     - After a restore, ready rose 1.1 us after en with the tank at 1 to 2% of its final amplitude.
+     - high
+     - ready waits for the synchronised comparator, with a time-out of 26 clocks that raises it with amp_ok low.
+     - Icarus bench: restore with the comparator never high (ready 30 clocks after the synchronised en) and late (24 clocks). @WAKE@
+   * - R3-11
+     - The tuning curve is nearly a step; no row limits it.
+     - medium
+     - Kvco over vtune recorded in every swept band by make sweep and in the datasheet; spreading the varactor's transition over the tuning range is later work.
+     - @KVCO@
+   * - R3-12
+     - The varactor's well through 26 kohm of rppd puts its noise on the capacitance, about −106 dBc/Hz at 100 kHz at mid-tuning.
+     - medium
+     - The well straight on vddc; pnoise adds an FM term from the noise on vtune and vddc times each node's Kvco, at vtune 0.3 V and at mid-tuning in the highest band.
+     - @FM@

@@ -22,10 +22,12 @@ for k in range(5):
         {'d':'g%d'%k,'g':'s%d'%k,'s':'vddc','b':'vddc'}, 'off: tail gate to vddc' if k == 0 else None)
     cw('Cw_n%d'%k, x + 300, 0, 'n%d'%k, 'vss', '%df' % (5 * u))
 for side, x in (('va', 0), ('vb', 300)):
-    dev('rfpmos','Mv%s'%side[1], x, 300, 'l=1u w=5u ng=1 m=408 rfmode=1 model=sg13_hv_pmos spiceprefix=X',
+    dev('rfpmos','Mv%s'%side[1], x, 300, 'l=1u w=5u ng=1 m=408 rfmode=\\{varactor_rf\\} model=sg13_hv_pmos spiceprefix=X',
         {'d':'vtune','g':side,'s':'vtune','b':'vddc'},
-        'i-mos varactor: 2040u x 1u, 2.8 to 9.5 pF; short L keeps channel loss low mid-tuning; rfmode=1: the kit non-quasi-static model, so the channel loss is simulated (Q 18 a unit at 92 MHz at vtune 1.33 V); ng=1 units keep gate and well loss low; well straight on vddc, since a resistor feed puts its noise on the well, which moves C a fifth as much as vtune' if side == 'va' else None)
+        'i-mos varactor: 2040u x 1u, 2.8 to 9.5 pF; short L keeps channel loss low mid-tuning; rfmode from varactor_rf: 0, the quasi-static model, in every bench but midtune, which sets 1, the kit non-quasi-static model, so that the channel loss near the inversion edge is simulated (Q 18 a unit at 92 MHz at vtune 1.33 V; it doubles the run time in band 0); ng=1 units keep gate and well loss low; well straight on vddc, since a resistor feed puts its noise on the well, which moves C a fifth as much as vtune' if side == 'va' else None)
 cw('Cw_va', 1200, 300, 'va', 'vss', '50f')
 cw('Cw_vb', 1400, 300, 'vb', 'vss', '50f')
+# the varactors' model: a global parameter in the netlist's header, which a bench may set after it
+out.append('C {devices/code_shown.sym} 1200 600 0 0 {name=s1 only_toplevel=false place=header value=".param varactor_rf=0"}')
 write('cumlo_core.sch', 'cumlo_core.py')
 symbol('cumlo_core.sym', ports)

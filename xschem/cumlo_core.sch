@@ -204,13 +204,13 @@ C {lab_pin.sym} 1770 -450 0 1 {name=l128 lab=vddc}
 C {capa.sym} 1900 0 0 0 {name=Cw_n4 m=1 value=80f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1900 -30 0 1 {name=l129 lab=n4}
 C {lab_pin.sym} 1900 30 0 1 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_hv_rf_pmos.sym} 0 300 0 0 {name=Mva l=1u w=5u ng=1 m=408 rfmode=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_rf_pmos.sym} 0 300 0 0 {name=Mva l=1u w=5u ng=1 m=408 rfmode=\{varactor_rf\} model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l131 lab=vtune}
 C {lab_pin.sym} -20 300 0 0 {name=l132 lab=va}
 C {lab_pin.sym} 20 270 0 1 {name=l133 lab=vtune}
 C {lab_pin.sym} 20 300 0 1 {name=l134 lab=vddc}
-T {i-mos varactor: 2040u x 1u, 2.8 to 9.5 pF; short L keeps channel loss low mid-tuning; rfmode=1: the kit non-quasi-static model, so the channel loss is simulated (Q 18 a unit at 92 MHz at vtune 1.33 V); ng=1 units keep gate and well loss low; well straight on vddc, since a resistor feed puts its noise on the well, which moves C a fifth as much as vtune} 45 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_rf_pmos.sym} 300 300 0 0 {name=Mvb l=1u w=5u ng=1 m=408 rfmode=1 model=sg13_hv_pmos spiceprefix=X}
+T {i-mos varactor: 2040u x 1u, 2.8 to 9.5 pF; short L keeps channel loss low mid-tuning; rfmode from varactor_rf: 0, the quasi-static model, in every bench but midtune, which sets 1, the kit non-quasi-static model, so that the channel loss near the inversion edge is simulated (Q 18 a unit at 92 MHz at vtune 1.33 V; it doubles the run time in band 0); ng=1 units keep gate and well loss low; well straight on vddc, since a resistor feed puts its noise on the well, which moves C a fifth as much as vtune} 45 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_rf_pmos.sym} 300 300 0 0 {name=Mvb l=1u w=5u ng=1 m=408 rfmode=\{varactor_rf\} model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 330 0 1 {name=l135 lab=vtune}
 C {lab_pin.sym} 280 300 0 0 {name=l136 lab=vb}
 C {lab_pin.sym} 320 270 0 1 {name=l137 lab=vtune}
@@ -221,3 +221,4 @@ C {lab_pin.sym} 1200 330 0 1 {name=l140 lab=vss}
 C {capa.sym} 1400 300 0 0 {name=Cw_vb m=1 value=50f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1400 270 0 1 {name=l141 lab=vb}
 C {lab_pin.sym} 1400 330 0 1 {name=l142 lab=vss}
+C {devices/code_shown.sym} 1200 600 0 0 {name=s1 only_toplevel=false place=header value=".param varactor_rf=0"}

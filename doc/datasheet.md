@@ -29,14 +29,23 @@ layout yet, and none from the model, which does not exist yet.
 
 ## Operation
 
-At each rise of en the search logic applies code 31 for 4 clocks (0.5 us), so the oscillator starts
-fast from the 1 mV left by noise. If the kept code was found in the present band and no request is
-pending, the logic restores it and raises ready 4 clocks later without waiting for the comparator;
-amp_ok then tells whether the restored amplitude is still above the threshold (vtune may have moved
-since the search). Otherwise it searches: a 250 ns precharge of the bank's off drains, then five
-trials of 14 clocks, MSB first, each starting with a detector reset, and the result is held until
-amp_ok rises or 12 clocks pass. A band change or a rising req while en is high starts a search too.
-en low clears ready and the search at once, with no clock edge needed.
+At each rise of en the search logic applies code 31 for 4 clocks (0.5 us) with the detector held in
+reset, so the oscillator starts fast from the 1 mV left by noise. If the kept code was found in the
+present band and no request is pending, the logic restores it and raises ready once the synchronised
+comparator reads the amplitude above the threshold, or after 26 clocks with amp_ok low, so that the
+receiver can pulse req (vtune may have moved since the search). Otherwise it searches: a 250 ns
+precharge of the bank's off drains, then five trials of 14 clocks, MSB first, each starting with a
+detector reset. A last trial that reads high is the result, and ready rises at once; after a last
+trial that reads low, code 31 is applied for two clocks, then the next code up, so that the amplitude
+falls onto the result from above, and ready rises when amp_ok does or after 14 clocks. A band change
+or a rising req while en is high starts a search too; req must stay high for at least two clock
+periods. en low clears ready and the search at once, with no clock edge needed.
+
+The tail current of every segment unit is stepped by the band: 1.75 uA in bands 0 and 1, and each band
+bit adds its binary weight (0.44 uA a band pair, 4.8 uA in bands 14 and 15), so that the code found
+at either tuning end lies in 12 to 28 in every band. The varactor's channel loss near the inversion
+edge is simulated in the midtune bench with the kit's non-quasi-static model (netlist parameter
+varactor_rf = 1); every other bench uses the quasi-static model.
 
 ## Characteristics
 

@@ -73,8 +73,10 @@ the output stage.
 
 ## Detector offset
 The first sizes gave 3.5 mV sigma, mostly from small I0 sources. Fix: four units in series for each
-I0 and a larger pair, 1.85 mV sigma (30 seeds at 0.5 uA). It is still about twice the offset share of
-the amplitude window.
+I0 and a larger pair, 1.85 mV sigma (30 seeds at 0.5 uA, a stand-in bias of that time). With the
+threshold from cumlo_bias (R3-2), det_offset at typical over five mismatch samples trips at 0.533 to
+0.561 Vpp, a sigma of 0.011 Vpp (2% of the trip), still about twice the offset share of the amplitude
+window; the searched amplitudes with their samples stay inside it (search, CI).
 
 ## Buffer common mode
 A 10 um first follower put the output common mode at 1.69 V. Fix: 20 um, and L of 0.4 um on the
@@ -156,3 +158,19 @@ cumlo_bias, and the four threshold resistors went from 0.5/8 um to 0.5/6.8 um ea
 (det_transfer, schematic): 0.545 Vpp typical, 0.579 slow, 0.496 fast, the same at 40 and 105 MHz.
 I0 is copied from iref, so I0·R follows the rppd corner (about ±8%); the plan's window budget carries
 that spread, and the searched amplitudes stay inside 0.45 to 0.75 Vpp with it.
+
+## Varactor channel loss at mid-tuning
+The quasi-static model leaves out the loss of the varactor's channel, which is largest near the
+inversion edge (second review, case 1). A first bound from that model (gds at Vds = 0 of one 5/1 um
+unit at vtune 1.333 V, R_eff = R_ch / 12 in series with its capacitance, 2.05 kohm a side across the
+tank, or 4.03 kohm with only the charge to source and drain) stopped band 0's oscillation at code 31
+or left it at 0.339 Vpp (midtune, typical, tail unit 1.66 uA). The kit's non-quasi-static model
+(rfmode=1) simulates the loss instead: one unit's Q at 92.7 MHz falls to 17.9 at 1.333 V and the loss
+conductance peaks at 1.35 to 1.37 V (0.52 uS a unit, 4.7 kohm a side small-signal), against a Q of
+1,680 with the quasi-static model. With it, the search in band 0 at vtune 1.333 V needed code 31 for
+0.581 Vpp (midtune, typical), with no margin. Fix: the tail base current from 12 to 14 uA (unit 1.75
+uA in bands 0 and 1), and the midtune bench at 1.36 V on the non-quasi-static model: codes 29, 27 and
+29 and 0.605, 0.629 and 0.517 Vpp at typical, slow and fast (midtune). The non-quasi-static model
+doubled the run time of band 0 (a 10 us run at vtune 0.3 V: 150 s against more than 330 s), and a
+whole search bench on it ran past 25 CPU minutes, so the core's netlist selects the model with a
+parameter, varactor_rf, 0 in its header, and only the midtune bench sets 1.
