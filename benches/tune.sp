@@ -82,7 +82,7 @@ set num_threads=1
 * each band at the code the sweep found at vtune 3.0 V (make sweep, typical, schematic: bands 0 to 4, 7,
 * 8 and 15; the others from their neighbours), the larger of its two ends, so both ends oscillate
 let codes = vector(16)
-compose codes values 19 22 20 22 21 21 22 22 20 20 20 20 20 20 20 20
+compose codes values 17 20 18 20 19 19 20 20 19 19 19 19 19 19 19 19
 let flo = vector(16)
 let fhi = vector(16)
 let fail = 0

@@ -174,3 +174,14 @@ uA in bands 0 and 1), and the midtune bench at 1.36 V on the non-quasi-static mo
 doubled the run time of band 0 (a 10 us run at vtune 0.3 V: 150 s against more than 330 s), and a
 whole search bench on it ran past 25 CPU minutes, so the core's netlist selects the model with a
 parameter, varactor_rf, 0 in its header, and only the midtune bench sets 1.
+
+## Restore reads the trip edge (open)
+After a wake with the kept code, ready came at the 26-clock time-out with amp_ok low at fast (wake,
+fast): the tank settles in 2.46 us at 0.497 Vpp, on the trip (0.496 Vpp in det_transfer, fast). At
+typical and slow ready follows the comparator, 3.14 and 2.89 us after en, against settling in 2.10
+and 1.95 us (wake). The kept code came from a search that ended after a landing: the result was read
+while the peak detector still held the amplitude decaying from code 31, so its own steady amplitude
+can sit at the trip rather than above it. The sequence is as specified (ready with amp_ok low, so that
+the receiver pulses req), but at fast a restore then asks for a new search. Not fixed here: a reading
+of the result after its amplitude has settled, and one code up if it reads low, needs clocks that the
+12 us search does not have at slow.
