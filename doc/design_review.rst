@@ -40,17 +40,17 @@ run by ``signoff`` at the typical, slow and fast corners.
      - At 85 C the kept code's loop gain is near 1, and after a 2 us sleep the tank holds only microvolts, so a noiseless restart never starts.
      - high
      - Code 31 for 4 clocks at each rise of en, then the kept code; the bench injects the 1 mV imbalance by a current pulse at the enable edge. The bias was also made to settle within about 0.5 us of a wake (design notes).
-     - wake: settles in 1.76 us (typical), 1.74 us (slow), 1.86 us (fast) against 4 us.. The 50 us sleep case is not run yet (listed).
+     - wake, schematic: settles in 2.10 us (typical), 1.95 us (slow), 2.46 us (fast) after a 2 us sleep, against 4 us; the row wake_long_sleep runs the same bench after a 50 us sleep: 2.48 us at fast. @CIWAKE@
    * - DR-6
      - At gm/Id 15 the pair does not switch fully, the code step grows and the lowest band at MIM +10% needs more than code 31.
      - high
      - Pair units at gm/Id about 20 at typical (10 um/0.45 um a finger, 2 uA), unit tail 4 uA for bands 0-7 and 6 uA (measured 4.4 and 6.4) for 8-15.
-     - search: codes found 19 (lowest band) and 8 (highest) at typical, 20 and 8 at slow, 17 and 8 at fast.. gm/Id 20 is met at typical only; at 85 C it is near 13, not yet fixed.
+     - search: codes found 20 (lowest band) and 13 (highest) at typical, 22 and 13 at slow, 17 and 12 at fast, with the tail unit stepped by band (R3-3). gm/Id 20 is met at typical only; at 85 C it is near 13, not yet fixed.
    * - DR-7
      - The final code was applied only after 11 us, so settling and the synchroniser took the search to 12.4 us.
      - high
      - Trials start right after a 0.25 us precharge; the result is held until the synchronised comparator reads high, at most 12 clocks, then ready. W is 14 clocks (second review, case 5).
-     - search: each trial's code and comparator reading printed; lock in 10.26 us at typical and 10.14 us at fast, 12.01 us at slow against 12 us (missed, listed). Icarus bench: 11.00 us worst case from the synchronised en for a band changed in power-down.
+     - search: each trial's code and comparator reading printed; lock in 11.01, 10.89 and 11.25 us at typical, slow and fast against 12 us (see R3-9). Icarus bench: 11.50 us worst case from the synchronised en for a band changed in power-down, with the landing of R3-9.
    * - DR-8
      - Drains biased to vdd through resistors take over 10 us to charge, resistors to vdd draw current in sleep, and a large bit kicks the tank's common mode.
      - high
@@ -65,22 +65,22 @@ run by ``signoff`` at the typical, slow and fast corners.
      - Phase noise had no noise-factor budget.
      - low (stretch)
      - Budget F ≤ 2.2 with a filtered tail gate and long-L tails.
-     - pnoise, typical: F 392, Psig 3.2 uW, Q 29.3, −94.6 dBc/Hz at 100 kHz (labelled Leeson estimate; −95.1 slow, −93.2 fast). The noise factor moved from 53 to 392 between runs at reltol 1e-4 and 1e-3, so the .noise figure is not yet trustworthy. The .noise at the operating point is dominated by the off segments' pair devices, whose sources float at 0 V; not yet resolved.
+     - Superseded by R3-7: pnoise now runs .noise on a fresh operating point; see R3-7 and R3-12 for its figures.
    * - R2-1
      - The varactor's 2 um channel is lossy near the inversion edge, so the highest band can stop near 95 MHz at mid-tuning vtune.
      - high
      - Channel shortened to 1 um (loss falls as L²), capacitance budget redone (Cmin 2.8 pF a side).
-     - Not yet shown: the quasi-static model omits the channel loss, and the mid-tuning amplitude row with a channel-resistance model is listed as not built.
+     - midtune (project row midtune_amplitude): band 0 searched at vtune 1.36 V, where the loss peaks, with the varactors on the kit's non-quasi-static model: code 29 and 0.605 Vpp at typical, 27 and 0.629 Vpp at slow, 29 and 0.517 Vpp at fast. @CIMID@ A bound from the quasi-static model had stopped the oscillation (design notes).
    * - R2-2
      - Amplitude leaves the window when vtune moves after the search.
      - medium
      - A req input: a rising edge starts a new search in the present band.
-     - Icarus bench: req starts a search. The retune bench (search at one end, move, req, check the window) is listed as not built.
+     - Icarus bench: req starts a search. retune (project row retune_search), typical: band 0 searched at vtune 3.0 V, code 17 at 0.561 Vpp; moved to 0.3 V it reads 0.865 Vpp, out of the window; after req, code 13 at 0.588 Vpp. @CIRET@
    * - R2-3
      - After a retune and a sleep, ready never rises, or rises falsely on the boost's reading.
      - high
-     - A restored code raises ready a fixed 4 clocks after the boost without waiting for the comparator; amp_ok brings the comparator's state out.
-     - Icarus bench: restore with the comparator held low, ready exactly 4 clocks after the boost.
+     - First a restored code raised ready a fixed 4 clocks after the boost; R3-10 replaced that with a wait for the comparator and a 26-clock time-out. The detector is held in reset through the boost and one clock into the kept code, so the boost's reading is never taken; amp_ok brings the comparator's state out.
+     - Icarus bench: restore with the comparator never high, ready 30 clocks after the synchronised en; see R3-10 for the wake bench.
    * - R2-4
      - If clk stops as en falls, the logic never sees the power-down.
      - high
@@ -95,49 +95,49 @@ run by ``signoff`` at the typical, slow and fast corners.
      - Gear with a 0.5 ns ceiling damps the bench coil's tank to Q 21.6 instead of 29.4 and runs it 3% low, so every highest-band code and amplitude came from a lossier tank than the coil.
      - high
      - Each transistor bench's method and ceiling from a tank-only bench with a 10 ps reference: trap at 0.25 ns for tune and pnoise, trap at 0.4 ns for the whole-circuit benches. Project rows tank_q_tune, tank_f_tune, tank_q_whole and tank_q_pnoise hold them.
-     - @TANK@
+     - tank (typical): against the 10 ps reference (Q 29.06, 104.94 MHz), Q +0.19% and frequency −0.22% under the tune and pnoise settings, Q +2.27% and frequency −0.57% under the whole-circuit settings, at 105 MHz; all within 0.08% at 38 MHz. @CITANK@ The highest band's search, rerun: code 13 at 0.588 Vpp (search, typical).
    * - R3-2
      - det_transfer fed the detector from a stand-in bias, so the real trip was about 0.64 Vpp, not 0.534.
      - high
      - det_transfer takes its bias from cumlo_bias; the threshold resistors cut from 0.5/8 to 0.5/6.8 um each.
-     - det_transfer (design bench): trip 0.545, 0.579 and 0.496 Vpp at typical, slow and fast, the same at 40 and 105 MHz. det_offset (design bench), typical, five mismatch samples: 0.533 to 0.561 Vpp. @CODES@
+     - det_transfer (design bench): trip 0.545, 0.579 and 0.496 Vpp at typical, slow and fast, the same at 40 and 105 MHz. det_offset (design bench), typical, five mismatch samples: 0.533 to 0.561 Vpp. search, no mismatch: codes 20 and 13 (lowest and highest band) at 0.577 and 0.588 Vpp at typical, 22 and 13 at 0.611 and 0.599 Vpp at slow, 17 and 12 at 0.497 and 0.506 Vpp at fast; every trial's code and reading printed.
    * - R3-3
      - One code step spans the amplitude window in the highest band (codes 6 to 9).
      - high
      - The tail unit is stepped by every band bit with binary weights (14 uA base, +3.5, +7 and +14 uA for band[1], band[2] and band[3] into the tail reference), 1.75 uA a unit in bands 0 and 1, 0.44 uA more a band pair.
-     - @SWEEP@
+     - make sweep (results/sweep_typical.csv, _slow, _fast, schematic): the codes found at vtune 0.3 and 3.0 V lie in 13 to 21 in bands 0-4, 7, 8 and 15 at all three corners (band 0: 13 and 17; band 15: 18 and 19 at typical), 0.540 to 0.596 Vpp at the found code; the amplitude at iref ±10% is in the same files. @CIAMP@
    * - R3-6
      - The search bench read the core's current by device name, which an extracted netlist renumbers.
      - high
      - The core on its own supply pin vddc; every bench reads i(vddc).
-     - @VDDC@ The run with the extracted core comes with the drawn core (a later issue).
+     - search: the core's current from i(vddc), 104.9 uA (lowest band) and 25.2 uA (highest), 24.1% (typical); 113.3 and 24.8 uA at slow, 90.7 and 23.7 uA at fast. The run with the extracted core comes with the drawn core (a later issue).
    * - R3-7
      - .noise ran on the operating point left by the transient (va = vb = 5.5 V).
      - high
      - A fresh operating point, checked (va, vb within 10 mV of 0); F as the noise current of every device into a noiseless differential short, over 4kT/Rp of the code-0 .ac of the same deck.
-     - @PNOISE@
+     - pnoise, typical, code 13 (the searched code): F 2.74, Q 29.3, Rp 14.4 kohm, −115.8 dBc/Hz at 100 kHz (labelled estimate); largest contributors the coil's loss resistance rcp (27%) and the pairs of segments 3 and 2 (37% and 19%). @CIPN@
    * - R3-8
      - CI took 85 minutes, mostly whole-circuit searches at slow.
      - high
      - KLU (with rshunt, see the design notes) in every transient bench but pnoise; the search bench changes band once the lowest band is locked for 1 us and stops 1 us after the second lock; tune runs start near their final amplitude; the bank fault runs the tune bench only; a bench table in the design notes.
-     - @CITIME@
+     - @CITIME2@
    * - R3-9
      - After a last trial that read low, the result regrew from a decayed tank and the lock came at 12.01 us at slow.
      - high
      - Code 31 for two clocks after such a trial, then the result; a last trial that read high raises ready at once.
-     - Icarus bench: both endings, 88 clocks at most from the search's start, 11.5 us from the synchronised en for a band changed in power-down. @FUNCTION@
+     - Icarus bench: both endings, 88 clocks at most from the search's start, 11.5 us from the synchronised en for a band changed in power-down. search: ready with amp_ok high 11.01, 10.89 and 11.25 us after the band change at typical, slow and fast (no mismatch); slow ended on a last trial that read high, typical and fast after a landing. @CIFN@
    * - R3-10
      - After a restore, ready rose 1.1 us after en with the tank at 1 to 2% of its final amplitude.
      - high
      - ready waits for the synchronised comparator, with a time-out of 26 clocks that raises it with amp_ok low.
-     - Icarus bench: restore with the comparator never high (ready 30 clocks after the synchronised en) and late (24 clocks). @WAKE@
+     - Icarus bench: restore with the comparator never high (ready 30 clocks after the synchronised en) and late (24 clocks). wake: ready 3.14 us (typical) and 2.89 us (slow) after en, with amp_ok high, against settling in 2.10 and 1.95 us. At fast ready came at the time-out, 3.89 us, with amp_ok low, the amplitude settling in 2.46 us on the trip (listed as open; design notes, 'Restore reads the trip edge').
    * - R3-11
      - The tuning curve is nearly a step; no row limits it.
      - medium
      - Kvco over vtune recorded in every swept band by make sweep and in the datasheet; spreading the varactor's transition over the tuning range is later work.
-     - @KVCO@
+     - make sweep: the largest Kvco between the 0.3 V steps of the curve at the found code, 93.7 MHz/V in band 0 falling to 8.2 MHz/V in band 15 (typical; 95.4 to 7.2 slow, 88.8 to 9.2 fast); results/sweep_*.csv hold the curves.
    * - R3-12
      - The varactor's well through 26 kohm of rppd puts its noise on the capacitance, about −106 dBc/Hz at 100 kHz at mid-tuning.
      - medium
      - The well straight on vddc; pnoise adds an FM term from the noise on vtune and vddc times each node's Kvco, at vtune 0.3 V and at mid-tuning in the highest band.
-     - @FM@
+     - pnoise, typical: at vtune 0.3 V Kvco is −0.02 MHz/V and both FM terms lie below −184 dBc/Hz; at mid-tuning (1.336 V) Kvco is −186 MHz/V, the vtune term −105.4 dBc/Hz from the bench's 1 kohm source (4.07 nV/√Hz), the vddc term −154.1 dBc/Hz, −105.0 dBc/Hz in all (l100k_mid_dbc, printed beside the row's figure).
