@@ -42,7 +42,7 @@ sweep: all
 
 startup: all
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
-	signoff sim signoff/cumlo.toml wake --corner $(CORNER) --samples 0 --at en_edge=$(EN_EDGE) --out build/startup_$(CORNER)
+	signoff sim signoff/cumlo.toml wake --corner $(CORNER) --samples 0 --at en_edge=$(EN_EDGE) --at tsleep=2u --out build/startup_$(CORNER)
 	run=$$(ls -d build/startup_$(CORNER)/spec/wake/*/ | head -1); \
 	  python3 scripts/plot.py wake $$run/wake.dat doc/wake_$(CORNER).png "schematic, wake bench, $(CORNER)" $$(cat $$run/t_wake.txt)
 

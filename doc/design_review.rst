@@ -40,7 +40,7 @@ run by ``signoff`` at the typical, slow and fast corners.
      - At 85 C the kept code's loop gain is near 1, and after a 2 us sleep the tank holds only microvolts, so a noiseless restart never starts.
      - high
      - Code 31 for 4 clocks at each rise of en, then the kept code; the bench injects the 1 mV imbalance by a current pulse at the enable edge. The bias was also made to settle within about 0.5 us of a wake (design notes).
-     - wake, schematic: settles in 2.10 us (typical), 1.95 us (slow), 2.46 us (fast) after a 2 us sleep, against 4 us; the row wake_long_sleep runs the same bench after a 50 us sleep: 2.48 us at fast. @CIWAKE@
+     - wake, schematic: settles in 2.10 us (typical), 1.95 us (slow), 2.46 us (fast) after a 2 us sleep, against 4 us; the row wake_long_sleep runs the same bench after a 50 us sleep: 2.48 us at fast. CI: startup 2.46 us and wake_long_sleep 2.48 us worst (fast).
    * - DR-6
      - At gm/Id 15 the pair does not switch fully, the code step grows and the lowest band at MIM +10% needs more than code 31.
      - high
@@ -70,12 +70,12 @@ run by ``signoff`` at the typical, slow and fast corners.
      - The varactor's 2 um channel is lossy near the inversion edge, so the highest band can stop near 95 MHz at mid-tuning vtune.
      - high
      - Channel shortened to 1 um (loss falls as L²), capacitance budget redone (Cmin 2.8 pF a side).
-     - midtune (project row midtune_amplitude): band 0 searched at vtune 1.36 V, where the loss peaks, with the varactors on the kit's non-quasi-static model: code 29 and 0.605 Vpp at typical, 27 and 0.629 Vpp at slow, 29 and 0.517 Vpp at fast. @CIMID@ A bound from the quasi-static model had stopped the oscillation (design notes).
+     - midtune (project row midtune_amplitude): band 0 searched at vtune 1.36 V, where the loss peaks, with the varactors on the kit's non-quasi-static model: code 29 and 0.605 Vpp at typical, 27 and 0.629 Vpp at slow, 29 and 0.517 Vpp at fast. CI: the same figures. A bound from the quasi-static model had stopped the oscillation (design notes).
    * - R2-2
      - Amplitude leaves the window when vtune moves after the search.
      - medium
      - A req input: a rising edge starts a new search in the present band.
-     - Icarus bench: req starts a search. retune (project row retune_search), typical: band 0 searched at vtune 3.0 V, code 17 at 0.561 Vpp; moved to 0.3 V it reads 0.865 Vpp, out of the window; after req, code 13 at 0.588 Vpp. @CIRET@
+     - Icarus bench: req starts a search. retune (project row retune_search), typical: band 0 searched at vtune 3.0 V, code 17 at 0.561 Vpp; moved to 0.3 V it reads 0.865 Vpp, out of the window; after req, code 13 at 0.588 Vpp. CI: 0.588, 0.599 and 0.506 Vpp at typical, slow and fast.
    * - R2-3
      - After a retune and a sleep, ready never rises, or rises falsely on the boost's reading.
      - high
@@ -95,7 +95,7 @@ run by ``signoff`` at the typical, slow and fast corners.
      - Gear with a 0.5 ns ceiling damps the bench coil's tank to Q 21.6 instead of 29.4 and runs it 3% low, so every highest-band code and amplitude came from a lossier tank than the coil.
      - high
      - Each transistor bench's method and ceiling from a tank-only bench with a 10 ps reference: trap at 0.25 ns for tune and pnoise, trap at 0.4 ns for the whole-circuit benches. Project rows tank_q_tune, tank_f_tune, tank_q_whole and tank_q_pnoise hold them.
-     - tank (typical): against the 10 ps reference (Q 29.06, 104.94 MHz), Q +0.19% and frequency −0.22% under the tune and pnoise settings, Q +2.27% and frequency −0.57% under the whole-circuit settings, at 105 MHz; all within 0.08% at 38 MHz. @CITANK@ The highest band's search, rerun: code 13 at 0.588 Vpp (search, typical).
+     - tank (typical): against the 10 ps reference (Q 29.06, 104.94 MHz), Q +0.19% and frequency −0.22% under the tune and pnoise settings, Q +2.27% and frequency −0.57% under the whole-circuit settings, at 105 MHz; all within 0.08% at 38 MHz. CI (clean clone, 25 December 2026): the four tank rows met at three corners, Q within +2.27% and frequency within −0.25%. The highest band's search, rerun: code 13 at 0.588 Vpp (search, typical).
    * - R3-2
      - det_transfer fed the detector from a stand-in bias, so the real trip was about 0.64 Vpp, not 0.534.
      - high
@@ -105,7 +105,7 @@ run by ``signoff`` at the typical, slow and fast corners.
      - One code step spans the amplitude window in the highest band (codes 6 to 9).
      - high
      - The tail unit is stepped by every band bit with binary weights (14 uA base, +3.5, +7 and +14 uA for band[1], band[2] and band[3] into the tail reference), 1.75 uA a unit in bands 0 and 1, 0.44 uA more a band pair.
-     - make sweep (results/sweep_typical.csv, _slow, _fast, schematic): the codes found at vtune 0.3 and 3.0 V lie in 13 to 21 in bands 0-4, 7, 8 and 15 at all three corners (band 0: 13 and 17; band 15: 18 and 19 at typical), 0.540 to 0.596 Vpp at the found code; the amplitude at iref ±10% is in the same files. @CIAMP@
+     - make sweep (results/sweep_typical.csv, _slow, _fast, schematic): the codes found at vtune 0.3 and 3.0 V lie in 13 to 21 in bands 0-4, 7, 8 and 15 at all three corners (band 0: 13 and 17; band 15: 18 and 19 at typical), 0.540 to 0.596 Vpp at the found code; the amplitude at iref ±10% is in the same files. CI: amplitude_low_band 0.485 to 0.628 Vpp and amplitude_high_band 0.499 to 0.619 Vpp over the nominal runs and five mismatch samples at each of three corners (worst: fast, samples 3 and 5).
    * - R3-6
      - The search bench read the core's current by device name, which an extracted netlist renumbers.
      - high
@@ -115,17 +115,17 @@ run by ``signoff`` at the typical, slow and fast corners.
      - .noise ran on the operating point left by the transient (va = vb = 5.5 V).
      - high
      - A fresh operating point, checked (va, vb within 10 mV of 0); F as the noise current of every device into a noiseless differential short, over 4kT/Rp of the code-0 .ac of the same deck.
-     - pnoise, typical, code 13 (the searched code): F 2.74, Q 29.3, Rp 14.4 kohm, −115.8 dBc/Hz at 100 kHz (labelled estimate); largest contributors the coil's loss resistance rcp (27%) and the pairs of segments 3 and 2 (37% and 19%). @CIPN@
+     - pnoise, typical, code 13 (the searched code): F 2.74, Q 29.3, Rp 14.4 kohm, −115.8 dBc/Hz at 100 kHz (labelled estimate); largest contributors the coil's loss resistance rcp (27%) and the pairs of segments 3 and 2 (37% and 19%). CI: −115.8, −116.6 and −115.2 dBc/Hz at typical, slow and fast (F 2.74, 3.05, 2.56), contributors printed at each.
    * - R3-8
      - CI took 85 minutes, mostly whole-circuit searches at slow.
      - high
      - KLU (with rshunt, see the design notes) in every transient bench but pnoise; the search bench changes band once the lowest band is locked for 1 us and stops 1 us after the second lock; tune runs start near their final amplitude; the bank fault runs the tune bench only; a bench table in the design notes.
-     - @CITIME2@
+     - CI on a clean clone, 25 December 2026: the whole .ci/run in 1,674 s (27.9 minutes) on 8 cores; the bench table is in the design notes.
    * - R3-9
      - After a last trial that read low, the result regrew from a decayed tank and the lock came at 12.01 us at slow.
      - high
      - Code 31 for two clocks after such a trial, then the result; a last trial that read high raises ready at once.
-     - Icarus bench: both endings, 88 clocks at most from the search's start, 11.5 us from the synchronised en for a band changed in power-down. search: ready with amp_ok high 11.01, 10.89 and 11.25 us after the band change at typical, slow and fast (no mismatch); slow ended on a last trial that read high, typical and fast after a landing. @CIFN@
+     - Icarus bench: both endings, 88 clocks at most from the search's start, 11.5 us from the synchronised en for a band changed in power-down. search: ready with amp_ok high 11.01, 10.89 and 11.25 us after the band change at typical, slow and fast (no mismatch); slow ended on a last trial that read high, typical and fast after a landing. CI: function 11.25 us worst (fast), function_typical 11.01 us; 11.38 us in the worst mismatch sample (typical).
    * - R3-10
      - After a restore, ready rose 1.1 us after en with the tank at 1 to 2% of its final amplitude.
      - high

@@ -23,27 +23,32 @@ crosses a peak detector's threshold.
 
 ## Results
 
-Figures from the schematic (xschem leaf cells with estimated wire loads, kit models), simulated by
-`signoff sim` on 24 December 2026 with the benches named; none is from an extracted layout or from the
-model yet. Tune figures come from a run at reltol 1e-4; the others from runs at reltol 1e-3 and a 0.5 ns
-step, as CI runs them. "typ / slow / fast" are the three corners of the sign-off.
+Figures from the schematic (xschem leaf cells with estimated wire loads, kit models), from the whole
+`.ci/run` on a clean clone on 25 December 2026 (`signoff run`, benches named); none is from an
+extracted layout or from the model yet. "typ / slow / fast" are the three corners of the sign-off,
+without mismatch; rows with mismatch samples (five at each corner) give the worst sample too.
 
-| row | figure | limit | typ / slow / fast | source, run |
+| row | figure | limit | typ / slow / fast | worst, run |
 |---|---|---|---|---|
-| coverage_low | lowest frequency, band 15 at vtune 3.0 V | ≤ 40 MHz | 38.0 / 36.8 / 39.3 MHz | schematic, tune |
-| coverage_high | highest frequency, band 0 at vtune 0.3 V | ≥ 100 MHz | 108.3 / 108.1 / 107.6 MHz | schematic, tune |
-| band_overlap | least overlap of adjacent bands | ≥ 3% | 5.29 / 4.32 / 6.42% | schematic, tune |
-| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.666 / 0.669 / 0.621 Vpp (no mismatch) | schematic, search |
-| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.706 / 0.704 / 0.693 Vpp (no mismatch) | schematic, search |
-| function_typical, function | band change to ready with amplitude above threshold | ≤ 12 us | 10.26 / 12.01 (missed) / 10.14 us | schematic and RTL, search |
-| startup | wake with the kept code: within 10% and 0.5% of final | ≤ 4 us | 1.76 / 1.74 / 1.86 us | schematic and RTL, wake |
-| active_power | lowest band at the searched code | ≤ 8 mW | 2.09 mW (typical only) | schematic, search |
-| power_down | vdd and vddl, enable low | ≤ 1 uA | 17.4 uA in band 0, 1.92 uA in band 15 (fast only) | schematic and kit-cell logic, sleep |
-| current_scaling (stretch) | core current, highest band against lowest | ≤ 40% | 28.6 / 27.2 / 32.0% | schematic, search |
-| phase_noise (stretch) | labelled Leeson estimate at 100 kHz, highest band | ≤ −115 dBc/Hz | −94.6 / −95.1 / −93.2 dBc/Hz | schematic, pnoise (estimate) |
+| coverage_low | lowest frequency, band 15 at vtune 3.0 V | ≤ 40 MHz | 38.15 / 36.93 / 39.50 MHz | 39.50 fast, tune |
+| coverage_high | highest frequency, band 0 at vtune 0.3 V | ≥ 100 MHz | 108.52 / 108.61 / 108.18 MHz | 108.18 fast, tune |
+| band_overlap | least overlap of adjacent bands | ≥ 3% | 5.19 / 4.21 / 6.37% | 4.21 slow, tune |
+| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.577 / 0.611 / 0.497 Vpp | 0.485 to 0.628 over the samples, search |
+| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.588 / 0.599 / 0.506 Vpp | 0.499 to 0.619 over the samples, search |
+| function_typical, function | band change to ready with amplitude above threshold | ≤ 12 us | 11.01 / 10.89 / 11.25 us | 11.38 us in a typical mismatch sample (printed, the row judges the nominal runs), search |
+| startup | wake with the kept code after 2 us: within 10% and 0.5% of final | ≤ 4 us | 2.10 / 1.95 / 2.46 us | 2.46 fast, wake |
+| wake_long_sleep | the same after a 50 us sleep | ≤ 4 us | 2.12 / 1.95 / 2.48 us | 2.48 fast, wake |
+| active_power | lowest band at the searched code | ≤ 8 mW | 2.00 mW (typical only) | search |
+| retune_search | band 0 searched at 3.0 V, vtune moved to 0.3 V, req | 0.45 to 0.75 Vpp | 0.588 / 0.599 / 0.506 Vpp | retune |
+| midtune_amplitude | band 0 at vtune 1.36 V, varactor channel loss simulated | 0.45 to 0.75 Vpp | 0.605 / 0.629 / 0.517 Vpp | midtune |
+| tank_q_tune, tank_f_tune, tank_q_whole, tank_q_pnoise | the bench coil's Q and frequency under each bench's settings | ±3%, ±0.3% | Q +2.27% at most, f −0.25% at most | tank |
+| power_down | vdd and vddl, enable low | ≤ 1 uA | 17.5 uA in band 0, 1.97 uA in band 15 (fast only) | missed, sleep (next issue) |
+| current_scaling (stretch) | core current, highest band against lowest | ≤ 40% | 24.1 / 21.9 / 26.2% | search |
+| phase_noise (stretch) | labelled Leeson estimate at 100 kHz, highest band, vtune 0.3 V | ≤ −115 dBc/Hz | −115.8 / −116.6 / −115.2 dBc/Hz | pnoise (estimate); −105.0 dBc/Hz at mid-tuning, from the bench's 1 kohm on vtune |
 | model rows, logic and flow rows | | | not built yet | signoff/pending |
 
-Every unmet row, and every part not built yet, stands in signoff/pending with its reason.
+The last line of that run was `SIGNOFF OPEN`: every row that failed stands in signoff/pending with its
+reason, and so does every part not built yet. Only `SIGNOFF PASS` is signed off.
 
 ## Set-up and use
 

@@ -122,10 +122,13 @@ With one 2.65 uA tail unit for bands 0 to 3 (a step on band[2] and band[3] only)
 found codes 9 and 12 in band 0 at vtune 0.3 and 3.0 V and 15 and 17 in band 3: band 0 sits below the
 window of codes 12 to 28 in which one code step stays smaller than the amplitude window (R3-3), and
 bands 0 to 3 need currents that differ by a factor of two, more than one unit can cover with margin.
-Fix: every band bit adds its binary weight to the tail reference (12 uA base, +3.5, +7 and +14 uA for
-band[1], band[2] and band[3]), so the unit steps by about 0.44 uA a band pair, from 1.5 uA in bands 0
-and 1 (1.66 uA measured in the core) to 4.6 uA in bands 14 and 15. Sweep at typical, schematic:
-codes 15/19 (band 0), 19/22 (band 1), 18/20 (band 2), 20/22 (band 3) at vtune 0.3/3.0 V.
+Fix: every band bit adds its binary weight to the tail reference (12 uA base, +3.5, +7 and +14 uA
+for band[1], band[2] and band[3]), so the unit steps by about 0.44 uA a band pair, from 1.5 uA in bands
+0 and 1 (1.66 uA measured in the core). Sweep at typical, schematic: codes 15/19 (band 0), 19/22
+(band 1), 18/20 (band 2), 20/22 (band 3) at vtune 0.3/3.0 V. The mid-tuning row then needed code 31
+in band 0 (next note), and the base went to 14 uA (1.75 uA a unit in bands 0 and 1, 4.8 uA in bands
+14 and 15). make sweep at three corners (results/sweep_*.csv): codes 13 to 21 at both tuning ends of
+bands 0-4, 7, 8 and 15, 0.540 to 0.596 Vpp at the found code.
 
 ## KLU's operating point
 With KLU, the sweep's first run (band 0, code 16, vtune 0.3 V, typical) found no operating point:
@@ -185,3 +188,28 @@ can sit at the trip rather than above it. The sequence is as specified (ready wi
 the receiver pulses req), but at fast a restore then asks for a new search. Not fixed here: a reading
 of the result after its amplitude has settled, and one code up if it reads low, needs clocks that the
 12 us search does not have at slow.
+
+## Bench table and CI time
+The third review found CI at 85 minutes (R3-8). The table below is from the whole .ci/run on a clean
+clone on 25 December 2026 (8 cores, signoff running 8 ngspice runs at a time, one thread each), read
+from ngspice's own counts that every bench prints at its end (`rusage`): this ngspice build reports
+the run's elapsed time, not CPU time; with one thread a run and one run a core the two stand close.
+Timepoints are those of a run's last transient, the largest over the bench's runs.
+
+| bench | runs | simulated a run | timepoints | elapsed s, all runs | elapsed s, longest run |
+|---|---|---|---|---|---|
+| search | 18 (3 corners, nominal and 5 mismatch samples) | 21.5 to 24.5 us, stopped 1 us after the second lock | 68,469 | 5,214 | 307 |
+| wake | 6 (3 corners, 2 and 50 us sleep) | 21 and 69 us | 56,578 and 180,992 | 2,546 | 613 |
+| retune | 3 | about 22 us, stopped 1 us after the second lock | 67,432 | 838 | 285 |
+| midtune | 3 | 11.1 us, stopped 1 us after the lock | 62,897 | 600 | 278 |
+| tune | 3 | 32 runs of 0.75 us | 3,025 a run | 570 | 196 |
+| sleep | 1 (fast) | 2 runs of 2 us | 2,188 | 301 | 301 |
+| pnoise | 3 | 2 runs of 1.2 us, .op, .noise and .ac | (last analysis .ac) | 130 | 61 |
+| tank | 3 | short rings of the coil | 4,819 | 3.5 | 1.2 |
+
+The spec group took 1,486 s and the two faults 171 s (the bank fault reruns the tune bench only); the
+whole .ci/run took 1,674 s (27.9 minutes) against 5,124 s at the first landing. What it took: KLU with
+rshunt in every transient bench but pnoise, no idle time in the search bench (the band changes 1 us
+after the lowest band's lock and the run stops 1 us after the highest band's), tune runs started near
+their final amplitude (a 0.15·C/1 ns kick) and measured from 0.4 us, and the varactors' non-quasi-static
+model only in the midtune bench. The long sleep's 50 us at the 0.4 ns ceiling is the longest run.
