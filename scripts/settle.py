@@ -86,8 +86,9 @@ def main():
     parser.add_argument("--amp-tol", type=float, default=0.10)
     parser.add_argument("--freq-tol", type=float, default=0.005)
     parser.add_argument("--final", type=float, default=0.5e-6, help="final window, s")
-    parser.add_argument("--t1", type=float, help="end of the part of the record to use, s (default: its end)")
-    parser.add_argument("--t1-file", help="a file holding t1 in s, written by the bench")
+    end = parser.add_mutually_exclusive_group()
+    end.add_argument("--t1", type=float, help="end of the part of the record to use, s (default: its end)")
+    end.add_argument("--t1-file", help="a file holding t1 in s, written by the bench")
     parser.add_argument("--prefix", default="", help="put before each printed name")
     args = parser.parse_args()
     try:

@@ -1,10 +1,10 @@
 PIN = {
     'pmos': {'d': (20, 30), 'g': (-20, 0), 's': (20, -30), 'b': (20, 0)},
-    'rfpmos': {'d': (20, 30), 'g': (-20, 0), 's': (20, -30), 'b': (20, 0)},
     'nmos': {'d': (20, -30), 'g': (-20, 0), 's': (20, 30), 'b': (20, 0)},
     'cap': {'p': (0, -30), 'm': (0, 30)},
     'res': {'p': (0, -30), 'm': (0, 30)},
 }
+PIN['rfpmos'] = PIN['pmos']  # the kit's RF pMOS symbol has the pMOS's pins
 SYM = {'pmos': 'sg13g2_pr/sg13_hv_pmos.sym', 'rfpmos': 'sg13g2_pr/sg13_hv_rf_pmos.sym',
        'nmos': 'sg13g2_pr/sg13_hv_nmos.sym',
        'cap': 'sg13g2_pr/cap_cmim.sym', 'res': 'sg13g2_pr/rppd.sym'}
