@@ -213,3 +213,15 @@ rshunt in every transient bench but pnoise, no idle time in the search bench (th
 after the lowest band's lock and the run stops 1 us after the highest band's), tune runs started near
 their final amplitude (a 0.15·C/1 ns kick) and measured from 0.4 us, and the varactors' non-quasi-static
 model only in the midtune bench. The long sleep's 50 us at the 0.4 ns ceiling is the longest run.
+
+## Bench faults found in the runs
+- The search bench wrote its record after `linearize`, which fills the tran interval past the early
+  stop with zeros; the second settling read found no cycles in its final window. Fix: the record is
+  written at the simulator's own time points, which settle.py takes as they are.
+- The retune bench's req pulse was 0.1 us long, shorter than a clock period, and the synchroniser
+  missed it (typical): no second search. Fix: req high for 0.3 us.
+- signoff judged a row at {tsleep} only if the deck writes `{tsleep}` itself; the wake bench used it
+  inside a longer expression, so the run was refused. The deck now names it once
+  (`.param sleep_len={tsleep}`) and builds its times from that.
+- The first clean-clone CI run failed on the four tank rows: a passive bench does not use the
+  corners' vdd, and each row must say so. Each row now gives that reason.
