@@ -25,7 +25,8 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 
 include rtl/logic.mk
 
-logic: build/logic/cumlo_search.vvp build/logic/cumlo_search_cells.spice
+logic: build/logic/cumlo_search.vvp build/logic/cumlo_keep.so build/logic/cumlo_search_cells.spice \
+  build/logic/cumlo_keep_cells.spice
 
 # the whole circuit at one band and tuning voltage
 tb: all

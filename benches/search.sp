@@ -3,6 +3,7 @@
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
 .include spice/cumlo_search_cosim.spice
+.include spice/cumlo_keep_cosim.spice
 .include benches/board.inc
 
 * supplies, reference and tuning voltage through their source impedance; the core on its own pin

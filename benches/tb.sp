@@ -2,6 +2,7 @@
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
 .include spice/cumlo_search_cosim.spice
+.include spice/cumlo_keep_cosim.spice
 .include benches/board.inc
 .param band=0 vtune=1.2
 

@@ -2,6 +2,7 @@
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
 .include spice/cumlo_search_cosim.spice
+.include spice/cumlo_keep_cosim.spice
 .include benches/board.inc
 
 * sleep from 13 us for tsleep (2 us, and 50 us for the long-sleep row); the wake edge tw

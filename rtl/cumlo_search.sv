@@ -3,15 +3,19 @@
 module cumlo_search (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic       en,
   input  logic       req,
   input  logic [3:0] band,
   input  logic       cmp,
+  input  logic [4:0] kept_code,
+  input  logic [3:0] kept_tag,
+  input  logic       kept_valid,
   output logic [4:0] seg,
   output logic       ready,
   output logic       det_rst,
   output logic       prech,
-  output logic       amp_ok
+  output logic       amp_ok,
+  output logic       store,
+  output logic [3:0] target
 );
 
   // clock 8 MHz, 125 ns
@@ -22,7 +26,7 @@ module cumlo_search (
                                   // onto the result from above (R3-9)
   localparam int HOLD = W;        // time-out after the landing: the result reads within a trial's window
   // time-out after a restore (R3-10): the first landing's tank settled 2.1 to 2.5 us after en and the
-  // start-up row allows 4 us; 26 clocks after the kept code is 30 after the synchronised en (3.75 us,
+  // start-up row allows 4 us; 26 clocks after the kept code is 30 after the reset's release (3.75 us,
   // about 4 us after en), where ready rises with amp_ok low so that the receiver can pulse req
   localparam int RESTORE = 26;
   localparam logic [4:0] BOOST_CODE = 5'd31;
@@ -38,11 +42,7 @@ module cumlo_search (
     LOCKED
   } state_t;
 
-  // en low clears everything but the kept code, without a clock edge
-  logic clear_n;
-  assign clear_n = rst_n & en;
-
-  logic [1:0] en_sync;
+  // rst_n comes from cumlo_keep: released on the second clock after en rises, and low at once with en
   logic [1:0] cmp_sync;
   logic [2:0] req_sync;
   logic [3:0] band_q;
@@ -52,27 +52,17 @@ module cumlo_search (
   state_t     state;
   logic [4:0] timer;
   logic [4:0] probe;              // the trial's bit; in the landing, the result
-  logic [3:0] target;
   logic       pending;
 
-  logic [3:0] tag;
-  logic [4:0] code;
-  logic       valid;
-
   // synchronisers
-  always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n) begin
-      en_sync  <= '0;
-      cmp_sync <= '0;
-    end else begin
-      en_sync  <= {en_sync[0], 1'b1};
-      cmp_sync <= {cmp_sync[0], cmp};
-    end
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) cmp_sync <= '0;
+    else        cmp_sync <= {cmp_sync[0], cmp};
 
   // cleared high, so a req held through sleep is no edge on wake
-  always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n) req_sync <= '1;
-    else          req_sync <= {req_sync[1:0], req};
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) req_sync <= '1;
+    else        req_sync <= {req_sync[1:0], req};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -83,11 +73,10 @@ module cumlo_search (
       band_sync <= band_q;
     end
 
-  logic awake, request, cmp_high, seen, boost_done, can_restore, last_trial, trial_end;
-  logic restored, held, start, store;
+  logic request, cmp_high, seen, boost_done, can_restore, last_trial, trial_end;
+  logic restored, held, start;
   logic [4:0] kept_bits, result;
 
-  assign awake    = en_sync[1];
   assign request  = req_sync[1] & ~req_sync[2];
   assign cmp_high = cmp_sync[1];
   // a reading taken with det_rst high for two clocks: no stale high from before the reset
@@ -96,7 +85,7 @@ module cumlo_search (
   assign boost_done  = state == BOOSTING && timer == BOOST - 1;
   assign last_trial  = probe[0];
   assign trial_end   = state == TRYING && timer == W - 1;
-  assign can_restore = valid && tag == band_sync && !pending;
+  assign can_restore = kept_valid && kept_tag == band_sync && !pending;
   assign restored    = state == RESTORING && (seen || timer == RESTORE - 1);
   assign held        = state == HOLDING && (seen || timer == HOLD - 1);
 
@@ -104,15 +93,15 @@ module cumlo_search (
     start = 1'b0;
     case (state)
       BOOSTING:                               start = boost_done && !can_restore;
-      RESTORING, LOCKED:                      start = band_sync != tag || pending;
+      RESTORING, LOCKED:                      start = band_sync != kept_tag || pending;
       PRECHARGING, TRYING, LANDING, HOLDING:  start = band_sync != target;
       default:                                start = 1'b0;
     endcase
-    start = start && awake;
   end
 
-  // a search ends on a last trial that read high (its code is the result), or after the landing
-  assign store = awake && !start && (trial_end && last_trial && cmp_high || held);
+  // a search ends on a last trial that read high (its code is the result), or after the landing;
+  // the kept code takes seg and target on this edge
+  assign store = !start && (trial_end && last_trial && cmp_high || held);
 
   // a trial that reads low keeps its bit; after a last trial that read low, the result is one code up
   assign kept_bits = cmp_high ? seg & ~probe : seg;
@@ -150,7 +139,7 @@ module cumlo_search (
           if (boost_done) begin
             state_next = RESTORING;
             timer_next = '0;
-            seg_next   = code;
+            seg_next   = kept_code;
           end
         end
 
@@ -212,8 +201,8 @@ module cumlo_search (
     end
   end
 
-  always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n) begin
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       state   <= BOOSTING;
       timer   <= '0;
       probe   <= '0;
@@ -223,7 +212,7 @@ module cumlo_search (
       ready   <= 1'b0;
       det_rst <= 1'b0;
       prech   <= 1'b0;
-    end else if (awake) begin
+    end else begin
       state   <= state_next;
       timer   <= timer_next;
       probe   <= probe_next;
@@ -233,18 +222,6 @@ module cumlo_search (
       ready   <= ready_next;
       det_rst <= det_rst_next;
       prech   <= prech_next;
-    end
-
-  // kept code, cleared by reset only
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      tag   <= '0;
-      code  <= '0;
-      valid <= 1'b0;
-    end else if (store) begin
-      tag   <= target;
-      code  <= seg;
-      valid <= 1'b1;
     end
 
   assign amp_ok = cmp_high;

@@ -1,6 +1,12 @@
+# LOGIC_TOP picks the block; each sits on its own supply
+set top $::env(LOGIC_TOP)
+set supplies {cumlo_search vddl_sw cumlo_keep vddl}
+if {![dict exists $supplies $top]} { error "LOGIC_TOP: $top is neither cumlo_search nor cumlo_keep" }
+set supply [dict get $supplies $top]
+
 set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set out build/logic/cumlo_search_cells.spice
+set out build/logic/${top}_cells.spice
 
 set dont_use {}
 foreach cell {sg13g2_sighold sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1
@@ -8,18 +14,18 @@ foreach cell {sg13g2_sighold sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_dlygate4sd1_1 s
   lappend dont_use -dont_use $cell
 }
 
-yosys read_verilog -sv rtl/cumlo_search.sv rtl/cumlo_search_pins.sv
-yosys hierarchy -check -top cumlo_search_pins
-yosys synth -top cumlo_search_pins -flatten
-yosys hierarchy -top cumlo_search_pins
+yosys read_verilog -sv rtl/$top.sv rtl/${top}_pins.sv
+yosys hierarchy -check -top ${top}_pins
+yosys synth -top ${top}_pins -flatten
+yosys hierarchy -top ${top}_pins
 
 yosys dfflibmap {*}$dont_use -liberty $liberty
 yosys abc {*}$dont_use -liberty $liberty
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys opt_clean -purge
 yosys rename -enumerate
-yosys rename cumlo_search_pins cumlo_search
-yosys tee -o build/logic/cumlo_search_cells.stat stat -liberty $liberty
+yosys rename ${top}_pins $top
+yosys tee -o build/logic/${top}_cells.stat stat -liberty $liberty
 
 # write_spice orders pins as the cell's module does: take the kit netlist's order, supplies included
 set ports {}
@@ -31,7 +37,7 @@ while {[gets $fh line] >= 0} {
 }
 close $fh
 
-yosys cd cumlo_search
+yosys cd $top
 set blackboxes ""
 dict for {type pins} $ports {
   set cells [regexp -all -inline {\S+} [yosys tee -q -s result.string select -list t:$type]]
@@ -39,7 +45,7 @@ dict for {type pins} $ports {
   if {[lrange $pins end-1 end] ne {VDD VSS}} { error "$type: supplies are not the last pins" }
   foreach cell $cells {
     set name [lindex [split $cell /] end]
-    yosys connect -port $name VDD vddl
+    yosys connect -port $name VDD $supply
     yosys connect -port $name VSS vss
   }
   append blackboxes "(* blackbox *) module $type ([join $pins {, }]);\n"
@@ -47,12 +53,12 @@ dict for {type pins} $ports {
 }
 yosys cd ..
 
-set fh [open build/logic/sg13g2_pin_order.v w]
+set fh [open build/logic/${top}_pin_order.v w]
 puts -nonewline $fh $blackboxes
 close $fh
-yosys read_verilog -lib build/logic/sg13g2_pin_order.v
+yosys read_verilog -lib build/logic/${top}_pin_order.v
 
 yosys check -assert
 # a top module would be written flat, without its .subckt line
-yosys setattr -mod -unset top cumlo_search
-yosys write_spice -pos vddl -neg vss $out
+yosys setattr -mod -unset top $top
+yosys write_spice -pos $supply -neg vss $out

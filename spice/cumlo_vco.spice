@@ -1,6 +1,6 @@
 * cumlo_vco: the analog top, leaf cells and level shifters
 .subckt cumlo_vco va vb vtune iref outp outn en band0 band1 band2 band3 seg0 seg1 seg2 seg3 seg4
-+ det_rst prech cmp vdd vddc vddl vss
++ det_rst prech cmp vdd vddc vddl vddl_sw vss
 
 * tank
 xcore va vb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vddc vss cumlo_core
@@ -11,20 +11,24 @@ xbias iref en3 en3_b b1 b2 b3 vbp vbc vbt vdd vss cumlo_bias
 xdet va vb rst3 rst3_b en3 en3_b vbp vbc cmp3 vdd vss cumlo_det
 xbuf va vb outp outn vbp vbc vdd vss cumlo_buf
 
-* 1.2 V to 3.3 V
-xlb0 band0 b0 b0_b vdd vddl vss cumlo_lsup
-xlb1 band1 b1 b1_b vdd vddl vss cumlo_lsup
-xlb2 band2 b2 b2_b vdd vddl vss cumlo_lsup
-xlb3 band3 b3 b3_b vdd vddl vss cumlo_lsup
-xls0 seg0 s0 s0_b vdd vddl vss cumlo_lsup
-xls1 seg1 s1 s1_b vdd vddl vss cumlo_lsup
-xls2 seg2 s2 s2_b vdd vddl vss cumlo_lsup
-xls3 seg3 s3 s3_b vdd vddl vss cumlo_lsup
-xls4 seg4 s4 s4_b vdd vddl vss cumlo_lsup
-xlen en en3 en3_b vdd vddl vss cumlo_lsup
-xlrst det_rst rst3 rst3_b vdd vddl vss cumlo_lsup
-xlpre prech prech3 prech3_b vdd vddl vss cumlo_lsup
+* 1.2 V to 3.3 V: band and en never clamped (clr to vss); the seven fed from the search's switched
+* supply held low by en3_b while en is low
+xlb0 band0 vss b0 b0_b vdd vddl vss cumlo_lsup
+xlb1 band1 vss b1 b1_b vdd vddl vss cumlo_lsup
+xlb2 band2 vss b2 b2_b vdd vddl vss cumlo_lsup
+xlb3 band3 vss b3 b3_b vdd vddl vss cumlo_lsup
+xls0 seg0 en3_b s0 s0_b vdd vddl vss cumlo_lsup
+xls1 seg1 en3_b s1 s1_b vdd vddl vss cumlo_lsup
+xls2 seg2 en3_b s2 s2_b vdd vddl vss cumlo_lsup
+xls3 seg3 en3_b s3 s3_b vdd vddl vss cumlo_lsup
+xls4 seg4 en3_b s4 s4_b vdd vddl vss cumlo_lsup
+xlen en vss en3 en3_b vdd vddl vss cumlo_lsup
+xlrst det_rst en3_b rst3 rst3_b vdd vddl vss cumlo_lsup
+xlpre prech en3_b prech3 prech3_b vdd vddl vss cumlo_lsup
 
+
+* the search's supply, switched by en
+xhdr en vddl_sw vddl vss cumlo_header
 
 * 3.3 V to 1.2 V
 xlcmp cmp3 cmp vdd vddl vss cumlo_lsdn

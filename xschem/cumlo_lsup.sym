@@ -8,26 +8,29 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 80 {}
-L 4 60 80 -60 80 {}
-L 4 -60 80 -60 -20 {}
+L 4 60 -20 60 100 {}
+L 4 60 100 -60 100 {}
+L 4 -60 100 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=in}
 L 4 -80 0 -60 0 {}
 T {in} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=clr dir=in}
+L 4 -80 20 -60 20 {}
+T {clr} -55 14 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 L 4 60 0 80 0 {}
 T {out} 55 -6 0 1 0.2 0.2 {}
 B 5 77.5 17.5 82.5 22.5 {name=out_b dir=out}
 L 4 60 20 80 20 {}
 T {out_b} 55 14 0 1 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=vdd dir=inout}
-L 4 -80 20 -60 20 {}
-T {vdd} -55 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=vddl dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=vdd dir=inout}
 L 4 -80 40 -60 40 {}
-T {vddl} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vss dir=inout}
+T {vdd} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vddl dir=inout}
 L 4 -80 60 -60 60 {}
-T {vss} -55 54 0 0 0.2 0.2 {}
+T {vddl} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
+L 4 -80 80 -60 80 {}
+T {vss} -55 74 0 0 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.25 0.25 {}
-T {@name} -60 85 0 0 0.25 0.25 {}
+T {@name} -60 105 0 0 0.25 0.25 {}

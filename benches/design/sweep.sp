@@ -49,7 +49,7 @@ vbn nband 0 {band}
 ikick vb va pulse(0 {0.5*trip*cside/2n} 20n 0.1n 0.1n 2n 1)
 
 xvco va vb vtune iref outp outn en band0 band1 band2 band3 seg0 seg1 seg2 seg3 seg4 det_rst prech cmp
-+ vdd vddc vddl 0 cumlo_vco
++ vdd vddc vddl vddl_sw 0 cumlo_vco
 cloadp outp 0 1p
 cloadn outn 0 1p
 

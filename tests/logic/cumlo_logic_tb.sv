@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module cumlo_search_tb;
+module cumlo_logic_tb;
 
   localparam realtime PERIOD = 125.0;
   localparam int NEVER = 32;
@@ -24,13 +24,79 @@ module cumlo_search_tb;
   logic req = 1'b0;
   logic [3:0] band = '0;
   logic cmp = 1'b0;
+
+  // pins, through cumlo_keep's isolation
   logic [4:0] seg;
-  logic ready, det_rst, prech, amp_ok;
+  logic ready, amp_ok;
+
+  // the search on vddl_sw
+  logic [4:0] search_seg;
+  logic [3:0] target;
+  logic search_ready, search_amp_ok, det_rst, prech, store;
+
+  // cumlo_keep on vddl
+  logic srst_n, kept_valid;
+  logic [4:0] kept_code;
+  logic [3:0] kept_tag;
 
   int failures = 0;
   int reset_unknowns = 0;
 
-  cumlo_search dut (.*);
+  // vddl_sw: on; off, where every search output that keep sees is unknown and the search is held in
+  // reset; or ramping, where those outputs read as a store of other values than the kept ones
+  typedef enum {ON, OFF, RAMP} supply_t;
+  supply_t supply = OFF;
+
+  logic [4:0] code_before;
+  logic [3:0] tag_before;
+  logic valid_before;
+
+  logic search_rst_n, keep_store, keep_ready, keep_amp_ok;
+  logic [4:0] keep_seg;
+  logic [3:0] keep_target;
+
+  assign search_rst_n = supply == ON ? srst_n : 1'b0;
+  assign keep_store   = supply == ON ? store : supply == OFF ? 1'bx : 1'b1;
+  assign keep_target  = supply == ON ? target : supply == OFF ? 4'bx : ~tag_before;
+  assign keep_seg     = supply == ON ? search_seg : supply == OFF ? 5'bx : ~code_before;
+  assign keep_ready   = supply == ON ? search_ready : supply == OFF ? 1'bx : 1'b1;
+  assign keep_amp_ok  = supply == ON ? search_amp_ok : supply == OFF ? 1'bx : 1'b1;
+
+  cumlo_search search (
+    .clk        (clk),
+    .rst_n      (search_rst_n),
+    .req        (req),
+    .band       (band),
+    .cmp        (cmp),
+    .kept_code  (kept_code),
+    .kept_tag   (kept_tag),
+    .kept_valid (kept_valid),
+    .seg        (search_seg),
+    .ready      (search_ready),
+    .det_rst    (det_rst),
+    .prech      (prech),
+    .amp_ok     (search_amp_ok),
+    .store      (store),
+    .target     (target)
+  );
+
+  cumlo_keep keep (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .en         (en),
+    .store      (keep_store),
+    .target     (keep_target),
+    .seg_in     (keep_seg),
+    .ready_in   (keep_ready),
+    .amp_ok_in  (keep_amp_ok),
+    .srst_n     (srst_n),
+    .kept_code  (kept_code),
+    .kept_tag   (kept_tag),
+    .kept_valid (kept_valid),
+    .seg        (seg),
+    .ready      (ready),
+    .amp_ok     (amp_ok)
+  );
 
   always begin
     #(PERIOD / 2);
@@ -41,7 +107,7 @@ module cumlo_search_tb;
   int threshold = NEVER;
   realtime rise_delay = FAST;
   realtime since = 0.0;
-  wire working = en && !det_rst && seg >= threshold;
+  wire working = en && !det_rst && search_seg >= threshold;
 
   always @(working) since = $realtime;
 
@@ -55,6 +121,32 @@ module cumlo_search_tb;
 
   // the bank's precharge only inside a detector reset, never on its own
   always @(posedge clk) if (prech === 1'b1 && det_rst !== 1'b1) check(1'b0, "prech outside det_rst");
+
+  // pins clamped low unless en and the release are both high, else the search's own
+  always begin
+    #7;
+    if (!(en === 1'b1 && srst_n === 1'b1)) begin
+      if (seg !== '0 || ready !== 1'b0 || amp_ok !== 1'b0)
+        check(1'b0, $sformatf("pins seg %b ready %b amp_ok %b not clamped", seg, ready, amp_ok));
+    end else if (supply == ON) begin
+      if (seg !== search_seg || ready !== search_ready || amp_ok !== search_amp_ok)
+        check(1'b0, "pins differ from the search's outputs");
+    end
+  end
+
+  // from en falling until the search's reset is released, the kept bits never move
+  bit frozen = 1'b0;
+
+  always @(kept_code or kept_tag or kept_valid)
+    if (frozen) check(1'b0, $sformatf("kept bits moved in sleep: code %b tag %b valid %b",
+                                      kept_code, kept_tag, kept_valid));
+
+  task automatic freeze;
+    code_before  = kept_code;
+    tag_before   = kept_tag;
+    valid_before = kept_valid;
+    frozen = 1'b1;
+  endtask
 
   // ready never rises before amp_ok, except at a time-out the test expects
   logic amp_ok_before = 1'b0;
@@ -113,13 +205,23 @@ module cumlo_search_tb;
     end
   endtask
 
+  // every output of both blocks; the search's as it drives them, whatever vddl_sw does
   task automatic count_unknowns(input string where);
     int n = 0;
     for (int i = 0; i < 5; i++) if ($isunknown(seg[i])) n++;
     if ($isunknown(ready)) n++;
+    if ($isunknown(amp_ok)) n++;
+    if ($isunknown(srst_n)) n++;
+    for (int i = 0; i < 5; i++) if ($isunknown(kept_code[i])) n++;
+    for (int i = 0; i < 4; i++) if ($isunknown(kept_tag[i])) n++;
+    if ($isunknown(kept_valid)) n++;
+    for (int i = 0; i < 5; i++) if ($isunknown(search_seg[i])) n++;
+    if ($isunknown(search_ready)) n++;
+    if ($isunknown(search_amp_ok)) n++;
     if ($isunknown(det_rst)) n++;
     if ($isunknown(prech)) n++;
-    if ($isunknown(amp_ok)) n++;
+    if ($isunknown(store)) n++;
+    for (int i = 0; i < 4; i++) if ($isunknown(target[i])) n++;
     if (n != 0) $display("UNKNOWN %s: %0d output bits", where, n);
     reset_unknowns += n;
   endtask
@@ -149,23 +251,49 @@ module cumlo_search_tb;
     seg_time.push_back($realtime);
   endtask
 
-  // raise en between edges; returns the edge where the synchronised en rises
-  task automatic wake(output realtime t_sync);
-    clock_on = 1'b1;
-    @(negedge clk);
-    #10 en = 1'b1;
+  // raise en between edges, or with the clock stopped and the clock started later; vddl_sw stays
+  // off, or ramping, until the release. Returns the edge where the search leaves reset, the second
+  // after en rises.
+  task automatic wake(output realtime t_release, input bit clock_late = 1'b0, input bit ramp = 1'b0,
+                      input realtime en_phase = 10.0);
+    if (ramp) supply = RAMP;
+    if (clock_late) begin
+      #10 en = 1'b1;
+      #(4 * PERIOD + 20.0);
+      check(srst_n === 1'b0, "search out of reset with the clock stopped");
+      clock_on = 1'b1;
+    end else begin
+      clock_on = 1'b1;
+      @(negedge clk);
+      #(en_phase) en = 1'b1;
+    end
     @(posedge clk);
+    #1 check(srst_n === 1'b0, "search out of reset on the first edge after en");
+    // vddl_sw comes up after every flop has sampled the second edge (#0) and before the release
+    // takes effect, so the ramp's values reach keep at both edges
     @(posedge clk);
-    t_sync = $realtime;
+    t_release = $realtime;
+    #0 supply = ON;
+    #1 check(srst_n === 1'b1, "search still in reset after the second edge after en");
+    check(kept_code === code_before && kept_tag === tag_before && kept_valid === valid_before &&
+          (^{kept_code, kept_tag, kept_valid}) !== 1'bx,
+          $sformatf("kept bits changed over sleep and wake: code %0d tag %0d valid %b, were %0d %0d %b",
+                    kept_code, kept_tag, kept_valid, code_before, tag_before, valid_before));
+    frozen = 1'b0;
   endtask
 
-  task automatic sleep_now;
-    clock_on = 1'b0;
+  // en falls; the search clears, then vddl_sw goes off for the whole sleep
+  task automatic sleep_now(input bit clock_running = 1'b0);
+    if (!clock_running) clock_on = 1'b0;
     en = 1'b0;
     #1;
-    check(ready === 1'b0, "ready held after en fell");
-    check(seg === 5'd31, "seg not 31 after en fell");
+    check(ready === 1'b0 && amp_ok === 1'b0, "ready or amp_ok held after en fell");
+    check(seg === 5'd0, "seg pins not clamped after en fell");
+    check(search_seg === 5'd31, "search's seg not 31 after en fell");
     check(det_rst === 1'b0, "det_rst held after en fell");
+    check(srst_n === 1'b0, "search's reset not asserted after en fell");
+    freeze();
+    #1 supply = OFF;
   endtask
 
   task automatic pulse_req;
@@ -232,25 +360,29 @@ module cumlo_search_tb;
       end
     end
 
+    #1 check(kept_valid === 1'b1 && kept_code === seg && kept_tag === band,
+             $sformatf("%s: kept code %0d tag %0d valid %b", what, kept_code, kept_tag, kept_valid));
+
     $display("%s: code %0d, lock %0.0f clocks from the search's start", what, seg, (t_ready - t_start) / PERIOD);
     if (t_from >= 0.0) begin
-      $display("%s: lock %0.3f us from the synchronised en", what, (t_ready - t_from) / 1000.0);
+      $display("%s: lock %0.3f us from the release", what, (t_ready - t_from) / 1000.0);
       check(t_ready - t_from <= budget, $sformatf("%s: lock took %0.1f ns", what, t_ready - t_from));
       check(trial_time.size() > 0 && trial_time[0] - t_from == (BOOST + 3) * PERIOD,
-            $sformatf("%s: first trial not 4 + 3 clocks after the synchronised en", what));
+            $sformatf("%s: first trial not 4 + 3 clocks after the release", what));
     end
   endtask
 
   // restore: the kept code after the boost, the detector reset until a clock into it, and ready once
   // the comparator reads high, or at the time-out with amp_ok low
-  task automatic check_restore(input int code, input string what);
-    realtime t_sync, t_code, t_ready;
+  task automatic check_restore(input int code, input string what, input bit clock_late = 1'b0,
+                               input bit ramp = 1'b0, input realtime en_phase = 10.0);
+    realtime t_release, t_code, t_ready;
     bit never = threshold > code;
 
     clear_log();
     timeout_expected = never;
-    wake(t_sync);
-    t_code = t_sync + BOOST * PERIOD;
+    wake(t_release, clock_late, ramp, en_phase);
+    t_code = t_release + BOOST * PERIOD;
     #(1.5 * PERIOD) check(det_rst === 1'b1, $sformatf("%s: detector not reset in the boost", what));
     #(2.0 * PERIOD) check(seg === 5'd31, $sformatf("%s: seg %0d in the boost", what, seg));
     #(1.0 * PERIOD) check(seg === code, $sformatf("%s: seg %0d after the boost, not %0d", what, seg, code));
@@ -271,27 +403,31 @@ module cumlo_search_tb;
             $sformatf("%s: ready %0.1f ns after cmp rose", what, t_ready - t_cmp_rise));
       check(amp_ok === 1'b1, $sformatf("%s: amp_ok low at ready", what));
     end
-    $display("%s: ready %0.0f clocks after the synchronised en", what, (t_ready - t_sync) / PERIOD);
+    $display("%s: ready %0.0f clocks after the release", what, (t_ready - t_release) / PERIOD);
 
     #(20.0 * PERIOD);
     check(ready === 1'b1 && seg === code, $sformatf("%s: restore not held", what));
     check(trial_code.size() == 1, $sformatf("%s: %0d detector resets in a restore", what, trial_code.size()));
+    check(kept_valid === 1'b1 && kept_code === code, $sformatf("%s: kept code %0d", what, kept_code));
   endtask
 
   int band_list[2] = '{0, 15};
   int limits[6] = '{9, 10, 17, 22, 31, NEVER};
-  realtime t_sync;
+  realtime t_release;
 
   initial begin
     #1;
     rst_n = 1'b0;
     en = 1'b0;
     #10 count_unknowns("in reset, clock stopped");
-    check(seg === 5'd31 && ready === 1'b0 && det_rst === 1'b0 && amp_ok === 1'b0, "reset values");
+    check(seg === 5'd0 && ready === 1'b0 && amp_ok === 1'b0 && search_seg === 5'd31 && det_rst === 1'b0,
+          "reset values");
+    check(kept_valid === 1'b0 && kept_code === 5'd0 && kept_tag === 4'd0 && srst_n === 1'b0, "keep's reset values");
     clock_on = 1'b1;
     repeat (3) @(posedge clk);
     #1 count_unknowns("in reset, clocked");
     rst_n = 1'b1;
+    freeze();
     repeat (3) @(posedge clk);
     #1 count_unknowns("after reset, en low");
 
@@ -304,8 +440,8 @@ module cumlo_search_tb;
         clear_log();
         if (b == 0 && i == 0) begin
           band = band_list[b];
-          wake(t_sync);
-          finish_search(threshold, "first wake, band 0", t_sync, 12000.0);
+          wake(t_release);
+          finish_search(threshold, "first wake, band 0", t_release, 12000.0);
         end else if (i == 0) begin
           #333 band = band_list[b];
           wait_ready(1'b0, 5 * PERIOD, "band change");
@@ -320,14 +456,14 @@ module cumlo_search_tb;
       end
     end
 
-    // band change in power-down, clock stopped: search within 12 us of the synchronised en
+    // band change in power-down, clock stopped: search within 12 us of the release
     threshold = 22;
     rise_delay = SLOW;
     sleep_now();
     #2000 band = 4'd0;
     #2000 clear_log();
-    wake(t_sync);
-    finish_search(threshold, "band change in power-down", t_sync, 12000.0);
+    wake(t_release);
+    finish_search(threshold, "band change in power-down", t_release, 12000.0);
 
     // restore with the comparator kept low: ready at the time-out, amp_ok low
     threshold = NEVER;
@@ -369,15 +505,36 @@ module cumlo_search_tb;
     sleep_now();
     #1000 check_restore(17, "restore after a restarted search");
 
+    // sleep with the clock running; en rises just before an edge
+    rise_delay = FAST;
+    sleep_now(1'b1);
+    #2000 check_restore(17, "restore, clock running in sleep", 1'b0, 1'b0, 0.5 * PERIOD - 2.5);
+
+    // en rises with the clock stopped and vddl_sw ramping; the clock starts later
+    sleep_now();
+    #2000 check_restore(17, "restore, clock started after en, vddl_sw ramping", 1'b1, 1'b1);
+
+    // band change in sleep with the clock running: a search, not the kept code of the old band
+    threshold = 9;
+    rise_delay = SLOW;
+    sleep_now(1'b1);
+    #1000 band = 4'd0;
+    #1000 clear_log();
+    wake(t_release, 1'b0, 1'b1);
+    finish_search(threshold, "band change in sleep, clock running", t_release, 12000.0);
+
     // reset clears the kept code; limit 10 with the fast comparator ends on a trial that reads low
     sleep_now();
+    frozen = 1'b0;
     rst_n = 1'b0;
     #100 count_unknowns("second reset");
+    check(kept_valid === 1'b0 && kept_code === 5'd0 && kept_tag === 4'd0, "kept code not cleared by reset");
     rst_n = 1'b1;
+    freeze();
     threshold = 10;
     clear_log();
-    wake(t_sync);
-    finish_search(threshold, "wake after reset", t_sync, 12000.0);
+    wake(t_release);
+    finish_search(threshold, "wake after reset", t_release, 12000.0);
 
     // limit NEVER in both bands and the restore with cmp never
     check(timeouts == 3, $sformatf("%0d time-outs, not 3", timeouts));

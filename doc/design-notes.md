@@ -189,6 +189,59 @@ the receiver pulses req), but at fast a restore then asks for a new search. Not 
 of the result after its amplitude has settled, and one code up if it reads low, needs clocks that the
 12 us search does not have at slow.
 
+## Level shifters without a state of their own (R3-4)
+At the first landing's sleep bench all twelve up-shifters sat with both latch nodes near 3.35 V and
+both outputs high: with vddl absent both input devices are off, and a latch of two pMOS and two
+input nMOS has no state of its own. Every bank switch and its holder were on at once (15.5 uA in band
+0 at fast), and the bias saw en3 equal to en3_b (0.74 mA with vdd up before vddl). No device gated
+from a 1.2 V signal can tell "vddl absent" from "input low" without a static current, since a pMOS
+with its source at 3.3 V is on at either gate level. Fix: the outputs are the latch's own nodes, and
+one nMOS (M3n) from out to vss, gated by out_b, holds out low whenever out_b is high. With both inputs
+off, the only active pull-down is M3n, so as vdd rises out_b follows it and out stays low: a state of
+its own, with no current, and M3n is off before out must rise, so it never fights the pull-up. The
+seven shifters fed from the switched supply (seg, det_rst, prech) clamp their input low by en3_b, the
+en shifter's out_b; band and en are never clamped. Seven MOS a shifter, eight with the clamp.
+shifters (design bench): with vddl absent and vdd up, out 12 pV and out_b at vdd (slow), 2.6 nA a
+shifter from vdd (fast); delays 8.0 ns rising and 2.9 ns falling into 50 fF (slow).
+
+## The holders load the band shifters' out_b
+The bank's off-drain holders are diode pMOS fed from each bit's complement, b_b. After power-up the
+bank's drains start at 0 V, and the holders draw about 10 uA each from b_b until the drains reach
+vdd less a threshold. With the latch's pull-up at 0.3/2 um (14 uA at slow), b1_b to b3_b stood at
+2.6 to 2.8 V of 3.3 V 0.7 us after vdd's ramp (supply, typical, order vdd first), off a rail. Fix:
+M1p, out_b's pull-up, 1/1 um (66 uA at ss -40 C), and M1n 8 um against it (250 uA at a 1.08 V gate,
+ss -40 C); out keeps its weak pull-up, since it drives only gates.
+
+## The logic's leakage and a switched supply (R3-5)
+The kit's flops leak 21 to 26 nA each at ff 85 C: 51 of them broke the 1 uA power-down row at 1.9
+uA on vddl alone. Fix: the search (39 flops) on vddl_sw behind an hv pMOS header, 40/0.45 um, whose
+gate an always-on hv inverter drives from en; cumlo_keep (12 flops: code, tag, valid and two release
+flops) stays on vddl and isolates the search's outputs until its release flops have seen two clock
+edges after en. sleep (fast, both logic netlists as kit cells, a plain start): 0.425 uA in band 15,
+0.424 uA in band 0, of which vddl 0.412 uA, vdd 0.010 uA, vddc 0.003 uA; vddl_sw at 0.3 mV.
+
+## Header decoupling
+header (design bench, slow, the search and keep as kit cells at 8 MHz): with 2 x 40x40 um2 of MIM
+(4.7 pF) on vddl_sw the droop at a clock edge reached 82 mV (34 mV at the first edges after the
+release); the search's mean current is 6.9 uA. Fix: 4 x 40x40 um2 (9.4 pF).
+
+## Gear on clocked kit cells
+The header bench under gear stopped at a falling clock edge with "timestep too small" on vddl, with
+KLU and without, and the supply bench likewise at the enable edge. Under trap (KLU, rshunt) both run
+through. Benches that clock the kit-cell logic use trap.
+
+## Two co-simulations in one deck
+With cumlo_keep beside the search as a second Icarus d_cosim block, ngspice 45 refused the second
+("This VVP simulation has already run and can not be reused") and then crashed; two d_cosim instances
+at the default irreversible=1 crash it whatever their engine. Fix: keep's RTL runs in Verilator
+(ngspice vlnggen builds build/logic/cumlo_keep.so) with irreversible=2; the search stays on Icarus.
+
+## vtune above vddc in the supply bench
+A first supply-order run held vtune at 3.0 V from the start: with vddc still absent, the varactors'
+source and drain diodes into their well (on vddc) conducted about 2.2 mA into the vddc pin. vtune
+comes from the receiver's loop filter on the same 3.3 V; the bench ramps it with vddc, and the
+datasheet states vtune's limit against vddc.
+
 ## Bench table and CI time
 The third review found CI at 85 minutes (R3-8). The table below is from the whole .ci/run on a clean
 clone on 25 December 2026 (8 cores, signoff running 8 ngspice runs at a time, one thread each), read
