@@ -12,8 +12,17 @@ BAND ?= 0
 VTUNE ?= 1.2
 EN_EDGE ?= 2ns
 
-.PHONY: all netlist logic tb sweep startup cal test check lock
-all: netlist logic
+.PHONY: all tools netlist logic tb sweep startup cal test check lock
+all: tools netlist logic
+
+# the machine's EDA tools must be there; Verilator and a C++ compiler (cumlo_keep's co-simulation) are
+# installed when missing
+tools:
+	@for t in ngspice xschem iverilog vvp yosys signoff; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@missing=""; command -v verilator >/dev/null || missing="$$missing verilator"; \
+	  command -v g++ >/dev/null || missing="$$missing g++"; \
+	  if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
 
 netlist: $(NETLISTS)
 

@@ -1,5 +1,9 @@
-* cumlo supply order: each supply first, en low through the ramps, then en; both logic netlists as
-* kit cells. Order 0: vdd, vddc, vddl; order 1: vddc, vddl, vdd; order 2: vddl, vdd, vddc. Each ramp
+* cumlo supply order: each supply first, en low through the ramps, then en; one order a run (the rows
+* take order = 0, 1 and 2). The logic is its RTL in
+* co-simulation behind kit buffers on its own supply (vddl_sw for the search, vddl for keep), as in
+* the search bench: with the kit-cell netlists the run stopped at the enable edge ("timestep too
+* small", design notes) and took eight minutes an order; the kit cells' own currents are the sleep
+* bench's. Order 0: vdd, vddc, vddl; order 1: vddc, vddl, vdd; order 2: vddl, vdd, vddc. Each ramp
 * takes 0.5 us, 0.5 us apart; band 15 on the pins, which follow vddl as the receiver's 1.2 V domain
 * does; rst_n low until all three are up; the clock, stopped through the ramps, starts at 3.2 us; en
 * rises at 3.5 us and the run ends 0.8 us later.
@@ -8,8 +12,8 @@
 * en apart; and the count of shifter outputs off a rail after each supply has come up.
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
-.include build/logic/cumlo_search_cells.spice
-.include build/logic/cumlo_keep_cells.spice
+.include spice/cumlo_search_cosim.spice
+.include spice/cumlo_keep_cosim.spice
 .include benches/board.inc
 .param order=0
 .param t1=0.1u t2=1.1u t3=2.1u tr=0.5u ten=3.5u
@@ -55,8 +59,7 @@ xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* the currents alone are judged here, not the tank: trap with a 1 ns ceiling (gear stalled on the
-* kit cells' edges, design notes)
+* trap at 0.4 ns, KLU with rshunt, as in the other whole-circuit benches (row tank_q_whole)
 .options klu rshunt=1e10 method=trap reltol=1e-3
 .save i(vdd) i(vddc) i(vddl) v(vdd) v(vddl)
 .save v(xchip.xvco.b0) v(xchip.xvco.b0_b) v(xchip.xvco.b1) v(xchip.xvco.b1_b) v(xchip.xvco.b2)
@@ -68,105 +71,70 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-let ipk = 0
-let ipk_ramp = 0
-let ipk_en = 0
-let ichg = 0
-let ihdr = 0
+tran 0.4n 4.3u 0 0.4n
+let itot = -(i(vdd) + i(vddc) + i(vddl))
+let idd = -i(vdd)
+let idc = -i(vddc)
+let idl = -i(vddl)
+let ihv = -(i(vdd) + i(vddc))
+meas tran pk_ramp max itot from=0 to=3.4u
+meas tran pk_en max itot from=3.5u to=4.3u
+meas tran pk_dd max idd from=0 to=3.4u
+meas tran pk_dc max idc from=0 to=3.4u
+meas tran pk_dl max idl from=0 to=3.4u
+meas tran pk_hdr max idl from=3.5u to=3.6u
+meas tran pk_hv_en max ihv from=3.5u to=4.3u
+* the charging during each ramp: the mean current over its middle (ramps at 0.1, 1.1 and 2.1 us)
+meas tran c1 avg itot from=0.15u to=0.55u
+meas tran c2 avg itot from=1.15u to=1.55u
+meas tran c3 avg itot from=2.15u to=2.55u
+meas tran held avg itot from=3.0u to=3.4u
+meas tran lo min itot from=0 to=4.3u
+let i_peak_ma = max(pk_ramp, pk_en) * 1e3
+let i_peak_ramp_ma = pk_ramp * 1e3
+let i_peak_en_ma = pk_en * 1e3
+let i_peak_vdd_ramp_ma = pk_dd * 1e3
+let i_peak_vddc_ramp_ma = pk_dc * 1e3
+let i_peak_vddl_ramp_ma = pk_dl * 1e3
+let i_charge_first_ma = c1 * 1e3
+let i_charge_second_ma = c2 * 1e3
+let i_charge_third_ma = c3 * 1e3
+let i_header_inrush_ma = pk_hdr * 1e3
+let i_peak_en_3v3_ma = pk_hv_en * 1e3
+let i_held_ua = held * 1e6
+let i_min_ma = lo * 1e3
+echo "i_peak_ma = $&i_peak_ma"
+echo "i_peak_ramp_ma = $&i_peak_ramp_ma"
+echo "i_peak_en_ma = $&i_peak_en_ma"
+echo "i_peak_vdd_ramp_ma = $&i_peak_vdd_ramp_ma"
+echo "i_peak_vddc_ramp_ma = $&i_peak_vddc_ramp_ma"
+echo "i_peak_vddl_ramp_ma = $&i_peak_vddl_ramp_ma"
+echo "i_charge_first_ma = $&i_charge_first_ma"
+echo "i_charge_second_ma = $&i_charge_second_ma"
+echo "i_charge_third_ma = $&i_charge_third_ma"
+echo "i_header_inrush_ma = $&i_header_inrush_ma"
+echo "i_peak_en_3v3_ma = $&i_peak_en_3v3_ma"
+echo "i_held_ua = $&i_held_ua"
+echo "i_min_ma = $&i_min_ma"
+* every shifter output at a rail after each supply has come up (10% of vdd from either)
 let offr = 0
-let fail = 0
-foreach o 0 1 2
-  alterparam order = $o
-  reset
-  tran 1n 4.3u 0 1n
-  let itot = -(i(vdd) + i(vddc) + i(vddl))
-  let idd = -i(vdd)
-  let idc = -i(vddc)
-  let idl = -i(vddl)
-  let ihv = -(i(vdd) + i(vddc))
-  meas tran pk_ramp max itot from=0 to=3.4u
-  meas tran pk_en max itot from=3.5u to=4.3u
-  meas tran pk_dd max idd from=0 to=3.4u
-  meas tran pk_dc max idc from=0 to=3.4u
-  meas tran pk_dl max idl from=0 to=3.4u
-  meas tran pk_hdr max idl from=3.5u to=3.6u
-  meas tran pk_hv_en max ihv from=3.5u to=4.3u
-  * the charging during each ramp: the mean current over its middle (ramps at 0.1, 1.1 and 2.1 us)
-  meas tran c1 avg itot from=0.15u to=0.55u
-  meas tran c2 avg itot from=1.15u to=1.55u
-  meas tran c3 avg itot from=2.15u to=2.55u
-  meas tran held avg itot from=3.0u to=3.4u
-  meas tran lo min itot from=0 to=4.3u
-  let lom = lo * 1e3
-  echo "i_min_ma_order$o = $&lom"
-  let pkr = pk_ramp * 1e3
-  let pke = pk_en * 1e3
-  let c1m = c1 * 1e3
-  let c2m = c2 * 1e3
-  let c3m = c3 * 1e3
-  let hdr = pk_hdr * 1e3
-  let hven = pk_hv_en * 1e3
-  let heldu = held * 1e6
-  let pddm = pk_dd * 1e3
-  let pdcm = pk_dc * 1e3
-  let pdlm = pk_dl * 1e3
-  echo "i_peak_ramp_ma_order$o = $&pkr"
-  echo "i_peak_en_ma_order$o = $&pke"
-  echo "i_peak_vdd_ramp_ma_order$o = $&pddm"
-  echo "i_peak_vddc_ramp_ma_order$o = $&pdcm"
-  echo "i_peak_vddl_ramp_ma_order$o = $&pdlm"
-  echo "i_charge_first_ma_order$o = $&c1m"
-  echo "i_charge_second_ma_order$o = $&c2m"
-  echo "i_charge_third_ma_order$o = $&c3m"
-  echo "i_header_inrush_ma_order$o = $&hdr"
-  echo "i_peak_en_3v3_ma_order$o = $&hven"
-  echo "i_held_ua_order$o = $&heldu"
-  if pkr > ipk_ramp
-    let ipk_ramp = pkr
-  end
-  if pke > ipk_en
-    let ipk_en = pke
-  end
-  if c1m > ichg
-    let ichg = c1m
-  end
-  if c2m > ichg
-    let ichg = c2m
-  end
-  if c3m > ichg
-    let ichg = c3m
-  end
-  if hdr > ihdr
-    let ihdr = hdr
-  end
-  * every shifter output at a rail after each supply has come up (10% of vdd from either)
-  let nodes = 0
-  foreach tc 1.05u 2.05u 3.05u
-    foreach n b0 b0_b b1 b1_b b2 b2_b b3 b3_b en3 en3_b s0 s0_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b rst3 rst3_b prech3 prech3_b
-      let vn = 0
-      let vv = 0
-      meas tran vn find v(xchip.xvco.$n) at=$tc
-      meas tran vv find v(vdd) at=$tc
-      if vv > 1
-        if vn > 0.1 * vv and vn < 0.9 * vv
-          let offr = offr + 1
-          echo "off a rail: order $o, $n at $tc: $&vn V of $&vv"
-        end
+let nodes = 0
+foreach tc 1.05u 2.05u 3.05u
+  foreach n b0 b0_b b1 b1_b b2 b2_b b3 b3_b en3 en3_b s0 s0_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b rst3 rst3_b prech3 prech3_b
+    let vn = 0
+    let vv = 0
+    meas tran vn find v(xchip.xvco.$n) at=$tc
+    meas tran vv find v(vdd) at=$tc
+    if vv > 1
+      if vn > 0.1 * vv and vn < 0.9 * vv
+        let offr = offr + 1
+        echo "off a rail: $n at $tc, $&vn V of $&vv"
       end
-      let nodes = nodes + 1
     end
+    let nodes = nodes + 1
   end
-  echo "rail_checks_order$o = $&nodes"
 end
-let ipk = ipk_ramp
-if ipk_en > ipk
-  let ipk = ipk_en
-end
-echo "i_peak_ma = $&ipk"
-echo "i_peak_ramp_ma = $&ipk_ramp"
-echo "i_peak_en_ma = $&ipk_en"
-echo "i_charge_ma = $&ichg"
-echo "i_header_inrush_ma = $&ihdr"
+echo "rail_checks = $&nodes"
 echo "off_rail = $&offr"
 * ngspice's own counts, for the bench table in the design notes
 rusage totalcputime tranpoints traniter

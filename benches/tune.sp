@@ -55,7 +55,7 @@ r17 nsb3 s3_b 200
 r18 nsb4 s4_b 200
 
 * started near the final amplitude: 0.3 V differential at 20 ns (a charge of 0.15 V x cside a side),
-* so the frequency is read from 0.4 us on instead of after a start from 1 mV
+* so the frequency is read over ten periods from 0.25 us on instead of after a start from 1 mV
 ikick vb va pulse(0 {0.15*cside/1n} 20n 0.1n 0.1n 1n 1)
 
 xcore va vb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vddc 0 cumlo_core
@@ -101,12 +101,12 @@ while b < 16
     reset
     option method=trap
     option reltol=1e-3
-    tran 0.25n 0.75u 0 0.25n
+    tran 0.25n 0.55u 0 0.25n
     let vd = v(va) - v(vb)
     let t1 = -1
     let t2 = -1
-    meas tran t1 when vd=0 rise=1 from=0.4u
-    meas tran t2 when vd=0 rise=11 from=0.4u
+    meas tran t1 when vd=0 rise=1 from=0.25u
+    meas tran t2 when vd=0 rise=11 from=0.25u
     if t1 < 0 or t2 < 0
       let fail = fail + 1
       echo "no oscillation: band $&b vtune $v"

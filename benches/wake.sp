@@ -5,8 +5,8 @@
 .include spice/cumlo_keep_cosim.spice
 .include benches/board.inc
 
-* sleep from 13 us for tsleep (2 us, and 50 us for the long-sleep row); the wake edge tw
-.param en_edge=2n tsleep=2u
+* sleep from 13 us for tsleep (50 us, the startup row; 2 us for the row wake_short_sleep); the wake edge tw
+.param en_edge=2n tsleep=50u
 .param sleep_len={tsleep}
 .param tw={13u + sleep_len}
 * the same times for the control section: 6 us after the wake edge for the settling and the final window

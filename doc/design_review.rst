@@ -106,6 +106,16 @@ run by ``signoff`` at the typical, slow and fast corners.
      - high
      - The tail unit is stepped by every band bit with binary weights (14 uA base, +3.5, +7 and +14 uA for band[1], band[2] and band[3] into the tail reference), 1.75 uA a unit in bands 0 and 1, 0.44 uA more a band pair.
      - make sweep (results/sweep_typical.csv, _slow, _fast, schematic): the codes found at vtune 0.3 and 3.0 V lie in 13 to 21 in bands 0-4, 7, 8 and 15 at all three corners (band 0: 13 and 17; band 15: 18 and 19 at typical), 0.540 to 0.596 Vpp at the found code; the amplitude at iref ±10% is in the same files. CI: amplitude_low_band 0.485 to 0.628 Vpp and amplitude_high_band 0.499 to 0.619 Vpp over the nominal runs and five mismatch samples at each of three corners (worst: fast, samples 3 and 5).
+   * - R3-4
+     - The level shifters have no state of their own: at the sleep bench's operating point all twelve sat with both outputs high (every bank switch and holder on, 15.5 uA in band 0 at fast), and with vdd up before vddl they drew 0.74 mA.
+     - high
+     - Up-shifters of seven MOS whose outputs are the latch's own nodes, with one nMOS that holds out low while out_b is high: with vddl absent both inputs are off and the cell powers up with out low, with no current. The seven fed from the switched supply (seg, det_rst, prech) clamp their input low by en3_b; band and en are never clamped. out_b's pull-up 1/1 um, so that it feeds the bank's holders at a rail.
+     - RUNS_R34
+   * - R3-5
+     - The kit's flops leak 21 to 26 nA each at ff 85 C: the search's 51 flops alone break the 1 uA power-down row.
+     - high
+     - The search (39 flops) on vddl_sw behind an hv pMOS header, 40/0.45 um, gated from en through an always-on hv inverter, with 4 x 40x40 um2 of MIM on vddl_sw; cumlo_keep (12 flops: code, tag, valid, two release flops) on vddl releases the search's reset two clock edges after en and isolates the search's outputs until then.
+     - RUNS_R35
    * - R3-6
      - The search bench read the core's current by device name, which an extracted netlist renumbers.
      - high

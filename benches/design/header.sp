@@ -5,8 +5,9 @@
 .include build/logic/cumlo_search_cells.spice
 .include build/logic/cumlo_keep_cells.spice
 
-vddl vddl_s 0 {vddl}
-rddl vddl_s vddl 0.2
+* vddl straight from the source: with 0.2 ohm in series the run stopped at a clock edge with
+* "timestep too small" on vddl (design notes)
+vddl vddl 0 {vddl}
 vclk nclk 0 pulse(0 {vddl} 10n 2n 2n 60.5n 125n)
 vrst nrst 0 pwl(0 0 0.1u 0 0.102u {vddl})
 ven nen 0 pwl(0 0 0.3u 0 0.302u {vddl})

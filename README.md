@@ -17,8 +17,9 @@ crosses a peak detector's threshold.
            └─ vbp, vbc ─► cumlo_buf: two pMOS followers a side ─► outp, outn (1 pF each)           │
  va, vb ◄── tank: coil (off chip), cumlo_core (on vddc), cumlo_bank (4-bit cap_cmim) ◄─────────────┘
  band[3:0], seg[4:0], en, det_rst, prech (1.2 V) ─► cumlo_lsup ×12 ─► 3.3 V gates and their complements
- cmp ─► cumlo_lsdn ─► cumlo_search (clk 8 MHz, rst_n, req; on vddl) ─► seg[4:0], ready,
-                                                                          det_rst, prech, amp_ok
+ cmp ─► cumlo_lsdn ─► cumlo_search (clk 8 MHz, req; on vddl_sw) ─► seg[4:0], det_rst, prech ─► shifters
+ en ─► cumlo_header (vddl to vddl_sw)      cumlo_keep (on vddl): kept code, release, isolation ─► seg[4:0],
+                                                                                       ready, amp_ok
 ```
 
 ## Results
@@ -53,7 +54,8 @@ reason, and so does every part not built yet. Only `SIGNOFF PASS` is signed off.
 ## Set-up and use
 
 The project needs the EDA tools of this machine kind (ngspice 45, xschem, Icarus Verilog, Yosys), the
-IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command
+IHP SG13G2 kit under `PDK_ROOT`, Verilator and a C++ compiler (installed by `make` when missing), Python 3
+with NumPy and pytest (installed by `make test` when missing), and `signoff`, the sign-off command
 that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
 
@@ -70,17 +72,19 @@ frequency, amplitude, supply currents and the code that the search found. Other 
 | target | does |
 |---|---|
 | `make netlist` | netlists the xschem leaf cells into build/spice |
-| `make logic` | the search logic for ngspice (Icarus through d_cosim) and as kit cells (Yosys) |
+| `make logic` | the search and cumlo_keep for ngspice (the search in Icarus and keep in Verilator, through d_cosim) and both as kit cells (Yosys) |
 | `make sweep` | the code found at both tuning ends, Kvco over vtune and the amplitude at iref ±10% in bands 0-4, 7, 8 and 15 at one corner, into results/ |
 | `make startup EN_EDGE=1ns` | the wake bench: power-down, then wake with the kept code |
 | `make cal` | the search bench |
 | `make check` | what CI runs: the tests, then `signoff run` on every configuration in signoff/ |
 
-The leaf cells are xschem schematics in xschem/. The bias, detector, buffer and level shifters are
-drawn by hand, the .sch being the source, with the reason for each size beside its device. Only the
+The leaf cells are xschem schematics in xschem/. The bias, detector, buffer, level shifters and the
+search's supply header are drawn by hand, the .sch being the source, with the reason for each size beside its device. Only the
 regular core (five binary-weighted segments and the varactor pair) and bank (four binary-weighted
 units) are typed out, by cumlo_core.py and cumlo_bank.py from their device lists through the one
 helper module segments.py; edit the script and rerun it with python3. The top levels cumlo_vco and
-cumlo are hand-written SPICE in spice/. The benches in benches/ are plain ngspice decks that signoff
+cumlo are hand-written SPICE in spice/; the logic is SystemVerilog in rtl/ (cumlo_search on the
+switched supply, cumlo_keep always on). The benches in benches/ are plain ngspice decks that signoff
 runs at each corner; benches/design/ holds the design benches (varactor C-V, bank C and Q, detector
-transfer and offset, buffer input admittance, the sweep).
+transfer and offset, buffer input admittance, level shifters, the header's droop, the sweep), and
+benches/crossings.toml adds the specification's crossings as corners for them.
