@@ -42,8 +42,10 @@ xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* KLU; no rshunt here: its 0.36 nA a node would be read as supply current
-.options klu method=gear reltol=1e-3
+* KLU; rshunt at 10 Tohm (the other benches: 10 Gohm), since its current is read as supply current:
+* at most 0.36 pA a node, about 1 nA in all. Without it the slow corner had no operating point
+* (a singular matrix at a bank gate resistor)
+.options klu rshunt=1e13 method=gear reltol=1e-3
 .save i(vdd) i(vddc) i(vddl) v(xchip.vddl_sw)
 
 .control

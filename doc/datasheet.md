@@ -15,7 +15,7 @@ layout yet, and none from the model, which does not exist yet.
 | pin | direction | level | function |
 |---|---|---|---|
 | va, vb | analog | 0 V DC, ±0.19 V | coil ends, tank nodes |
-| vtune | analog in | 0.3 to 3.0 V | varactor control; frequency falls as vtune rises |
+| vtune | analog in | 0.3 to 3.0 V, never above vddc + 0.3 V | varactor control; frequency falls as vtune rises. The varactors' source and drain sit in a well on vddc: vtune above vddc (vddc absent) forward-biases them |
 | iref | analog | 10 uA drawn out of the pin | reference current, off in power-down |
 | outp, outn | analog out | about 1.6 V common mode | buffered tank, 1 pF load each |
 | en | in, 1.2 V | | high: active; low: power-down, the kept code stays |
@@ -25,7 +25,8 @@ layout yet, and none from the model, which does not exist yet.
 | seg[4:0] | out, 1.2 V | | segment code in use |
 | ready | out, 1.2 V | | the code is searched, or restored after a wake |
 | amp_ok | out, 1.2 V | | the synchronised comparator: amplitude above threshold |
-| vdd, vddl, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V | |
+| vdd, vddc | supply | 3.0 to 3.6 V | vddc feeds only the core and the varactors' well (joined to vdd on the board, its own pin so that the core's current can be measured) |
+| vddl, vss | supply | 1.08 to 1.32 V, 0 V | vddl: the logic (the search through an internal switch) and the level shifters' inputs |
 
 ## Operation
 
@@ -46,6 +47,23 @@ bit adds its binary weight (0.44 uA a band pair, 4.8 uA in bands 14 and 15), so 
 at either tuning end lies in 12 to 28 in every band. The varactor's channel loss near the inversion
 edge is simulated in the midtune bench with the kit's non-quasi-static model (netlist parameter
 varactor_rf = 1); every other bench uses the quasi-static model.
+
+## Power-down and supplies
+
+en low is power-down. The bias, core, detector and buffer turn off through their gates; the search
+logic (cumlo_search) loses its supply vddl_sw, which an hv pMOS header switches from vddl, so its
+flops' leakage is gone; cumlo_keep stays on vddl and keeps the searched code, its band and a valid
+bit. Sleep order: en falls; keep isolates the search's outputs at once (seg, ready and amp_ok read 0)
+and holds the search in reset; the seven level shifters fed from the search clamp their inputs low;
+the header opens. Wake order: en rises and the header closes; keep releases the search's reset on the
+second clock edge after en, by when vddl_sw is up, and lifts the isolation; the search then boosts,
+and restores the kept code or searches. The clock may stop while en is low. rst_n clears the kept
+code.
+
+Supplies may come up in any order with en low; the level shifters take a state of their own while
+vddl is absent (every output low, every complement at vdd), with no current. vtune should not exceed
+vddc by more than a diode's threshold while vddc is absent (the receiver's loop filter on the same
+3.3 V does this).
 
 ## Characteristics
 

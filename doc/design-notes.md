@@ -108,6 +108,10 @@ already read high.
 With the logic as kit cells the whole circuit's operating point did not converge, and a start with
 uic left the bank's off drains at 0 V, charging through their weak holders for tens of microseconds.
 Fix: the logic's supply ramps up after the operating point, and the bank's drains start at vdd.
+Superseded (R3-4, R3-5): with the search unpowered in sleep and cumlo_keep's flops held by rst_n at the
+operating point, the sleep bench starts plainly, every supply up and no node forced. Without rshunt
+the slow corner then had no operating point (a singular matrix at a bank gate resistor's internal
+node); rshunt at 10 Tohm fixes it and adds at most 0.36 pA a node to the supply current read.
 
 ## Gear damps the tank
 The search, wake and sleep benches first ran gear with a 0.5 ns ceiling, 18 points a cycle at 105 MHz.
