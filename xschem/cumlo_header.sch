@@ -40,7 +40,8 @@ C {lab_pin.sym} 460 20 0 1 {name=l9 lab=vddl_sw}
 
 T {decap, 4 x 40x40 um2 (9.4 pF): a clock edge's charge
 into the search's cells (about 0.4 pC) comes from here,
-not through the header; 82 mV of droop at slow with 2} 420 60 0 0 0.2 0.2 {}
+not through the header: 54 mV of droop at
+slow at the worst edge, 82 mV with 2 (header bench)} 420 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 80 0 0 {name=Cd model=cap_cmim w=39.9e-6 l=39.9e-6 m=4 spiceprefix=X}
 N 360 50 360 20 {lab=vddl_sw}
 C {lab_pin.sym} 360 110 0 0 {name=l10 lab=vss}

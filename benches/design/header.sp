@@ -33,9 +33,10 @@ cl4 sseg4 0 5f
 cl5 det_rst 0 5f
 cl6 prech 0 5f
 
-* rshunt: 10 Gohm from every node to ground; without it the operating point was singular. Trap: gear
-* stalled on a falling clock edge (timestep too small on vddl, with and without KLU)
-.options klu rshunt=1e10 method=trap reltol=1e-3
+* rshunt: 10 Gohm from every node to ground; without it the operating point was singular. Trap, no
+* KLU, reltol 1e-4: gear stalled on a falling clock edge (timestep too small on vddl, with and without
+* KLU), and trap with KLU at reltol 1e-3 on a rising one (design notes)
+.options rshunt=1e10 method=trap reltol=1e-4
 .save v(vddl_sw) v(vddl) v(srst_n) v(clk) i(vddl)
 
 .control

@@ -227,12 +227,17 @@ edges after en. sleep (fast, both logic netlists as kit cells, a plain start): 0
 ## Header decoupling
 header (design bench, slow, the search and keep as kit cells at 8 MHz): with 2 x 40x40 um2 of MIM
 (4.7 pF) on vddl_sw the droop at a clock edge reached 82 mV (34 mV at the first edges after the
-release); the search's mean current is 6.9 uA. Fix: 4 x 40x40 um2 (9.4 pF).
+release); the search's mean current is 6.9 uA. Fix: 4 x 40x40 um2 (9.4 pF): 17 to 54 mV over the 21
+edges from the release on, 54 mV (5% of 1.08 V) at the worst, vddl_sw at 1.080 V at the release.
 
-## Gear on clocked kit cells
+## Clocked kit cells stall the step
 The header bench under gear stopped at a falling clock edge with "timestep too small" on vddl, with
-KLU and without, and the supply bench likewise at the enable edge. Under trap (KLU, rshunt) both run
-through. Benches that clock the kit-cell logic use trap.
+KLU and without; under trap with KLU at reltol 1e-3 it ran with 4.7 pF of decap but stopped at a
+rising edge with 9.4 pF (on vddl, and on clk with vddl ideal). Trap without KLU at reltol 1e-4 runs
+through (1,022 s at slow). The supply bench with the kit-cell logic stopped at the enable edge under
+gear and under trap with a 1 ns ceiling ("trouble with node va"), and took about eight minutes an
+order; it takes the logic in co-simulation, as the search bench does, and the kit cells' currents
+are the sleep bench's, which holds them static.
 
 ## Two co-simulations in one deck
 With cumlo_keep beside the search as a second Icarus d_cosim block, ngspice 45 refused the second
