@@ -15,14 +15,10 @@ EN_EDGE ?= 2ns
 .PHONY: all tools netlist logic tb sweep startup cal test check lock
 all: tools netlist logic
 
-# the machine's EDA tools must be there; Verilator and a C++ compiler (cumlo_keep's co-simulation) are
-# installed when missing
+# the machine's EDA tools must be there
 tools:
 	@for t in ngspice xschem iverilog vvp yosys signoff; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
-	@missing=""; command -v verilator >/dev/null || missing="$$missing verilator"; \
-	  command -v g++ >/dev/null || missing="$$missing g++"; \
-	  if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
 
 netlist: $(NETLISTS)
 
@@ -34,8 +30,7 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 
 include rtl/logic.mk
 
-logic: build/logic/cumlo_search.vvp build/logic/cumlo_keep.so build/logic/cumlo_search_cells.spice \
-  build/logic/cumlo_keep_cells.spice
+logic: build/logic/cumlo_logic.vvp build/logic/cumlo_search_cells.spice build/logic/cumlo_keep_cells.spice
 
 # the whole circuit at one band and tuning voltage
 tb: all

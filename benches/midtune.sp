@@ -19,8 +19,7 @@
 * states of lower loss (design notes).
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
-.include spice/cumlo_search_cosim.spice
-.include spice/cumlo_keep_cosim.spice
+.include spice/cumlo_logic_cosim.spice
 .include benches/board.inc
 
 .param vtmid=1.36

@@ -2,8 +2,7 @@
 * 0.3 V, pulses req, and the search runs again in the same band; the amplitude must end in the window
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
-.include spice/cumlo_search_cosim.spice
-.include spice/cumlo_keep_cosim.spice
+.include spice/cumlo_logic_cosim.spice
 .include benches/board.inc
 
 * supplies, reference and tuning voltage through their source impedance; the core on its own pin

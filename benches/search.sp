@@ -2,8 +2,7 @@
 * once that is locked and measured, the highest band's at vtune 0.3 V after a band change
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
-.include spice/cumlo_search_cosim.spice
-.include spice/cumlo_keep_cosim.spice
+.include spice/cumlo_logic_cosim.spice
 .include benches/board.inc
 
 * supplies, reference and tuning voltage through their source impedance; the core on its own pin

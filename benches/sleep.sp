@@ -7,6 +7,7 @@
 .include spice/cumlo_vco.spice
 .include build/logic/cumlo_search_cells.spice
 .include build/logic/cumlo_keep_cells.spice
+.include spice/cumlo_logic_cells.spice
 .include benches/board.inc
 .param bandv=0
 

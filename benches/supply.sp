@@ -12,8 +12,7 @@
 * en apart; and the count of shifter outputs off a rail after each supply has come up.
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
-.include spice/cumlo_search_cosim.spice
-.include spice/cumlo_keep_cosim.spice
+.include spice/cumlo_logic_cosim.spice
 .include benches/board.inc
 .param order=0
 .param t1=0.1u t2=1.1u t3=2.1u tr=0.5u ten=3.5u

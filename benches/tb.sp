@@ -1,8 +1,7 @@
 * cumlo tb: the whole circuit wakes in one band at one tuning voltage and searches its code
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
-.include spice/cumlo_search_cosim.spice
-.include spice/cumlo_keep_cosim.spice
+.include spice/cumlo_logic_cosim.spice
 .include benches/board.inc
 .param band=0 vtune=1.2
 

@@ -1,8 +1,7 @@
 * cumlo wake: lowest band searched at vtune 3.0 V, a power-down of tsleep, wake with the kept code
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
-.include spice/cumlo_search_cosim.spice
-.include spice/cumlo_keep_cosim.spice
+.include spice/cumlo_logic_cosim.spice
 .include benches/board.inc
 
 * sleep from 13 us for tsleep (50 us, the startup row; 2 us for the row wake_short_sleep); the wake edge tw

@@ -4,20 +4,10 @@ LOGIC_RTL = $(SEARCH_RTL) $(KEEP_RTL)
 
 .PHONY: logic-test
 
-build/logic/cumlo_search.vvp: rtl/cumlo_search_cosim.sv $(SEARCH_RTL)
+# the search and keep in one Icarus co-simulation: ngspice hosts one Icarus engine a process
+build/logic/cumlo_logic.vvp: rtl/cumlo_logic_cosim.sv $(LOGIC_RTL)
 	@mkdir -p build/logic
-	iverilog -g2012 -s cumlo_search_cosim -o $@ $^
-
-# ngspice hosts one Icarus engine a process, so cumlo_keep runs in Verilator beside the search.
-# vlnggen names its library after a .v source and passes options to ngspice, so the sources go in as
-# one file and the top is the only uninstantiated module.
-build/logic/cumlo_keep.so: rtl/cumlo_keep_cosim.sv $(KEEP_RTL)
-	@rm -rf build/logic/verilator
-	@mkdir -p build/logic/verilator
-	cat $^ > build/logic/verilator/cumlo_keep.v
-	cd build/logic/verilator && ngspice vlnggen cumlo_keep.v < /dev/null > vlnggen.log 2>&1
-	@test -s build/logic/verilator/cumlo_keep.so || { cat build/logic/verilator/vlnggen.log; exit 1; }
-	mv build/logic/verilator/cumlo_keep.so $@
+	iverilog -g2012 -s cumlo_logic_cosim -o $@ $^
 
 # abc writes its scratch files under TMPDIR
 build/logic/%_cells.spice: rtl/synth.tcl rtl/%_pins.sv rtl/%.sv

@@ -3,15 +3,14 @@ cumlo_buf input admittance, gain and large-signal swing with 1 pF loads
 .param vpp=0.75 fr=100e6
 .options method=gear reltol=1e-4
 
-* supplies and bias stand-in
+* supplies; the follower's gates vbp and vbc from cumlo_bias with 10 uA on iref, on a supply of its
+* own so that iq is the buffer's (R3-2: no stand-in bias)
 vsup vdd 0 {vdd}
 vbias vddb 0 {vdd}
 vgnd vss 0 0
-iref vbp 0 1u
-xmr1 vx vbp vddb vddb sg13_hv_pmos w=2u l=2u ng=1
-xmr2 vbp vbc vx vddb sg13_hv_pmos w=2u l=1u ng=1
-xmr3 vbc vbc vddb vddb sg13_hv_pmos w=0.5u l=4u ng=1
-ic vbc 0 1u
+ven en 0 {vdd}
+iref iref 0 10u
+xbias iref en vss vss vss vss vbp vbc vbt vddb vss cumlo_bias
 
 * tank sides through 100 ohm, about 0 V
 vsa sa 0 dc 0 ac 0.5 sin(0 {vpp/4} {fr})

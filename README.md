@@ -54,8 +54,8 @@ reason, and so does every part not built yet. Only `SIGNOFF PASS` is signed off.
 ## Set-up and use
 
 The project needs the EDA tools of this machine kind (ngspice 45, xschem, Icarus Verilog, Yosys), the
-IHP SG13G2 kit under `PDK_ROOT`, Verilator and a C++ compiler (installed by `make` when missing), Python 3
-with NumPy and pytest (installed by `make test` when missing), and `signoff`, the sign-off command
+IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest (installed by `make test` when
+missing), and `signoff`, the sign-off command
 that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
 
@@ -72,7 +72,7 @@ frequency, amplitude, supply currents and the code that the search found. Other 
 | target | does |
 |---|---|
 | `make netlist` | netlists the xschem leaf cells into build/spice |
-| `make logic` | the search and cumlo_keep for ngspice (the search in Icarus and keep in Verilator, through d_cosim) and both as kit cells (Yosys) |
+| `make logic` | cumlo_search and cumlo_keep for ngspice (one Icarus co-simulation of both through d_cosim) and each as kit cells (Yosys) |
 | `make sweep` | the code found at both tuning ends, Kvco over vtune and the amplitude at iref ±10% in bands 0-4, 7, 8 and 15 at one corner, into results/ |
 | `make startup EN_EDGE=1ns` | the wake bench: power-down, then wake with the kept code |
 | `make cal` | the search bench |

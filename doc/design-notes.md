@@ -242,8 +242,12 @@ are the sleep bench's, which holds them static.
 ## Two co-simulations in one deck
 With cumlo_keep beside the search as a second Icarus d_cosim block, ngspice 45 refused the second
 ("This VVP simulation has already run and can not be reused") and then crashed; two d_cosim instances
-at the default irreversible=1 crash it whatever their engine. Fix: keep's RTL runs in Verilator
-(ngspice vlnggen builds build/logic/cumlo_keep.so) with irreversible=2; the search stays on Icarus.
+at the default irreversible=1 crash it whatever their engine. A first fix ran keep in Verilator
+(ngspice vlnggen) beside the search in Icarus, but at the crossing ss_bcs the seg pins read 16 and 1
+where keep held 17 (search, ss_bcs): the Verilator block dropped each output bit that rose on the same
+clock edge as another fell. Fix: one Icarus co-simulation of both, cumlo_logic (rtl/cumlo_logic_cosim.sv,
+spice/cumlo_logic_cosim.spice), with the search's output buffers on vddl_sw and keep's on vddl; the
+kit-cell netlists stay two, joined in spice/cumlo_logic_cells.spice.
 
 ## vtune above vddc in the supply bench
 A first supply-order run held vtune at 3.0 V from the start: with vddc still absent, the varactors'
