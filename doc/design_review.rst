@@ -110,12 +110,12 @@ run by ``signoff`` at the typical, slow and fast corners.
      - The level shifters have no state of their own: at the sleep bench's operating point all twelve sat with both outputs high (every bank switch and holder on, 15.5 uA in band 0 at fast), and with vdd up before vddl they drew 0.74 mA.
      - high
      - Up-shifters of seven MOS whose outputs are the latch's own nodes, with one nMOS that holds out low while out_b is high: with vddl absent both inputs are off and the cell powers up with out low, with no current. The seven fed from the switched supply (seg, det_rst, prech) clamp their input low by en3_b; band and en are never clamped. out_b's pull-up 1/1 um, so that it feeds the bank's holders at a rail.
-     - RUNS_R34
+     - sleep, a plain start (no node forced, both logic netlists as kit cells), CI on a clean clone (25 December 2026): 0.426 uA in band 0 and in band 15 at fast (vdd 0.011, vddc 0.003, vddl 0.412 uA). supply, each supply first with en low, then en, 0.5 us ramps: no shifter output off a rail after any supply's arrival in any order at three corners; peak 1.07, 0.85 and 1.37 mA at typical, slow and fast, at en, of which the header's inrush 0.51, 0.21 and 0.90 mA; the charging during a ramp 0.11 mA at most. shifters (design bench): with vddl absent out at 0 V and out_b at vdd at slow and fast, and at the six crossings (doc/crossings.md). No bench's operating point came from ngspice's transient fallback in that CI run.
    * - R3-5
      - The kit's flops leak 21 to 26 nA each at ff 85 C: the search's 51 flops alone break the 1 uA power-down row.
      - high
      - The search (39 flops) on vddl_sw behind an hv pMOS header, 40/0.45 um, gated from en through an always-on hv inverter, with 4 x 40x40 um2 of MIM on vddl_sw; cumlo_keep (12 flops: code, tag, valid, two release flops) on vddl releases the search's reset two clock edges after en and isolates the search's outputs until then.
-     - RUNS_R35
+     - sleep, fast, CI: 0.426 uA, 0.412 uA of it on vddl, with vddl_sw at 0.3 mV; typical and slow (run on their own): 0.008 and 0.0006 uA. header (design bench, slow, kit cells at 8 MHz): vddl_sw at 1.080 V when keep releases the search, droop 17 to 54 mV at the 21 clock edges after. Icarus bench (make test): sleep and wake with the clock running and stopped, a band change in sleep, keep's bits held through a sleep with every search output unknown; failures 0, reset_unknowns 0. Flops: 39 in the search, 12 in keep (Yosys, kit cells).
    * - R3-6
      - The search bench read the core's current by device name, which an extracted netlist renumbers.
      - high
@@ -130,7 +130,7 @@ run by ``signoff`` at the typical, slow and fast corners.
      - CI took 85 minutes, mostly whole-circuit searches at slow.
      - high
      - KLU (with rshunt, see the design notes) in every transient bench but pnoise; the search bench changes band once the lowest band is locked for 1 us and stops 1 us after the second lock; tune runs start near their final amplitude; the bank fault runs the tune bench only; a bench table in the design notes.
-     - CI on a clean clone, 25 December 2026: the whole .ci/run in 1,674 s (27.9 minutes) on 8 cores; the bench table is in the design notes.
+     - CI on a clean clone, 25 December 2026: the whole .ci/run in 1,674 s (27.9 minutes) on 8 cores; with the switched supply, the supply bench and the 50 us sleep as the startup row's, 1,502 s (25.0 minutes). The bench table is in the design notes.
    * - R3-9
      - After a last trial that read low, the result regrew from a decayed tank and the lock came at 12.01 us at slow.
      - high

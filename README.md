@@ -25,25 +25,28 @@ crosses a peak detector's threshold.
 ## Results
 
 Figures from the schematic (xschem leaf cells with estimated wire loads, kit models), from the whole
-`.ci/run` on a clean clone on 25 December 2026 (`signoff run`, benches named); none is from an
-extracted layout or from the model yet. "typ / slow / fast" are the three corners of the sign-off,
+`.ci/run` on a clean clone on 25 December 2026 (`signoff run`, benches named; 1,502 s on 8 cores);
+none is from an extracted layout or from the model yet. The specification's crossings, run once
+outside CI, are in doc/crossings.md. "typ / slow / fast" are the three corners of the sign-off,
 without mismatch; rows with mismatch samples (five at each corner) give the worst sample too.
 
 | row | figure | limit | typ / slow / fast | worst, run |
 |---|---|---|---|---|
 | coverage_low | lowest frequency, band 15 at vtune 3.0 V | ≤ 40 MHz | 38.15 / 36.93 / 39.50 MHz | 39.50 fast, tune |
-| coverage_high | highest frequency, band 0 at vtune 0.3 V | ≥ 100 MHz | 108.52 / 108.61 / 108.18 MHz | 108.18 fast, tune |
+| coverage_high | highest frequency, band 0 at vtune 0.3 V | ≥ 100 MHz | 108.49 / 108.60 / 108.17 MHz | 108.17 fast, tune |
 | band_overlap | least overlap of adjacent bands | ≥ 3% | 5.19 / 4.21 / 6.37% | 4.21 slow, tune |
-| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.577 / 0.611 / 0.497 Vpp | 0.485 to 0.628 over the samples, search |
-| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.588 / 0.599 / 0.506 Vpp | 0.499 to 0.619 over the samples, search |
-| function_typical, function | band change to ready with amplitude above threshold | ≤ 12 us | 11.01 / 10.89 / 11.25 us | 11.38 us in a typical mismatch sample (printed, the row judges the nominal runs), search |
-| startup | wake with the kept code after 2 us: within 10% and 0.5% of final | ≤ 4 us | 2.10 / 1.95 / 2.46 us | 2.46 fast, wake |
-| wake_long_sleep | the same after a 50 us sleep | ≤ 4 us | 2.12 / 1.95 / 2.48 us | 2.48 fast, wake |
+| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.577 / 0.611 / 0.497 Vpp | 0.485 to 0.629 over the samples, search |
+| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.588 / 0.599 / 0.506 Vpp | 0.500 to 0.619 over the samples, search |
+| function_typical, function | band change to ready with amplitude above threshold | ≤ 12 us | 10.89 / 10.89 / 11.00 us | 11.00 fast, search |
+| startup | wake with the kept code after a 50 us sleep: within 10% and 0.5% of final | ≤ 4 us | 2.10 / 1.92 / 2.43 us | 2.43 fast, wake |
+| wake_short_sleep | the same after a 2 us sleep | ≤ 4 us | 2.07 / 1.92 / 2.41 us | 2.41 fast, wake |
 | active_power | lowest band at the searched code | ≤ 8 mW | 2.00 mW (typical only) | search |
+| power_down | vdd, vddc and vddl, enable low, bands 0 and 15 | ≤ 1 uA | 0.426 uA (fast only; 0.412 of it on vddl) | sleep |
 | retune_search | band 0 searched at 3.0 V, vtune moved to 0.3 V, req | 0.45 to 0.75 Vpp | 0.588 / 0.599 / 0.506 Vpp | retune |
 | midtune_amplitude | band 0 at vtune 1.36 V, varactor channel loss simulated | 0.45 to 0.75 Vpp | 0.605 / 0.629 / 0.517 Vpp | midtune |
+| supply_order_peak | peak from all supplies, each supply first, en low, then en | ≤ 5 mA | 1.07 / 0.85 / 1.37 mA | 1.37 fast, supply (at en: the header's inrush 0.51 / 0.21 / 0.90 mA) |
+| supply_order_rails | level-shifter outputs off a rail after each supply comes up | 0 | 0 / 0 / 0 in every order | supply |
 | tank_q_tune, tank_f_tune, tank_q_whole, tank_q_pnoise | the bench coil's Q and frequency under each bench's settings | ±3%, ±0.3% | Q +2.27% at most, f −0.25% at most | tank |
-| power_down | vdd and vddl, enable low | ≤ 1 uA | 17.5 uA in band 0, 1.97 uA in band 15 (fast only) | missed, sleep (next issue) |
 | current_scaling (stretch) | core current, highest band against lowest | ≤ 40% | 24.1 / 21.9 / 26.2% | search |
 | phase_noise (stretch) | labelled Leeson estimate at 100 kHz, highest band, vtune 0.3 V | ≤ −115 dBc/Hz | −115.8 / −116.6 / −115.2 dBc/Hz | pnoise (estimate); −105.0 dBc/Hz at mid-tuning, from the bench's 1 kohm on vtune |
 | model rows, logic and flow rows | | | not built yet | signoff/pending |

@@ -221,8 +221,9 @@ The kit's flops leak 21 to 26 nA each at ff 85 C: 51 of them broke the 1 uA powe
 uA on vddl alone. Fix: the search (39 flops) on vddl_sw behind an hv pMOS header, 40/0.45 um, whose
 gate an always-on hv inverter drives from en; cumlo_keep (12 flops: code, tag, valid and two release
 flops) stays on vddl and isolates the search's outputs until its release flops have seen two clock
-edges after en. sleep (fast, both logic netlists as kit cells, a plain start): 0.425 uA in band 15,
-0.424 uA in band 0, of which vddl 0.412 uA, vdd 0.010 uA, vddc 0.003 uA; vddl_sw at 0.3 mV.
+edges after en. sleep (fast, both logic netlists as kit cells, a plain start; CI on a clean clone):
+0.426 uA in band 0 and in band 15, of which vddl 0.412 uA, vdd 0.011 uA, vddc 0.003 uA; vddl_sw at
+0.3 mV.
 
 ## Header decoupling
 header (design bench, slow, the search and keep as kit cells at 8 MHz): with 2 x 40x40 um2 of MIM
@@ -257,28 +258,42 @@ datasheet states vtune's limit against vddc.
 
 ## Bench table and CI time
 The third review found CI at 85 minutes (R3-8). The table below is from the whole .ci/run on a clean
-clone on 25 December 2026 (8 cores, signoff running 8 ngspice runs at a time, one thread each), read
-from ngspice's own counts that every bench prints at its end (`rusage`): this ngspice build reports
-the run's elapsed time, not CPU time; with one thread a run and one run a core the two stand close.
-Timepoints are those of a run's last transient, the largest over the bench's runs.
+clone on 25 December 2026 at commit 93d6ce0 (8 cores, signoff running 8 ngspice runs at a time, one
+thread each), read from ngspice's own counts that every bench prints at its end (`rusage`): this
+ngspice build reports the run's elapsed time, not CPU time; with one thread a run and one run a core
+the two stand close. Timepoints are those of a run's last transient, the largest over the bench's runs.
 
 | bench | runs | simulated a run | timepoints | elapsed s, all runs | elapsed s, longest run |
 |---|---|---|---|---|---|
-| search | 18 (3 corners, nominal and 5 mismatch samples) | 21.5 to 24.5 us, stopped 1 us after the second lock | 68,469 | 5,214 | 307 |
-| wake | 6 (3 corners, 2 and 50 us sleep) | 21 and 69 us | 56,578 and 180,992 | 2,546 | 613 |
-| retune | 3 | about 22 us, stopped 1 us after the second lock | 67,432 | 838 | 285 |
-| midtune | 3 | 11.1 us, stopped 1 us after the lock | 62,897 | 600 | 278 |
-| tune | 3 | 32 runs of 0.75 us | 3,025 a run | 570 | 196 |
-| sleep | 1 (fast) | 2 runs of 2 us | 2,188 | 301 | 301 |
-| pnoise | 3 | 2 runs of 1.2 us, .op, .noise and .ac | (last analysis .ac) | 130 | 61 |
-| tank | 3 | short rings of the coil | 4,819 | 3.5 | 1.2 |
+| search | 18 (3 corners, nominal and 5 mismatch samples) | about 22 us, stopped 1 us after the second lock | 66,157 | 5,271 | 313 |
+| wake | 6 (3 corners, 50 and 2 us sleep) | 69 and 21 us | 180,307 | 2,559 | 623 |
+| retune | 3 | about 22 us, stopped 1 us after the second lock | 65,009 | 840 | 287 |
+| midtune | 3 | 11.1 us, stopped 1 us after the lock | 62,314 | 592 | 280 |
+| tune | 3 | 32 runs of 0.55 us | 2,225 a run | 522 | 181 |
+| supply | 9 (3 corners, 3 orders) | 4.3 us | 11,511 | 353 | 44 |
+| pnoise | 3 | 2 runs of 1.2 us, .op, .noise and .ac | (last analysis .ac) | 161 | 76 |
+| sleep | 1 (fast) | 2 runs of 1.2 us | 614 | 86 | 86 |
+| tank | 3 | short rings of the coil | 4,819 | 4 | 1 |
 
-The spec group took 1,486 s and the two faults 171 s (the bank fault reruns the tune bench only); the
-whole .ci/run took 1,674 s (27.9 minutes) against 5,124 s at the first landing. What it took: KLU with
-rshunt in every transient bench but pnoise, no idle time in the search bench (the band changes 1 us
+The runs sum to 10,388 s. The spec group took 1,341 s and the two faults 145 s (the bank fault reruns
+the tune bench only); the whole .ci/run took 1,502 s (25.0 minutes), against 1,674 s before the
+switched supply and 5,124 s at the first landing. What it took: KLU with rshunt in every transient
+bench but pnoise and sleep (10 Tohm there), no idle time in the search bench (the band changes 1 us
 after the lowest band's lock and the run stops 1 us after the highest band's), tune runs started near
-their final amplitude (a 0.15·C/1 ns kick) and measured from 0.4 us, and the varactors' non-quasi-static
-model only in the midtune bench. The long sleep's 50 us at the 0.4 ns ceiling is the longest run.
+their final amplitude (a 0.15·C/1 ns kick) and measured from 0.25 us, the varactors' non-quasi-static
+model only in the midtune bench, one co-simulation for the logic, and the long runs first (below).
+The 50 us sleep at the 0.4 ns ceiling is the longest run.
+
+## CI time after the switched supply
+The first clean-clone CI run with the switched supply (commit 5c84632) was stopped after 17 minutes:
+its search runs took 420 to 525 s each under eight-way load, against at most 307 s at the landing
+before, with the search in Icarus and keep in Verilator as two co-simulations, 33 kit buffers between
+them. With one Icarus co-simulation of both and 14 buffers a search run took 280 s at typical beside
+two other runs. Three changes order the work: signoff starts runs in its rows' order, locked rows
+first, so the wake bench now sleeps 50 us by default, which the locked startup row takes and which
+starts among the first runs, and the 2 us sleep is the project row wake_short_sleep; the project's rows
+stand longest first; and the tune bench reads its ten periods from 0.25 us, in 0.55 us runs instead of
+0.75 us (typical: 38.154 and 108.485 MHz, 5.19% overlap, against 38.15, 108.52 and 5.19 before).
 
 ## Bench faults found in the runs
 - The search bench wrote its record after `linearize`, which fills the tran interval past the early
