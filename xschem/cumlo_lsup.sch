@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {cumlo_lsup: 1.2 V to 3.3 V, seven devices and a clamp. The latch's outputs are its own nodes, b (out)
-and a (out_b). With vddl absent both input devices are off; M3n then pulls b low as soon as a passes
+T {cumlo_lsup: 1.2 V to 3.3 V, seven devices and a clamp. The outputs are the latch's own nodes, out
+and out_b. With vddl absent both input devices are off; M3n then pulls out low as soon as out_b passes
 its threshold, so the cell powers up, and stays, with out low: a state of its own, with no current.
 clr (the en shifter's out_b) holds the input low in power-down; tied to vss on the band and en shifters.} -300 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=in}
@@ -71,32 +71,32 @@ C {lab_pin.sym} 320 -200 0 1 {name=l14 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=M2p l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 620 -200 0 1 {name=l16 lab=vdd}
-N 320 -170 320 -30 {lab=a}
-N 620 -170 620 -30 {lab=b}
-N 620 -130 260 -130 {lab=b}
-N 260 -130 260 -200 {lab=b}
-N 260 -200 280 -200 {lab=b}
-N 320 -100 560 -100 {lab=a}
-N 560 -100 560 -200 {lab=a}
-N 560 -200 580 -200 {lab=a}
+N 320 -170 320 -30 {lab=out_b}
+N 620 -170 620 -30 {lab=out}
+N 620 -130 260 -130 {lab=out}
+N 260 -130 260 -200 {lab=out}
+N 260 -200 280 -200 {lab=out}
+N 320 -100 560 -100 {lab=out_b}
+N 560 -100 560 -200 {lab=out_b}
+N 560 -200 580 -200 {lab=out_b}
 
 T {the state with vddl absent: on
-while a is high, so it holds b
-low with no current; off before b
-must rise, so it never fights M2p} 860 80 0 0 0.2 0.2 {}
+while out_b is high, so it holds
+out low with no current; off before
+out must rise, so it never fights M2p} 860 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M3n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l18 lab=vss}
-N 560 -100 760 -100 {lab=a}
-N 760 -100 760 0 {lab=a}
-N 760 0 780 0 {lab=a}
-N 820 -30 820 -60 {lab=b}
-N 820 -60 620 -60 {lab=b}
+N 560 -100 760 -100 {lab=out_b}
+N 760 -100 760 0 {lab=out_b}
+N 760 0 780 0 {lab=out_b}
+N 820 -30 820 -60 {lab=out}
+N 820 -60 620 -60 {lab=out}
 
-N 620 -150 960 -150 {lab=b}
+N 620 -150 960 -150 {lab=out}
 C {lab_pin.sym} 960 -150 0 1 {name=l19 lab=out}
-N 440 -100 440 -270 {lab=a}
-N 440 -270 960 -270 {lab=a}
+N 440 -100 440 -270 {lab=out_b}
+N 440 -270 960 -270 {lab=out_b}
 C {lab_pin.sym} 960 -270 0 1 {name=l20 lab=out_b}
 
 T {wire estimates} -60 300 0 0 0.25 0.25 {}
