@@ -130,7 +130,7 @@ run by ``signoff`` at the typical, slow and fast corners.
      - CI took 85 minutes, mostly whole-circuit searches at slow.
      - high
      - KLU (with rshunt, see the design notes) in every transient bench but pnoise; the search bench changes band once the lowest band is locked for 1 us and stops 1 us after the second lock; tune runs start near their final amplitude; the bank fault runs the tune bench only; a bench table in the design notes.
-     - CI on a clean clone, 25 December 2026: the whole .ci/run in 1,674 s (27.9 minutes) on 8 cores; with the switched supply, the supply bench and the 50 us sleep as the startup row's, 1,502 s (25.0 minutes). The bench table is in the design notes.
+     - CI on a clean clone, 25 December 2026: the whole .ci/run in 1,674 s (27.9 minutes) on 8 cores; with the switched supply, the supply bench and the 50 us sleep as the startup row's, 1,502 s (25.0 minutes), and 1,356 and 1,238 s in two later runs with the same figures. The bench table is in the design notes.
    * - R3-9
      - After a last trial that read low, the result regrew from a decayed tank and the lock came at 12.01 us at slow.
      - high

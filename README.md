@@ -25,7 +25,8 @@ crosses a peak detector's threshold.
 ## Results
 
 Figures from the schematic (xschem leaf cells with estimated wire loads, kit models), from the whole
-`.ci/run` on a clean clone on 25 December 2026 (`signoff run`, benches named; 1,502 s on 8 cores);
+`.ci/run` on a clean clone on 25 December 2026 (`signoff run`, benches named; three runs on commits
+93d6ce0, 0f3b4b3 and 7e503d7 gave the same figures in 1,502, 1,356 and 1,238 s on 8 cores);
 none is from an extracted layout or from the model yet. The specification's crossings, run once
 outside CI, are in doc/crossings.md. "typ / slow / fast" are the three corners of the sign-off,
 without mismatch; rows with mismatch samples (five at each corner) give the worst sample too.

@@ -277,7 +277,8 @@ the two stand close. Timepoints are those of a run's last transient, the largest
 
 The runs sum to 10,388 s. The spec group took 1,341 s and the two faults 145 s (the bank fault reruns
 the tune bench only); the whole .ci/run took 1,502 s (25.0 minutes), against 1,674 s before the
-switched supply and 5,124 s at the first landing. What it took: KLU with rshunt in every transient
+switched supply and 5,124 s at the first landing; two later clean-clone runs (0f3b4b3 and 7e503d7)
+gave the same figures in 1,356 and 1,238 s. What it took: KLU with rshunt in every transient
 bench but pnoise and sleep (10 Tohm there), no idle time in the search bench (the band changes 1 us
 after the lowest band's lock and the run stops 1 us after the highest band's), tune runs started near
 their final amplitude (a 0.15·C/1 ns kick) and measured from 0.25 us, the varactors' non-quasi-static
