@@ -4,6 +4,7 @@
 * releases the search), and the droop below vddl, the lowest vddl_sw in the 60 ns after each clock edge.
 .include build/logic/cumlo_search_cells.spice
 .include build/logic/cumlo_keep_cells.spice
+.include spice/cumlo_logic_cells.spice
 
 * vddl straight from the source: with 0.2 ohm in series the run stopped at a clock edge with
 * "timestep too small" on vddl (design notes)
@@ -17,13 +18,10 @@ r2 nrst rst_n 1k
 r3 nen en 1k
 r4 ncmp cmp 1k
 
+* the search and keep wired as in the chip (req low, band 0)
 xhdr en vddl_sw vddl 0 cumlo_header
-xsearch clk srst_n 0 0 0 0 0 cmp kcode0 kcode1 kcode2 kcode3 kcode4
-+ ktag0 ktag1 ktag2 ktag3 kvalid sseg0 sseg1 sseg2 sseg3 sseg4 sready det_rst prech samp_ok store
-+ target0 target1 target2 target3 vddl_sw 0 cumlo_search
-xkeep clk rst_n en store target0 target1 target2 target3 sseg0 sseg1 sseg2 sseg3 sseg4
-+ sready samp_ok srst_n kcode0 kcode1 kcode2 kcode3 kcode4 ktag0 ktag1 ktag2 ktag3 kvalid
-+ seg0 seg1 seg2 seg3 seg4 ready amp_ok vddl 0 cumlo_keep
+xlogic clk rst_n en 0 0 0 0 0 cmp sseg0 sseg1 sseg2 sseg3 sseg4 det_rst prech
++ seg0 seg1 seg2 seg3 seg4 ready amp_ok vddl vddl_sw 0 cumlo_logic
 * the seven up-shifters' inputs and the pins' loads: 5 fF each
 cl0 sseg0 0 5f
 cl1 sseg1 0 5f
@@ -37,7 +35,7 @@ cl6 prech 0 5f
 * KLU, reltol 1e-4: gear stalled on a falling clock edge (timestep too small on vddl, with and without
 * KLU), and trap with KLU at reltol 1e-3 on a rising one (design notes)
 .options rshunt=1e10 method=trap reltol=1e-4
-.save v(vddl_sw) v(vddl) v(srst_n) v(clk) i(vddl)
+.save v(vddl_sw) v(vddl) v(xlogic.srst_n) v(clk) i(vddl)
 
 .control
 set num_threads=1
