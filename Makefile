@@ -13,11 +13,11 @@ VTUNE ?= 1.2
 EN_EDGE ?= 2ns
 
 .PHONY: all tools netlist logic tb sweep startup cal test check lock
-all: tools netlist logic
+all: tools netlist logic layout extract
 
 # the machine's EDA tools must be there
 tools:
-	@for t in ngspice xschem iverilog vvp yosys signoff; do \
+	@for t in ngspice xschem iverilog vvp yosys signoff magic; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 
 netlist: $(NETLISTS)
@@ -27,6 +27,29 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/spice $*.sch
 	@test -s $@
+
+# the core's layout from its Magic script, and its picture for the datasheet
+.PHONY: layout layout-png
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/cumlo_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cumlo_core.tcl </dev/null
+	@test -s build/layout/cumlo_core.gds || { echo "layout: build/layout/cumlo_core.gds missing or empty"; exit 1; }
+
+# the drawn core as extracted by Magic (signoff extract on the core's configuration without its
+# extracted key, which also matches it to the schematic), then its parallel fingers merged into one
+# line a device for the benches (scripts/merge_parallel.py); signoff run judges the merged netlist
+.PHONY: extract
+extract: layout netlist
+	@mkdir -p build/extracted
+	sed '/^extracted *=/d' signoff/cumlo_core.toml > build/extracted/magic.toml
+	signoff extract build/extracted/magic.toml cumlo_core
+	mv build/extracted/cumlo_core.spice build/extracted/cumlo_core_magic.spice
+	python3 scripts/merge_parallel.py build/extracted/cumlo_core_magic.spice build/extracted/cumlo_core_merged.spice
+
+layout-png: layout
+	@test -n "$$PYTHON_EXE" || { echo "layout-png: PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
+	$$PYTHON_EXE scripts/layout_png.py build/layout/cumlo_core.gds doc/cumlo_core_layout.png
 
 include rtl/logic.mk
 
@@ -54,8 +77,15 @@ startup: all
 cal: all
 	signoff sim signoff/cumlo.toml search --corner $(CORNER)
 
+# LU.b and the spaces beside wide lines, measured on the drawn core by the project's own script
+KIT_RULES_GDS ?= build/layout/cumlo_core.gds
+.PHONY: kit-rules
+kit-rules: layout
+	$${PYTHON_EXE:-python3} scripts/kit_rules.py $(KIT_RULES_GDS) cumlo_core
+
 test: all
 	python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q numpy pytest
+	python3 -c 'import klayout.db' 2>/dev/null || python3 -m pip install -q klayout
 	python3 -m pytest -q tests
 	$(MAKE) logic-test
 
