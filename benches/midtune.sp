@@ -59,8 +59,9 @@ r6 nband band2 1k
 r7 nband band3 1k
 r8 nreq req 1k
 
-* 1 mV differential imbalance at the enable edge: 8 uA for 1 ns on about 8 pF a side in band 0
-ikick vb va pulse(0 8u 0.5u 0.1n 0.1n 1n 1)
+* 1 mV differential imbalance at the enable edge: 0.5 mV on about 8 pF a side is 4 fC, 3.64 uA over the
+* pulse's 1.1 ns (1 ns flat and two 0.1 ns edges)
+ikick vb va pulse(0 3.64u 0.5u 0.1n 0.1n 1n 1)
 
 xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
 + seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddc vddl 0 cumlo

@@ -50,8 +50,9 @@ r6 nband band2 1k
 r7 nband band3 1k
 r8 nreq req 1k
 
-* 1 mV differential imbalance at the enable edge
-ikick vb va pulse(0 24u {ten} 0.1n 0.1n 1n 1)
+* 1 mV differential imbalance at the enable edge: 0.5 mV on about 24 pF a side is 12 fC, 10.9 uA over
+* the pulse's 1.1 ns (1 ns flat and two 0.1 ns edges)
+ikick vb va pulse(0 10.9u {ten} 0.1n 0.1n 1n 1)
 
 xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
 + seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddc vddl 0 cumlo

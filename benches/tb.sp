@@ -35,9 +35,9 @@ r6 nb2 band2 1k
 r7 nb3 band3 1k
 r8 nreq req 1k
 
-* the specification's 1 mV differential imbalance at the enable edge: 24 uA for 1 ns is 1 mV on
-* the lowest band's 24 pF a side and 3 mV on the highest band's 8 pF
-ikick vb va pulse(0 24u 0.5u 0.1n 0.1n 1n 1)
+* the specification's 1 mV differential imbalance at the enable edge: 10.9 uA over the pulse's 1.1 ns
+* is 12 fC, 0.5 mV on the lowest band's 24 pF a side (1 mV differential) and 3 mV on the highest band's 8 pF
+ikick vb va pulse(0 10.9u 0.5u 0.1n 0.1n 1n 1)
 
 xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
 + seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddc vddl 0 cumlo
