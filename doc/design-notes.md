@@ -297,6 +297,9 @@ stand longest first; and the tune bench reads its ten periods from 0.25 us, in 0
 0.75 us (typical: 38.154 and 108.485 MHz, 5.19% overlap, against 38.15, 108.52 and 5.19 before).
 
 ## Bench faults found in the runs
+- Every start was to begin from a 1 mV differential imbalance, but the kick of 24 uA for 1 ns (1.1 ns
+  with its edges) puts 26 fC into the tank, 2.2 mV differential on 24 pF a side (found while the core
+  bench was written). Fix: 10.9 uA, and 3.64 uA where the tank is 8 pF a side (retune, midtune).
 - The search bench wrote its record after `linearize`, which fills the tran interval past the early
   stop with zeros; the second settling read found no cycles in its final window. Fix: the record is
   written at the simulator's own time points, which settle.py takes as they are.
@@ -307,3 +310,59 @@ stand longest first; and the tune bench reads its ten periods from 0.25 us, in 0
   (`.param sleep_len={tsleep}`) and builds its times from that.
 - The first clean-clone CI run failed on the four tank rows: a passive bench does not use the
   corners' vdd, and each row must say so. Each row now gives that reason.
+
+## The drawn core (issue 8)
+layout/cumlo_core.tcl draws the core with the kit's Magic generator (sg13g2::sg13_hv_pmos) and plain
+paint: 86.0 × 308.1 um, 26,493 um² (signoff's figure), against the plan's 16,000 um². The extra area
+is a tap ring on every one of the 16 varactor rows, a p+ ring to vss around each of the six wells,
+the dummy ring of 28 units around the 4 × 8 tail grid, and 14.5 um unit rows, which carry eleven
+metal3 tracks each (five g, five n, vbc).
+- Pair: one row a segment, 2^(k+2) fingers 10/0.45 ABBA on shared sources and a dummy each end
+  (drain, source and gate on va, off); gates of A on a metal3 line above the row (vb), of B and the
+  dummies below (va); drains and sources on three metal3 tracks over the row. Each row sits in its
+  own n-well, tapped by the generator's ring to n_k.
+- Tails and cascodes: a unit is a 4/2 tail over a 4/1 cascode joined by its own metal2 link, so the
+  schematic now writes each segment's tail as 2^k unit stacks (it had one device of 2^k fingers with
+  one middle node); the units sit point-symmetric about the grid's centre, segment 4 in the outer
+  rows, 3, 2 and 1 inward, segment 0 beside the centre with a dummy opposite.
+- Varactor: 16 rows of 51 units 5/1, va and vb rows alternating, gates joined along each row and
+  taken to the va trunk (left) or the vb trunk (right), mirror images; vtune on a metal4 spine.
+- Extracted (Magic, capacitance only): 1,080 devices and 2,945 fF of wiring capacitance; va carries
+  1,164 fF and vb 1,133 fF, of which 499 and 497 fF go to vddc (the varactor's gate ends, straps and
+  lines over its well), 303 and 304 fF to vtune (gate to source and drain contacts), and 102 fF is
+  va to vb. The schematic's estimate was 50 fF a side.
+
+Design failures on the way:
+- The generator's gate strap with vias (conn_gates with viagate) puts a metal2 bar 0.105 um from the
+  source and drain columns' metal2 (M2.b): 8,936 errors in Magic on the varactor rows. Fix: no
+  generator vias on the varactor's gates (viagate 0), and one via1 and via2 of the script's own on
+  each gate over the metal1 strap.
+- The pair rows' gate contacts each leave a 0.23 × 0.29 um metal2 pad, under Metal2's minimum area
+  (M2.d, 804 errors). Fix: each pad grown upward (top) or downward (bottom) to 0.69 um, away from the
+  diffusion's columns.
+- The kit's deck (signoff's drc) found 42 places of the tail grid's P+ more than 20 um from a well tie
+  (LU.a): the tail well had taps only at its sides, 27 um from the centre. Fix: an n+ tap strip
+  under every unit row, joined to the side taps on metal1.
+
+## Merged fingers for simulation
+Magic writes the core finger by finger: 1,080 kit MOS lines, where the schematic has 84, and each one
+a PSP instance in every bench. scripts/merge_parallel.py (make extract) writes each group of
+devices on the same four nets with the same model, w and l as one line with m = its count, as the
+schematic does: 91 lines. Junction areas and perimeters are summed over the group and written per
+finger, so their totals are Magic's. Magic gives a net's whole diffusion to one device (the va dummy
+carries 346 um² and the vtune varactor unit 1,213 um²); ext2spice's own `merge` keeps that value and
+writes M beside it, so the kit's model, which multiplies areas by m, would count it m times; the
+script divides it instead. The varactor lines get the schematic's rfmode={varactor_rf}, which
+Magic cannot know, so that the midtune bench can still choose the kit's non-quasi-static model. The
+core's configuration signs off on this netlist (`extracted`): signoff matches it to the schematic and
+compares its capacitance with Magic's own.
+
+## The kit-rules script
+scripts/kit_rules.py measures LU.b and the spaces beside wide lines on the drawn core (make
+kit-rules, printed in CI). On the core it finds no N+ outside a well (the core is all pMOS), the
+least space beside a wide line 0.300 um on Metal3 and 0.600 um on Metal4, and no breach. Built
+beside it on test shapes: the kit's deck in this release does not report a gap between two lines
+that are both wide (two 0.5 um Metal2 lines at 0.23 um over 2 um, two 12 um Metal3 lines at 0.5 um
+came back clean; a wide line beside a narrow one is flagged), and its LU.b flags only N+ areas that
+lie wholly beyond a tie grown in 0.5 um octagon steps; the script reports any part beyond 20 um,
+measured as a Euclidean distance.
