@@ -28,24 +28,29 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/spice $*.sch
 	@test -s $@
 
-# the core's layout from its Magic script, and its picture for the datasheet
+# the core's layout from its Magic script (Magic's own log in build/layout/magic.log), and its picture
+# for the datasheet
 .PHONY: layout layout-png
-layout:
+layout: build/layout/cumlo_core.gds
+build/layout/cumlo_core.gds: layout/cumlo_core.tcl
 	@mkdir -p build/layout
-	@rm -f build/layout/cumlo_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cumlo_core.tcl </dev/null
-	@test -s build/layout/cumlo_core.gds || { echo "layout: build/layout/cumlo_core.gds missing or empty"; exit 1; }
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cumlo_core.tcl \
+	  </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^DRC ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ missing or empty"; exit 1; }
 
 # the drawn core as extracted by Magic (signoff extract on the core's configuration without its
 # extracted key, which also matches it to the schematic), then its parallel fingers merged into one
 # line a device for the benches (scripts/merge_parallel.py); signoff run judges the merged netlist
 .PHONY: extract
-extract: layout netlist
+extract: build/extracted/cumlo_core_merged.spice
+build/extracted/cumlo_core_merged.spice: build/layout/cumlo_core.gds $(NETLISTS) signoff/cumlo_core.toml scripts/merge_parallel.py
 	@mkdir -p build/extracted
 	sed '/^extracted *=/d' signoff/cumlo_core.toml > build/extracted/magic.toml
 	signoff extract build/extracted/magic.toml cumlo_core
 	mv build/extracted/cumlo_core.spice build/extracted/cumlo_core_magic.spice
-	python3 scripts/merge_parallel.py build/extracted/cumlo_core_magic.spice build/extracted/cumlo_core_merged.spice
+	python3 scripts/merge_parallel.py build/extracted/cumlo_core_magic.spice $@
 
 layout-png: layout
 	@test -n "$$PYTHON_EXE" || { echo "layout-png: PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }

@@ -34,7 +34,8 @@ set P 0.83 ;# finger pitch of a 0.45 um gate (contact to contact)
 
 # ---------------------------------------------------------------------------------------------
 # pair rows: segment k has 2^(k+1) units 10/0.45 of A (drain va, gate vb) and of B (drain vb,
-# gate va), ABBA on shared sources, a dummy each end (drain, source and gate on va, off)
+# gate va), ABBA on shared sources, a dummy each end (outer diffusion and gate on n_k, its inner
+# diffusion the end unit's drain on va: off)
 set XVA -40.0 ;# left edge of the va trunk (metal4), the vb trunk is its mirror image
 set WT 4.0    ;# trunk width
 set ypair 0.0
@@ -50,14 +51,13 @@ for {set k 0} {$k < 5} {incr k} {
     rect metal3 $XVA [expr {$yc + 1.8}] [expr {-$x0 + 1.0}] [expr {$yc + 4.6}]
     rect metal3 [expr {$x0 - 1.0}] [expr {$yc - 4.6}] [expr {-$XVA}] [expr {$yc - 1.8}]
     rect metal3 [expr {$x0 - 1.2}] [expr {$yc - 1.2}] [expr {-$x0 + 1.2}] [expr {$yc + 1.2}]
-    # gate lines: vb over the top contacts (A), va under the bottom contacts (B and dummies)
+    # gate lines: vb over the top contacts (A), va under the bottom contacts (B); the dummies' gates
+    # to the tap ring above them (n_k)
     rect metal3 [expr {$x0 - 0.2}] [expr {$yc + 5.02}] [expr {-$XVA}] [expr {$yc + 5.42}]
     rect metal3 $XVA [expr {$yc - 5.42}] [expr {-$x0 + 0.2}] [expr {$yc - 5.02}]
     for {set i 0} {$i <= $nf} {incr i} {
         set xi [expr {$x0 + $i * $P}]
-        if {$i == 0 || $i == $nf} {
-            set net va
-        } elseif {$i % 2 == 0} {
+        if {$i == 0 || $i == $nf || $i % 2 == 0} {
             set net s
         } elseif {(($i - 1) / 2) % 2 == 0} {
             set net va
@@ -76,7 +76,9 @@ for {set k 0} {$k < 5} {incr k} {
         rect metal2 [expr {$xg - 0.115}] [expr {$yc + 5.075}] [expr {$xg + 0.115}] [expr {$yc + 5.76}]
         rect metal2 [expr {$xg - 0.115}] [expr {$yc - 5.76}] [expr {$xg + 0.115}] [expr {$yc - 5.075}]
         set a [expr {($j - 1) % 4}]
-        if {$j > 0 && $j < $nf - 1 && ($a == 0 || $a == 3)} {
+        if {$j == 0 || $j == $nf - 1} {
+            rect metal1 [expr {$xg - 0.2}] [expr {$yc + 5.3}] [expr {$xg + 0.2}] [expr {$yc + 5.55}]
+        } elseif {$a == 0 || $a == 3} {
             rect via2 [expr {$xg - 0.1}] [expr {$yc + 5.12}] [expr {$xg + 0.1}] [expr {$yc + 5.32}]
         } else {
             rect via2 [expr {$xg - 0.1}] [expr {$yc - 5.32}] [expr {$xg + 0.1}] [expr {$yc - 5.12}]
@@ -103,15 +105,17 @@ for {set k 0} {$k < 5} {incr k} {
 
 # ---------------------------------------------------------------------------------------------
 # tails and cascodes: a unit is a tail 4/2 (source vddc, gate g_k) over a cascode 4/1 (drain n_k,
-# gate vbc) joined by its own metal2 link; 4 x 8 units common-centroid (each segment's units
-# point-symmetric about the grid's centre; segment 0's one unit beside it with a dummy opposite)
-# and a ring of dummy units, every terminal of a dummy on vddc
+# gate vbc) joined by a metal2 link to the segment's t track; 4 x 8 units common-centroid (each
+# segment's units point-symmetric about the grid's centre; segment 0's one unit beside it with a
+# dummy opposite) and a ring of dummy units, every terminal of a dummy on vddc. Tracks of a unit row,
+# top down: g0..g4 over the tail's gate, the vddc plate over the tail, t0..t4, n0..n4 over the
+# cascode, vbc under its gate.
 set dT [mkdev "w 4 l 2 nf 1 m 1 guard 0 topc 1 botc 0 conn_gates 0 doports 0"]
 set dC [mkdev "w 4 l 1 nf 1 m 1 guard 0 topc 0 botc 1 conn_gates 0 doports 0"]
 set xCo 1.88   ;# the cascode's source column under the tail's drain column
-set yCo -5.0
+set yCo -8.8   ;# room for the five t tracks between tail and cascode
 set UP 5.0     ;# unit pitch across
-set UR 14.5    ;# unit-row pitch
+set UR 18.3    ;# unit-row pitch
 proc xu {c} { return [expr {($c - 3.5) * $::UP - 0.69}] }
 proc yu {r} { return [expr {-75.0 - ($r + 1) * $::UR}] }
 # slots by distance from the centre, each with its point image; 1 + 2 + 4 + 8 + 16 units and a dummy
@@ -147,16 +151,17 @@ for {set r -1} {$r <= 4} {incr r} {
     if {$r >= 0 && $r <= 3} {
         for {set k 0} {$k < 5} {incr k} {
             rect metal3 $XL [expr {$y + 2.7 + 0.8 * $k}] $XR [expr {$y + 3.1 + 0.8 * $k}]
-            rect metal3 $XL [expr {$y - 6.6 + 0.8 * $k}] $XR [expr {$y - 6.2 + 0.8 * $k}]
+            rect metal3 $XL [expr {$y - 2.9 - 0.8 * $k}] $XR [expr {$y - 2.5 - 0.8 * $k}]
+            rect metal3 $XL [expr {$y - 10.4 + 0.8 * $k}] $XR [expr {$y - 10.0 + 0.8 * $k}]
         }
-        rect metal3 $XL [expr {$y - 7.35}] $XR [expr {$y - 6.9}]
+        rect metal3 $XL [expr {$y - 11.15}] $XR [expr {$y - 10.7}]
     }
     for {set c -1} {$c <= 8} {incr c} {
         set x [xu $c]
         put $dT $x $y
         put $dC [expr {$x + $xCo}] [expr {$y + $yCo}]
         # t: the tail's drain column to the cascode's source column
-        rect metal2 [expr {$x + 1.09}] [expr {$y - 3.0}] [expr {$x + 1.29}] [expr {$y - 2.0}]
+        rect metal2 [expr {$x + 1.09}] [expr {$y - 6.8}] [expr {$x + 1.29}] [expr {$y - 2.0}]
         # the tail's source column into the vddc plate
         rect via2 [expr {$x - 1.29}] [expr {$y - 1.6}] [expr {$x - 1.09}] [expr {$y + 1.4}]
         set k d
@@ -167,24 +172,26 @@ for {set r -1} {$r <= 4} {incr r} {
             rect via2 [expr {$x + 1.09}] [expr {$y - 1.6}] [expr {$x + 1.29}] [expr {$y + 1.4}]
             rect metal3 [expr {$x - 0.95}] [expr {$y + 1.5}] [expr {$x + 0.95}] [expr {$y + 2.35}]
             rect via2 [expr {$x - 0.8}] [expr {$y + 2.025}] [expr {$x + 0.8}] [expr {$y + 2.225}]
-            rect metal2 [expr {$xcd - 0.1}] [expr {$y - 7.27}] [expr {$xcd + 0.1}] [expr {$y - 1.2}]
-            rect metal2 [expr {$x + 1.6}] [expr {$y - 7.27}] [expr {$xcd + 0.1}] [expr {$y - 6.98}]
+            rect metal2 [expr {$xcd - 0.1}] [expr {$y - 11.07}] [expr {$xcd + 0.1}] [expr {$y - 1.2}]
+            rect metal2 [expr {$x + 1.6}] [expr {$y - 11.07}] [expr {$xcd + 0.1}] [expr {$y - 10.78}]
             rect via2 [expr {$xcd - 0.1}] [expr {$y - 1.7}] [expr {$xcd + 0.1}] [expr {$y - 1.3}]
         } else {
-            # gate riser to the segment's g track, the cascode's drain to its n track, its gate to vbc
+            # gate riser to the segment's g track, the link to its t track, the cascode's drain to
+            # its n track, its gate to vbc
             rect metal2 [expr {$x - 0.15}] [expr {$y + 2.0}] [expr {$x + 0.15}] [expr {$y + 6.3}]
             rect via2 [expr {$x - 0.1}] [expr {$y + 2.75 + 0.8 * $k}] [expr {$x + 0.1}] [expr {$y + 3.05 + 0.8 * $k}]
-            rect via2 [expr {$xcd - 0.1}] [expr {$y - 6.55 + 0.8 * $k}] [expr {$xcd + 0.1}] [expr {$y - 6.25 + 0.8 * $k}]
-            rect via2 [expr {$x + $xCo - 0.2}] [expr {$y - 7.225}] [expr {$x + $xCo + 0.2}] [expr {$y - 7.025}]
+            rect via2 [expr {$x + 1.09}] [expr {$y - 2.85 - 0.8 * $k}] [expr {$x + 1.29}] [expr {$y - 2.55 - 0.8 * $k}]
+            rect via2 [expr {$xcd - 0.1}] [expr {$y - 10.35 + 0.8 * $k}] [expr {$xcd + 0.1}] [expr {$y - 10.05 + 0.8 * $k}]
+            rect via2 [expr {$x + $xCo - 0.2}] [expr {$y - 11.025}] [expr {$x + $xCo + 0.2}] [expr {$y - 10.825}]
         }
     }
 }
 # the tail well's taps, both sides, to the vddc plates
 foreach sx {-1 1} {
     set xt [expr {$sx * 27.3}]
-    rect hvnsd [expr {$xt - 0.25}] [expr {[yu 4] - 8.5}] [expr {$xt + 0.25}] [expr {[yu -1] + 2.0}]
-    rect hvnsc [expr {$xt - 0.18}] [expr {[yu 4] - 8.43}] [expr {$xt + 0.18}] [expr {[yu -1] + 1.9}]
-    rect metal1 [expr {$xt - 0.18}] [expr {[yu 4] - 8.49}] [expr {$xt + 0.18}] [expr {[yu -1] + 1.96}]
+    rect hvnsd [expr {$xt - 0.25}] [expr {[yu 4] - 12.2}] [expr {$xt + 0.25}] [expr {[yu -1] + 2.0}]
+    rect hvnsc [expr {$xt - 0.18}] [expr {[yu 4] - 12.13}] [expr {$xt + 0.18}] [expr {[yu -1] + 1.9}]
+    rect metal1 [expr {$xt - 0.18}] [expr {[yu 4] - 12.19}] [expr {$xt + 0.18}] [expr {[yu -1] + 1.96}]
     for {set r -1} {$r <= 4} {incr r} {
         set y [yu $r]
         rect metal2 [expr {$xt - 0.13}] [expr {$y - 1.56}] [expr {$xt + 0.13}] [expr {$y + 1.36}]
@@ -195,7 +202,7 @@ foreach sx {-1 1} {
 # and a tap strip under every unit row, joined to the side taps (no point of the well's P+ is
 # more than 20 um from a tie: LU.a)
 for {set r -1} {$r <= 4} {incr r} {
-    set y [expr {[yu $r] - 8.0}]
+    set y [expr {[yu $r] - 11.7}]
     rect hvnsd -27.3 [expr {$y - 0.25}] 27.3 [expr {$y + 0.25}]
     rect hvnsc -27.3 [expr {$y - 0.18}] 27.3 [expr {$y + 0.18}]
 }
@@ -203,25 +210,35 @@ for {set r -1} {$r <= 4} {incr r} {
 proc xg {k} { return [expr {3.0 + 4.0 * $k}] }
 for {set k 0} {$k < 5} {incr k} {
     set x [xn $k]
-    rect metal4 $x [expr {[yu 3] - 6.8}] [expr {$x + 0.6}] [expr {$ypair - $k * $rowpitch + 1.2}]
+    rect metal4 $x [expr {[yu 3] - 10.6}] [expr {$x + 0.6}] [expr {$ypair - $k * $rowpitch + 1.2}]
     for {set r 0} {$r <= 3} {incr r} {
-        set yt [expr {[yu $r] - 6.6 + 0.8 * $k}]
+        set yt [expr {[yu $r] - 10.4 + 0.8 * $k}]
         rect via3 [expr {$x + 0.05}] [expr {$yt + 0.05}] [expr {$x + 0.55}] [expr {$yt + 0.35}]
     }
 }
-set ybottom -300.0
-rect metal4 -10.0 $ybottom -9.2 [expr {[yu 0] - 6.8}]
+# t_k joins its units' links through the four rows, on metal4 at the grid's left
+for {set k 0} {$k < 5} {incr k} {
+    set x [expr {-22.0 + 1.2 * $k}]
+    rect metal4 $x [expr {[yu 3] - 6.2}] [expr {$x + 0.6}] [expr {[yu 0] - 2.4}]
+    for {set r 0} {$r <= 3} {incr r} {
+        set yt [expr {[yu $r] - 2.9 - 0.8 * $k}]
+        rect via3 [expr {$x + 0.05}] [expr {$yt + 0.05}] [expr {$x + 0.55}] [expr {$yt + 0.35}]
+    }
+}
+set yS [expr {[yu 4] - 25.0}]
+proc yv {r} { return [expr {$::yS - 15.86 - 7.72 * $r}] }
+set ybottom [expr {[yv 15] - 6.5}]
+rect metal4 -10.0 $ybottom -9.2 [expr {[yu 0] - 10.6}]
 rect metal4 -13.0 $ybottom -11.5 [expr {[yu -1] + 1.6}]
 for {set r -1} {$r <= 4} {incr r} {
     set y [yu $r]
     rect via3 -12.9 [expr {$y - 1.5}] -11.6 [expr {$y + 1.3}]
-    if {$r >= 0 && $r <= 3} { rect via3 -9.9 [expr {$y - 7.3}] -9.3 [expr {$y - 6.95}] }
+    if {$r >= 0 && $r <= 3} { rect via3 -9.9 [expr {$y - 11.1}] -9.3 [expr {$y - 10.75}] }
 }
 
 # ---------------------------------------------------------------------------------------------
 # switches: Sa_k (vbt to g_k, gate s_k_b) and Sb_k (vddc to g_k, gate s_k) side by side under the
 # tails, gates below on lines to the right edge
-set yS -162.0
 set XE 46.0
 set gi 0
 for {set k 0} {$k < 5} {incr k} {
@@ -266,7 +283,6 @@ set NV 51
 set PV 1.38
 set dV [mkdev "w 5 l 1 nf $NV m 1 guard 1 topc 1 botc 1 conn_gates 1 viagate 0 doports 0"]
 set xv0 [expr {-$NV * $PV / 2.0}]
-proc yv {r} { return [expr {-177.86 - 7.72 * $r}] }
 for {set r 0} {$r < 16} {incr r} {
     set y [yv $r]
     put $dV 0 $y

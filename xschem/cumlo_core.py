@@ -4,22 +4,21 @@ ports = ([('iopin','va'),('iopin','vb'),('ipin','vtune')]
      + [('ipin','vbt'),('ipin','vbc'),('iopin','vddc'),('iopin','vss')])
 pins(ports)
 for k in range(5):
-    x = 1200 * k
+    x = 400 * k
     n = 2 ** (k + 1)
     dev('pmos','M1%d'%k, x, 0, 'l=0.45u w=10u ng=1 m=%d model=sg13_hv_pmos spiceprefix=X'%n,
         {'d':'va','g':'vb','s':'n%d'%k,'b':'n%d'%k},
         'pair: %d x 10/0.45, gm/Id 20 at 2 uA a finger; ng=1 keeps gate loss off the tank'%n if k == 0 else 'pair: %d units'%n)
     dev('pmos','M2%d'%k, x + 150, 0, 'l=0.45u w=10u ng=1 m=%d model=sg13_hv_pmos spiceprefix=X'%n,
         {'d':'vb','g':'va','s':'n%d'%k,'b':'n%d'%k})
+    dev('pmos','Md%d'%k, x + 300, 0, 'l=0.45u w=10u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X',
+        {'d':'va','g':'n%d'%k,'s':'n%d'%k,'b':'n%d'%k},
+        'dummy at each row end: drawn beside the end units, gate and outer diffusion on n%d, off'%k if k == 0 else None)
     u = 2 ** k
-    # tail and cascode as u unit stacks, each with its own middle node, as drawn (a 4/2 tail under a
-    # 4/1 cascode joined by its own link; the units placed common-centroid over the five segments)
-    for j in range(u):
-        dev('pmos','Mc%d_%d'%(k,j), x + 60 * j, -150, 'l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
-            {'d':'n%d'%k,'g':'vbc','s':'t%d_%d'%(k,j),'b':'vddc'}, 'cascode: %d units 4/1'%u if j == 0 else None)
-        dev('pmos','Mb%d_%d'%(k,j), x + 60 * j, -300, 'l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
-            {'d':'t%d_%d'%(k,j),'g':'g%d'%k,'s':'vddc','b':'vddc'},
-            ('tail: a unit 4/2 on vddc, 2.65, 4 or 6 uA by band; long L for flicker' if k == 0 else 'tail: %d units'%u) if j == 0 else None)
+    dev('pmos','Mc%d'%k, x, -150, 'l=1u w=%du ng=%d m=1 model=sg13_hv_pmos spiceprefix=X'%(4*u, u),
+        {'d':'n%d'%k,'g':'vbc','s':'t%d'%k,'b':'vddc'}, 'cascode: %d x 4/1, each finger drawn under its tail finger'%u)
+    dev('pmos','Mb%d'%k, x, -300, 'l=2u w=%du ng=%d m=1 model=sg13_hv_pmos spiceprefix=X'%(4*u, u),
+        {'d':'t%d'%k,'g':'g%d'%k,'s':'vddc','b':'vddc'}, 'tail: %d x 4/2 on vddc, a unit of 2.65, 4 or 6 uA by band; long L for flicker; units common-centroid'%u if k == 0 else 'tail: %d units'%u)
     dev('pmos','Sa%d'%k, x, -450, 'l=0.45u w=%su ng=1 m=1 model=sg13_hv_pmos spiceprefix=X'%('1' if k < 3 else str(2*(k-2))),
         {'d':'g%d'%k,'g':'s%d_b'%k,'s':'vbt','b':'vddc'}, 'on: tail gate to vbt' if k == 0 else None)
     dev('pmos','Sb%d'%k, x + 150, -450, 'l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',

@@ -57,9 +57,9 @@ reason, and so does every part not built yet. Only `SIGNOFF PASS` is signed off.
 
 ## Set-up and use
 
-The project needs the EDA tools of this machine kind (ngspice 45, xschem, Icarus Verilog, Yosys), the
-IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest (installed by `make test` when
-missing), and `signoff`, the sign-off command
+The project needs the EDA tools of this machine kind (ngspice 45, xschem, Icarus Verilog, Yosys,
+Magic), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and the klayout module
+(installed by `make test` when missing), and `signoff`, the sign-off command
 that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
 
@@ -80,6 +80,10 @@ frequency, amplitude, supply currents and the code that the search found. Other 
 | `make sweep` | the code found at both tuning ends, Kvco over vtune and the amplitude at iref ±10% in bands 0-4, 7, 8 and 15 at one corner, into results/ |
 | `make startup EN_EDGE=1ns` | the wake bench: power-down, then wake with the kept code |
 | `make cal` | the search bench |
+| `make layout` | draws the core with layout/cumlo_core.tcl in Magic into build/layout/cumlo_core.gds |
+| `make extract` | the drawn core extracted by Magic (through `signoff extract`, which also matches it to the schematic) and its parallel fingers merged into one line a device (scripts/merge_parallel.py), the netlist every bench simulates |
+| `make layout-png` | doc/cumlo_core_layout.png from the built GDS |
+| `make kit-rules` | the project's own measurement of LU.b and the spaces beside wide lines on the drawn core |
 | `make check` | what CI runs: the tests, then `signoff run` on every configuration in signoff/ |
 
 The leaf cells are xschem schematics in xschem/. The bias, detector, buffer, level shifters and the
@@ -87,7 +91,11 @@ search's supply header are drawn by hand, the .sch being the source, with the re
 regular core (five binary-weighted segments and the varactor pair) and bank (four binary-weighted
 units) are typed out, by cumlo_core.py and cumlo_bank.py from their device lists through the one
 helper module segments.py; edit the script and rerun it with python3. The top levels cumlo_vco and
-cumlo are hand-written SPICE in spice/; the logic is SystemVerilog in rtl/ (cumlo_search on the
+cumlo are hand-written SPICE in spice/; the core's layout is the hand-written Magic script
+layout/cumlo_core.tcl, which places the kit's device generator and paints the wiring (pair rows ABBA
+with end dummies, one well a segment; tails and cascodes common-centroid with a dummy ring; varactor
+rows of va and vb alternating, a tap ring on each; p+ rings to vss), shown in doc/cumlo_core_layout.png;
+the logic is SystemVerilog in rtl/ (cumlo_search on the
 switched supply, cumlo_keep always on). The benches in benches/ are plain ngspice decks that signoff
 runs at each corner; benches/design/ holds the design benches (varactor C-V, bank C and Q, detector
 transfer and offset, buffer input admittance, level shifters, the header's droop, the sweep), and
