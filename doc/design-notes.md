@@ -313,24 +313,26 @@ stand longest first; and the tune bench reads its ten periods from 0.25 us, in 0
 
 ## The drawn core (issue 8)
 layout/cumlo_core.tcl draws the core with the kit's Magic generator (sg13g2::sg13_hv_pmos) and plain
-paint: 86.0 × 308.1 um, 26,493 um² (signoff's figure), against the plan's 16,000 um². The extra area
+paint: 86.0 × 337.7 um, 29,044 um² (signoff's figure), against the plan's 16,000 um². The extra area
 is a tap ring on every one of the 16 varactor rows, a p+ ring to vss around each of the six wells,
-the dummy ring of 28 units around the 4 × 8 tail grid, and 14.5 um unit rows, which carry eleven
-metal3 tracks each (five g, five n, vbc).
-- Pair: one row a segment, 2^(k+2) fingers 10/0.45 ABBA on shared sources and a dummy each end
-  (drain, source and gate on va, off); gates of A on a metal3 line above the row (vb), of B and the
-  dummies below (va); drains and sources on three metal3 tracks over the row. Each row sits in its
-  own n-well, tapped by the generator's ring to n_k.
-- Tails and cascodes: a unit is a 4/2 tail over a 4/1 cascode joined by its own metal2 link, so the
-  schematic now writes each segment's tail as 2^k unit stacks (it had one device of 2^k fingers with
-  one middle node); the units sit point-symmetric about the grid's centre, segment 4 in the outer
-  rows, 3, 2 and 1 inward, segment 0 beside the centre with a dummy opposite.
+the dummy ring of 28 units around the 4 × 8 tail grid, and 18.3 um unit rows, which carry sixteen
+metal3 tracks each (five g, five t, five n, vbc) and the vddc plate.
+- Pair: one row a segment, 2^(k+2) fingers 10/0.45 ABBA on shared sources and a dummy finger each
+  end, its outer diffusion and gate on n_k (off; the schematic lists the two dummies of each
+  segment); gates of A on a metal3 line above the row (vb), of B below (va); drains and sources on
+  three metal3 tracks over the row. Each row sits in its own n-well, tapped by the generator's ring
+  to n_k. Both row ends are A drains, so va carries the dummies' inner diffusions: 136.8 um² of
+  drain against vb's 117.8 um² (Magic), about 15 fF.
+- Tails and cascodes: a unit is a 4/2 tail over a 4/1 cascode joined by a metal2 link to its
+  segment's t track; the units sit point-symmetric about the grid's centre, segment 4 in the outer
+  rows, 3, 2 and 1 inward, segment 0 beside the centre with a dummy opposite. g, t and n of each
+  segment are joined through the four rows on metal4.
 - Varactor: 16 rows of 51 units 5/1, va and vb rows alternating, gates joined along each row and
   taken to the va trunk (left) or the vb trunk (right), mirror images; vtune on a metal4 spine.
-- Extracted (Magic, capacitance only): 1,080 devices and 2,945 fF of wiring capacitance; va carries
-  1,164 fF and vb 1,133 fF, of which 499 and 497 fF go to vddc (the varactor's gate ends, straps and
-  lines over its well), 303 and 304 fF to vtune (gate to source and drain contacts), and 102 fF is
-  va to vb. The schematic's estimate was 50 fF a side.
+- Extracted (Magic, capacitance only): 1,080 devices and 3,133 fF of wiring capacitance; va carries
+  1,150 fF and vb 1,136 fF, of which 500 and 497 fF go to vddc (the varactor's gate ends, straps and
+  lines over its well), 303 and 304 fF to vtune (gate to source and drain contacts), and 98 fF is va
+  to vb. The schematic's estimate was 50 fF a side.
 
 Design failures on the way:
 - The generator's gate strap with vias (conn_gates with viagate) puts a metal2 bar 0.105 um from the
@@ -343,19 +345,29 @@ Design failures on the way:
 - The kit's deck (signoff's drc) found 42 places of the tail grid's P+ more than 20 um from a well tie
   (LU.a): the tail well had taps only at its sides, 27 um from the centre. Fix: an n+ tap strip
   under every unit row, joined to the side taps on metal1.
+- The first grid gave each tail unit its own middle node, and the schematic had to write 31 unit
+  stacks; the extracted core then held 52 more kit MOS than the schematic's, and CI's spec group took
+  1,612 s against 1,094 to 1,341 s (first clean-clone run of this issue, commit 6bb7d94). Joining the
+  parallel stacks in the merged netlist broke its match to the schematic. Fix: a t track a segment in
+  every unit row, so each segment's tails share one node as in the schematic, and the merge gives one
+  tail and one cascode a segment.
+- The first dummies had source, drain and gate on va. Magic gives a net's whole diffusion to the
+  first device on it and, where source and drain are one net, counted it again: va read 490.7 um² of
+  diffusion and 4.26 mm of perimeter, vb 117.8 um² and 0.64 mm, which would have put about 0.5 pF
+  more junction on va than on vb. Fix: the dummies' outer diffusion and gate on n_k.
 
 ## Merged fingers for simulation
-Magic writes the core finger by finger: 1,080 kit MOS lines, where the schematic has 84, and each one
+Magic writes the core finger by finger: 1,080 kit MOS lines, where the schematic has 37, and each one
 a PSP instance in every bench. scripts/merge_parallel.py (make extract) writes each group of
 devices on the same four nets with the same model, w and l as one line with m = its count, as the
-schematic does: 91 lines. Junction areas and perimeters are summed over the group and written per
-finger, so their totals are Magic's. Magic gives a net's whole diffusion to one device (the va dummy
-carries 346 um² and the vtune varactor unit 1,213 um²); ext2spice's own `merge` keeps that value and
-writes M beside it, so the kit's model, which multiplies areas by m, would count it m times; the
-script divides it instead. The varactor lines get the schematic's rfmode={varactor_rf}, which
-Magic cannot know, so that the midtune bench can still choose the kit's non-quasi-static model. The
-core's configuration signs off on this netlist (`extracted`): signoff matches it to the schematic and
-compares its capacitance with Magic's own.
+schematic does: 37 lines, the grid's all-vddc dummies left out. Magic gives a net's whole diffusion
+to one device on it (the vtune varactor unit carries 1,213 um²); ext2spice's own `merge` keeps that
+value and writes M beside it, so the kit's model, which multiplies areas by m, would count it m
+times. The script shares each net's diffusion area and perimeter among the sources and drains on it
+by width, and writes each group's sum per device. The varactor lines get the schematic's
+rfmode={varactor_rf}, which Magic cannot know, so that the midtune bench can still choose the kit's
+non-quasi-static model. The core's configuration signs off on this netlist (`extracted`): signoff
+matches it to the schematic and compares its capacitance with Magic's own.
 
 ## The kit-rules script
 scripts/kit_rules.py measures LU.b and the spaces beside wide lines on the drawn core (make
