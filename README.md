@@ -24,36 +24,48 @@ crosses a peak detector's threshold.
 
 ## Results
 
-Figures from the schematic (xschem leaf cells with estimated wire loads, kit models), from the whole
-`.ci/run` on a clean clone on 25 December 2026 (`signoff run`, benches named; three runs on commits
-93d6ce0, 0f3b4b3 and 7e503d7 gave the same figures in 1,502, 1,356 and 1,238 s on 8 cores);
-none is from an extracted layout or from the model yet. The specification's crossings, run once
-outside CI, are in doc/crossings.md. "typ / slow / fast" are the three corners of the sign-off,
-without mismatch; rows with mismatch samples (five at each corner) give the worst sample too.
+Every row below that involves the core simulates the **extracted core**: the drawn core
+(layout/cumlo_core.tcl) as Magic extracts it, with its parallel fingers on one line a device; the bank,
+bias, detector, buffer, level shifters and header are schematic (xschem leaf cells with estimated wire
+loads, kit models), and the logic runs in Icarus. Figures from the whole `.ci/run` on a clean clone on
+25 December 2026, commit b9ae65c, 1,475 s on 8 cores (`signoff run`, benches named). The
+specification's crossings, run once outside CI on the schematic core, are in doc/crossings.md.
+"typ / slow / fast" are the three corners of the sign-off, without mismatch; rows with mismatch
+samples (five at each corner) give the worst sample too. The tank rows are passive.
 
 | row | figure | limit | typ / slow / fast | worst, run |
 |---|---|---|---|---|
-| coverage_low | lowest frequency, band 15 at vtune 3.0 V | ≤ 40 MHz | 38.15 / 36.93 / 39.50 MHz | 39.50 fast, tune |
-| coverage_high | highest frequency, band 0 at vtune 0.3 V | ≥ 100 MHz | 108.49 / 108.60 / 108.17 MHz | 108.17 fast, tune |
-| band_overlap | least overlap of adjacent bands | ≥ 3% | 5.19 / 4.21 / 6.37% | 4.21 slow, tune |
-| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.577 / 0.611 / 0.497 Vpp | 0.485 to 0.629 over the samples, search |
-| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.588 / 0.599 / 0.506 Vpp | 0.500 to 0.619 over the samples, search |
-| function_typical, function | band change to ready with amplitude above threshold | ≤ 12 us | 10.89 / 10.89 / 11.00 us | 11.00 fast, search |
-| startup | wake with the kept code after a 50 us sleep: within 10% and 0.5% of final | ≤ 4 us | 2.10 / 1.92 / 2.43 us | 2.43 fast, wake |
-| wake_short_sleep | the same after a 2 us sleep | ≤ 4 us | 2.07 / 1.92 / 2.41 us | 2.41 fast, wake |
+| coverage_low | lowest frequency, band 15 at vtune 3.0 V | ≤ 40 MHz | 38.47 / 37.19 / 39.88 MHz | 39.88 fast, tune |
+| coverage_high | highest frequency, band 0 at vtune 0.3 V | ≥ 100 MHz | 109.12 / 108.99 / 109.10 MHz | 108.99 slow, tune |
+| band_overlap | least overlap of adjacent bands | ≥ 3% | 4.38 / 3.49 / 5.45% | 3.49 slow, tune |
+| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.579 / 0.584 / 0.501 Vpp | 0.499 to 0.614 over the samples, search |
+| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.590 / 0.598 / 0.511 Vpp | 0.504 to 0.617 over the samples, search |
+| function_typical, function | band change to ready with amplitude above threshold | ≤ 12 us | 10.89 / 9.64 / 11.00 us | 11.00 fast, search |
+| startup | wake with the kept code after a 50 us sleep: within 10% and 0.5% of final | ≤ 4 us | 2.21 / 2.07 / 2.59 us | 2.59 fast, wake |
+| wake_short_sleep | the same after a 2 us sleep | ≤ 4 us | 2.24 / 2.07 / 2.56 us | 2.56 fast, wake |
 | active_power | lowest band at the searched code | ≤ 8 mW | 2.00 mW (typical only) | search |
-| power_down | vdd, vddc and vddl, enable low, bands 0 and 15 | ≤ 1 uA | 0.426 uA (fast only; 0.412 of it on vddl) | sleep |
-| retune_search | band 0 searched at 3.0 V, vtune moved to 0.3 V, req | 0.45 to 0.75 Vpp | 0.588 / 0.599 / 0.506 Vpp | retune |
-| midtune_amplitude | band 0 at vtune 1.36 V, varactor channel loss simulated | 0.45 to 0.75 Vpp | 0.605 / 0.629 / 0.517 Vpp | midtune |
-| supply_order_peak | peak from all supplies, each supply first, en low, then en | ≤ 5 mA | 1.07 / 0.85 / 1.37 mA | 1.37 fast, supply (at en: the header's inrush 0.51 / 0.21 / 0.90 mA) |
+| power_down | vdd, vddc and vddl, enable low, bands 0 and 15 | ≤ 1 uA | 0.425 uA (fast only; 0.412 of it on vddl) | sleep |
+| retune_search | band 0 searched at 3.0 V, vtune moved to 0.3 V, req | 0.45 to 0.75 Vpp | 0.592 / 0.599 / 0.512 Vpp | retune |
+| midtune_amplitude | band 0 at vtune 1.36 V, varactor channel loss simulated | 0.45 to 0.75 Vpp | 0.584 / 0.632 / 0.544 Vpp | midtune |
+| supply_order_peak | peak from all supplies, each supply first, en low, then en | ≤ 5 mA | 1.07 / 0.85 / 1.40 mA | 1.40 fast, supply |
 | supply_order_rails | level-shifter outputs off a rail after each supply comes up | 0 | 0 / 0 / 0 in every order | supply |
 | tank_q_tune, tank_f_tune, tank_q_whole, tank_q_pnoise | the bench coil's Q and frequency under each bench's settings | ±3%, ±0.3% | Q +2.27% at most, f −0.25% at most | tank |
-| current_scaling (stretch) | core current, highest band against lowest | ≤ 40% | 24.1 / 21.9 / 26.2% | search |
-| phase_noise (stretch) | labelled Leeson estimate at 100 kHz, highest band, vtune 0.3 V | ≤ −115 dBc/Hz | −115.8 / −116.6 / −115.2 dBc/Hz | pnoise (estimate); −105.0 dBc/Hz at mid-tuning, from the bench's 1 kohm on vtune |
+| current_scaling (stretch) | core current, highest band against lowest | ≤ 40% | 24.1 / 22.9 / 26.2% | search |
+| phase_noise (stretch) | labelled Leeson estimate at 100 kHz, highest band, vtune 0.3 V | ≤ −115 dBc/Hz | −115.8 / −116.5 / −115.2 dBc/Hz | pnoise (estimate); −105.4 dBc/Hz at mid-tuning, from the bench's 1 kohm on vtune |
+| core_startup (cumlo_core) | extracted core alone on the bench coil, code 31, vtune 0.3 V, from 1 mV | ≤ 4 us | 0.210 / 0.219 / 0.245 us | core (signoff/cumlo_core.toml) |
+| core DRC, LVS (cumlo_core) | the kit's KLayout deck; Magic and netgen against the schematic | 0, match | 0 errors, match | drc, lvs |
 | model rows, logic and flow rows | | | not built yet | signoff/pending |
 
-The last line of that run was `SIGNOFF OPEN`: every row that failed stands in signoff/pending with its
-reason, and so does every part not built yet. Only `SIGNOFF PASS` is signed off.
+The drawn core: 86.0 × 337.7 um, 29,044 um² (signoff's area); 3,133 fF of extracted wiring
+capacitance, 1,150 fF on va and 1,136 fF on vb (98 fF of it between them); picture in
+doc/cumlo_core_layout.png. The project's own measurement of two kit rules on it (make kit-rules, in
+CI): no N+ outside a well (LU.b), least space beside a wide line 0.300 um on Metal3 and 0.600 um on
+Metal4, no breach. The layout fault pair_interleave_slip (gates AABB under ABBA drains) fails the
+core's LVS, as it must.
+
+The last line of the whole circuit's run was `SIGNOFF OPEN`: every row that failed stands in
+signoff/pending with its reason, and so does every part not built yet; the core's own configuration
+ended `SIGNOFF PASS`. Only `SIGNOFF PASS` is signed off.
 
 ## Set-up and use
 

@@ -6,9 +6,11 @@ resistance; a 4-bit MIM bank picks one of 16 bands, a pMOS inversion-mode varact
 the band, and a successive-approximation search picks the smallest segment code whose amplitude
 crosses the detector's threshold.
 
-Every figure below is from the schematic (leaf cells netlisted from xschem, with estimated wire loads),
-simulated in ngspice by the named bench of the sign-off configuration. None is from an extracted
-layout yet, and none from the model, which does not exist yet.
+Every figure below that involves the core is from the extracted core (the drawn core as Magic
+extracts it) with the other blocks from their schematics (leaf cells netlisted from xschem, with
+estimated wire loads), simulated in ngspice by the named bench of the sign-off configuration; the
+detector's and the header's own benches and make sweep are marked where they still ran on the
+schematic core. None is from the model, which does not exist yet.
 
 ## Pins
 
@@ -73,38 +75,39 @@ board a side, 1 pF on each buffer output, iref 10 uA. Corners: typical (tt, 3.3 
 
 | parameter | condition | typical | slow | fast | unit | bench |
 |---|---|---|---|---|---|---|
-| lowest frequency | band 15, vtune 3.0 V | 38.15 | 36.93 | 39.50 | MHz | tune |
-| highest frequency | band 0, vtune 0.3 V | 108.49 | 108.60 | 108.17 | MHz | tune |
-| least band overlap | adjacent bands | 5.19 | 4.21 | 6.37 | % | tune |
-| amplitude, lowest band | searched at vtune 3.0 V | 0.577 | 0.611 | 0.497 | Vpp diff | search |
-| amplitude, highest band | searched at vtune 0.3 V | 0.588 | 0.599 | 0.506 | Vpp diff | search |
-| amplitude over mismatch | both bands, 5 samples a corner | | | | Vpp diff | search: 0.485 to 0.629 over all |
-| code found | lowest / highest band | 20 / 13 | 22 / 13 | 17 / 12 | | search |
-| code found at the tuning ends | bands 0-4, 7, 8, 15 at vtune 0.3 and 3.0 V | 13 to 20 | 13 to 21 | 13 to 20 | | make sweep |
-| largest Kvco | band 0 / band 15, between 0.3 V steps | 94 / 8.2 | 95 / 7.2 | 89 / 9.2 | MHz/V | make sweep |
-| amplitude at mid-tuning | band 0, vtune 1.36 V, channel loss simulated | 0.605 | 0.629 | 0.517 | Vpp diff | midtune |
-| amplitude after a retune | band 0, searched at 3.0 V, moved to 0.3 V, req | 0.588 | 0.599 | 0.506 | Vpp diff | retune |
-| search time | band change to ready, amplitude above threshold | 10.89 | 10.89 | 11.00 | us | search |
-| wake-up | within 10% and 0.5% of final, 50 / 2 us sleep | 2.10 / 2.07 | 1.92 / 1.92 | 2.43 / 2.41 | us | wake |
-| ready after a wake | from en; amp_ok high at ready | 3.01, yes | 2.89, yes | 3.89, no (time-out) | us | wake |
-| active power | lowest band | 2.00 | 1.81 | 2.17 | mW | search |
-| core current | lowest / highest band, from vddc | 105 / 25.2 | 113 / 24.8 | 91 / 23.7 | uA | search |
-| power-down current | band 0 / band 15, all supplies | 0.0079 / 0.0079 | 0.0006 / 0.0006 | 0.426 / 0.426 | uA | sleep |
-| power-down current by supply | vdd / vddc / vddl, band 15 | 0.0003 / 0.0001 / 0.0076 | 0.0001 / 0.00003 / 0.0004 | 0.011 / 0.003 / 0.412 | uA | sleep |
-| peak supply current, any order | 0.5 us ramps, en low, then en | 1.07 | 0.85 | 1.37 | mA | supply |
+| lowest frequency | band 15, vtune 3.0 V | 38.47 | 37.19 | 39.88 | MHz | tune |
+| highest frequency | band 0, vtune 0.3 V | 109.12 | 108.99 | 109.10 | MHz | tune |
+| least band overlap | adjacent bands | 4.38 | 3.49 | 5.45 | % | tune |
+| amplitude, lowest band | searched at vtune 3.0 V | 0.579 | 0.584 | 0.501 | Vpp diff | search |
+| amplitude, highest band | searched at vtune 0.3 V | 0.590 | 0.598 | 0.511 | Vpp diff | search |
+| amplitude over mismatch | both bands, 5 samples a corner | | | | Vpp diff | search: 0.499 to 0.617 over all |
+| code found | lowest / highest band | 20 / 13 | 21 / 13 | 17 / 12 | | search |
+| code found at the tuning ends | bands 0-4, 7, 8, 15 at vtune 0.3 and 3.0 V | 13 to 20 | 13 to 21 | 13 to 20 | | make sweep (schematic core) |
+| largest Kvco | band 0 / band 15, between 0.3 V steps | 94 / 8.2 | 95 / 7.2 | 89 / 9.2 | MHz/V | make sweep (schematic core) |
+| amplitude at mid-tuning | band 0, vtune 1.36 V, channel loss simulated | 0.584 | 0.632 | 0.544 | Vpp diff | midtune |
+| amplitude after a retune | band 0, searched at 3.0 V, moved to 0.3 V, req | 0.592 | 0.599 | 0.512 | Vpp diff | retune |
+| search time | band change to ready, amplitude above threshold | 10.89 | 9.64 | 11.00 | us | search |
+| wake-up | within 10% and 0.5% of final, 50 / 2 us sleep | 2.21 / 2.24 | 2.07 / 2.07 | 2.59 / 2.56 | us | wake |
+| ready after a wake | from en; amp_ok high at ready, 50 us sleep | 3.14, yes | 3.64, yes | 3.89, no (time-out) | us | wake |
+| active power | lowest band | 2.00 | 1.80 | 2.16 | mW | search |
+| core current | lowest / highest band, from vddc | 105 / 25.2 | 108 / 24.8 | 91 / 23.7 | uA | search |
+| power-down current | band 0 / band 15, all supplies | 0.0079 / 0.0079 | 0.0006 / 0.0006 | 0.425 / 0.425 | uA | sleep |
+| power-down current by supply | vdd / vddc / vddl, band 15 | 0.0003 / 0.0001 / 0.0076 | 0.0001 / 0.00003 / 0.0004 | 0.011 / 0.002 / 0.412 | uA | sleep |
+| peak supply current, any order | 0.5 us ramps, en low, then en | 1.07 | 0.85 | 1.40 | mA | supply |
 | header inrush at en | into vddl_sw's 9.4 pF | 0.51 | 0.21 | 0.90 | mA | supply |
 | charging during a ramp | mean over a supply's ramp, largest | 0.086 | 0.067 | 0.105 | mA | supply |
 | vddl_sw droop at a clock edge | 21 edges of a search | | 17 to 54 | | mV | header |
-| phase noise (estimate) | 100 kHz, band 0, vtune 0.3 V | −115.8 | −116.6 | −115.2 | dBc/Hz | pnoise |
-| phase noise (estimate) | 100 kHz, band 0, mid-tuning, 1 kohm on vtune | −105.0 | −104.8 | −105.0 | dBc/Hz | pnoise |
-| noise factor | band 0, vtune 0.3 V | 2.74 | 3.05 | 2.56 | | pnoise |
-| detector threshold | sine, 40 and 105 MHz | 0.545 | 0.579 | 0.496 | Vpp diff | det_transfer |
+| phase noise (estimate) | 100 kHz, band 0, vtune 0.3 V | −115.8 | −116.5 | −115.2 | dBc/Hz | pnoise |
+| phase noise (estimate) | 100 kHz, band 0, mid-tuning, 1 kohm on vtune | −105.4 | −105.4 | −105.4 | dBc/Hz | pnoise |
+| noise factor | band 0, vtune 0.3 V | 2.76 | 3.07 | 2.49 | | pnoise |
+| detector threshold | sine, 40 and 105 MHz | 0.545 | 0.579 | 0.496 | Vpp diff | det_transfer (detector alone) |
 | detector threshold over mismatch | 40 MHz, 5 samples | 0.533 to 0.561 | | | Vpp diff | det_offset |
 
-All figures are from the whole CI run on a clean clone on 25 December 2026 (commit 93d6ce0), except
-make sweep, det_transfer, det_offset and header (design benches, run on their own the same day) and
-the power-down current at typical and slow (the sleep bench at those corners, run on its own; CI
-runs it at fast, where the row is judged). At slow the power-down reading lies at the level of the
+All figures are from the whole CI run on a clean clone on 25 December 2026 (commit b9ae65c, extracted
+core), except make sweep, det_transfer, det_offset and header (design benches, run on their own
+before the core was drawn, on the schematic core or without the core) and the power-down current at
+typical and slow (the sleep bench at those corners, run on its own with the schematic core; CI runs
+it at fast, where the row is judged). At slow the power-down reading lies at the level of the
 10 Tohm shunts that the sleep bench puts on every node (at most 0.36 pA each). The figures without
 mismatch are single runs at the nominal corner; the sign-off adds five mismatch samples at each corner
 for the amplitude rows. In power-down nearly all the current is on vddl: cumlo_keep's twelve kit flops
@@ -113,6 +116,18 @@ kept code raises ready at the time-out with amp_ok low, because that code's ampl
 trip (design notes). The phase noise is a Leeson estimate from .noise at a fresh DC operating point,
 not a periodic noise analysis; at mid-tuning it is set by the 1 kohm source the bench puts on vtune
 (a loop filter of 1 kohm) through a Kvco of −186 MHz/V.
+
+## The drawn core
+
+The core (cross-coupled segments, tails and cascodes, switches, varactor pair) is drawn by
+layout/cumlo_core.tcl: 86.0 × 337.7 um, 29,044 um², pins va and vb at the top of their trunks, the
+controls (s0-s4, s0_b-s4_b, vbt) on the right edge, vtune, vbc and vddc at the bottom, vss on the
+outer p+ ring. Its extracted wiring capacitance is 3,133 fF: 1,150 fF on va and 1,136 fF on vb, 98
+fF between them (Magic, make extract). Its own sign-off (signoff/cumlo_core.toml): zero DRC errors in
+the kit's deck, an LVS match, and start-up alone on the bench coil from a 1 mV imbalance in 0.210,
+0.219 and 0.245 us at typical, slow and fast (core bench, extracted core).
+
+![The drawn core, from the built GDS; drawn by make layout-png (scripts/layout_png.py)](cumlo_core_layout.png)
 
 ![Tuning range of the 16 bands, schematic, tune bench, typical; drawn by scripts/plot.py tune from the bench's log](tune_typical.png)
 

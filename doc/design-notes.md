@@ -285,6 +285,17 @@ their final amplitude (a 0.15·C/1 ns kick) and measured from 0.25 us, the varac
 model only in the midtune bench, one co-simulation for the logic, and the long runs first (below).
 The 50 us sleep at the 0.4 ns ceiling is the longest run.
 
+## CI time with the drawn core
+The whole .ci/run on a clean clone (25 December 2026, commit b9ae65c, 8 cores) took 1,475 s (24.6
+minutes): the whole circuit's spec group 1,256 s, its two faults 160 s, the core's configuration
+(DRC, LVS, the merged netlist's match, the core bench at three corners, the layout fault) about 45 s,
+and the build with the layout, its extraction and the kit-rules script the rest. Elapsed seconds of
+ngspice's own rusage lines, all runs of each bench (longest run): search 4,858 (300), wake 2,425
+(608), retune 740 (255), midtune 651 (331), tune 472 (159), supply 346 (42), pnoise 171 (69), sleep
+96, tank 4; 9,763 s in all, against 10,388 s on the schematic core. The first clean-clone run of
+this issue (commit 6bb7d94), with a private middle node in each of the 31 tail units, took 1,612 s
+for the spec group alone (see the drawn core's design failures).
+
 ## CI time after the switched supply
 The first clean-clone CI run with the switched supply (commit 5c84632) was stopped after 17 minutes:
 its search runs took 420 to 525 s each under eight-way load, against at most 307 s at the landing
