@@ -5,7 +5,7 @@
 # Plan (the architecture's core layout):
 #  - pair: one row a segment, one n-well a segment (its body is its source n_k), fingers ABBA on the
 #    shared source, one dummy finger at each row end; rows centred on one axis, segment 0 on top
-#  - tails and cascodes: a 2 x 17 grid of units (tail 4/2 over cascode 4/1) placed common-centroid
+#  - tails and cascodes: a 4 x 8 grid of units (tail 4/2 over cascode 4/1) placed common-centroid
 #    1:2:4:8:16, a ring of dummy units around it, all in the one vddc well with the switches
 #  - varactor: rows of va and vb units alternating, a tap on every row, in the same vddc well
 #  - a p+ ring to vss around each well; va on the left, vb on the right, mirror images and wide
@@ -361,6 +361,7 @@ for {set k 0} {$k < 5} {incr k} {
 pin va metal4 $XVA [expr {$ytop - 2}] [expr {$XVA + $WT}] $ytop
 pin vb metal4 [expr {-$XVA - $WT}] [expr {$ytop - 2}] [expr {-$XVA}] $ytop
 
+# Magic's own rule count (make layout prints it; the sign-off judges the kit's KLayout deck)
 select top cell
 drc on
 drc check

@@ -47,8 +47,8 @@ def distribute(devices):
     """Each net's diffusion shared among the sources and drains on it, by width.
 
     Magic gives a net's whole diffusion area and perimeter to the first device it meets on the net
-    (the va dummy in well n0 carries all of va's 346 um2), which would put all of va's junction
-    into one well."""
+    (one varactor unit carries all of vtune's), which would put the whole junction on one line,
+    and for va and vb into one segment's well."""
     total, width = {}, {}
     for dev in devices:
         w = value(dict(dev['params'])['w'])
@@ -126,8 +126,8 @@ def main():
         text.append(line)
     for dev in devices:
         words = [dev['name'], dev['d'], dev['g'], dev['s'], dev['b'], dev['model']]
-        # a group that Magic gave no source area: a trace, not 0, which the kit's model would
-        # replace with its own estimate of a finger's junction (that diffusion is counted elsewhere)
+        # a net with no diffusion area at all: a trace, not 0, which the kit's model would replace
+        # with its own estimate of a finger's junction
         area = dict(dev['area'])
         if area['as'] <= 0:
             area['as'] = 1e-24
