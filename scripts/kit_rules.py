@@ -1,3 +1,12 @@
+"""The project's own measurement of two kit rules on a layout (make kit-rules, printed in CI).
+
+    python3 scripts/kit_rules.py build/layout/cumlo_core.gds cumlo_core
+
+LU.b: every part of an N+ area outside a well lies within 20 um of a substrate tie (Euclidean).
+Spaces beside wide lines: 0.22 um on Metal1 wider than 0.3 um and 0.24 um on Metal2 to 5 wider than
+0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um on TopMetal2 wider than
+5 um over a run above 50 um. Prints its figures; exits 1 on a breach and 2 when it cannot run.
+"""
 import math
 import os
 import sys
