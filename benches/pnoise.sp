@@ -101,7 +101,11 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 * trap at 0.25 ns in the transient: the tank bench's row tank_q_pnoise holds Q within 3% there.
-* No KLU: it breaks .noise.
+* No KLU: it breaks .noise. rshunt, 1 Tohm from every node to ground: with code 0 the pair sources
+* rest on leakage alone, and with the extracted core ngspice's gmin and source stepping failed there
+* at fast, leaving two .ac operating points to its transient fallback; a shunt's noise current,
+* 4kT/1 Tohm, is 1e-8 of the tank's 4kT/Rp.
+.options rshunt=1e12
 
 .control
 set num_threads=1

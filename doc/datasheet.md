@@ -99,7 +99,7 @@ board a side, 1 pF on each buffer output, iref 10 uA. Corners: typical (tt, 3.3 
 | vddl_sw droop at a clock edge | 21 edges of a search | | 17 to 54 | | mV | header |
 | phase noise (estimate) | 100 kHz, band 0, vtune 0.3 V | −115.8 | −116.5 | −115.2 | dBc/Hz | pnoise |
 | phase noise (estimate) | 100 kHz, band 0, mid-tuning, 1 kohm on vtune | −105.4 | −105.4 | −105.4 | dBc/Hz | pnoise |
-| noise factor | band 0, vtune 0.3 V | 2.76 | 3.07 | 2.49 | | pnoise |
+| noise factor | band 0, vtune 0.3 V | 2.76 | 3.07 | 2.58 | | pnoise |
 | detector threshold | sine, 40 and 105 MHz | 0.545 | 0.579 | 0.496 | Vpp diff | det_transfer (detector alone) |
 | detector threshold over mismatch | 40 MHz, 5 samples | 0.533 to 0.561 | | | Vpp diff | det_offset |
 

@@ -308,6 +308,12 @@ stand longest first; and the tune bench reads its ten periods from 0.25 us, in 0
 0.75 us (typical: 38.154 and 108.485 MHz, 5.19% overlap, against 38.15, 108.52 and 5.19 before).
 
 ## Bench faults found in the runs
+- With the extracted core, two of the pnoise bench's code-0 .ac operating points at fast converged
+  only by ngspice's transient fallback (gmin and source stepping failed; signoff noted it), and the
+  tank's Rp read 14.24 kohm there against 14.70 from a clean operating point. With code 0 the pair
+  sources rest on leakage alone. Fix: rshunt of 1 Tohm in the pnoise bench (its noise current is
+  1e-8 of the tank's); rerun at three corners (pnoise, extracted core): no fallback, −115.81, −116.54
+  and −115.17 dBc/Hz, F 2.76, 3.07 and 2.58.
 - Every start was to begin from a 1 mV differential imbalance, but the kick of 24 uA for 1 ns (1.1 ns
   with its edges) puts 26 fC into the tank, 2.2 mV differential on 24 pF a side (found while the core
   bench was written). Fix: 10.9 uA, and 3.64 uA where the tank is 8 pF a side (retune, midtune).
