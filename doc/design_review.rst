@@ -120,7 +120,7 @@ run by ``signoff`` at the typical, slow and fast corners.
      - The search bench read the core's current by device name, which an extracted netlist renumbers.
      - high
      - The core on its own supply pin vddc; every bench reads i(vddc).
-     - search: the core's current from i(vddc), 104.9 uA (lowest band) and 25.2 uA (highest), 24.1% (typical); 113.3 and 24.8 uA at slow, 90.7 and 23.7 uA at fast. With the extracted core (CI on a clean clone, 25 December 2026, commit b9ae65c): 104.9 and 25.2 uA at typical, 108.1 and 24.8 at slow, 90.7 and 23.7 at fast; amplitude, function and power rows met at three corners and over the mismatch samples.
+     - search: the core's current from i(vddc), 104.9 uA (lowest band) and 25.2 uA (highest), 24.1% (typical); 113.3 and 24.8 uA at slow, 90.7 and 23.7 uA at fast. With the extracted core (CI on a clean clone, 25 December 2026, commit ce4a12f): 104.9 and 25.2 uA at typical, 108.1 and 24.8 at slow, 90.7 and 23.7 at fast; amplitude, function and power rows met at three corners and over the mismatch samples.
    * - R3-7
      - .noise ran on the operating point left by the transient (va = vb = 5.5 V).
      - high
@@ -130,7 +130,7 @@ run by ``signoff`` at the typical, slow and fast corners.
      - CI took 85 minutes, mostly whole-circuit searches at slow.
      - high
      - KLU (with rshunt, see the design notes) in every transient bench but pnoise; the search bench changes band once the lowest band is locked for 1 us and stops 1 us after the second lock; tune runs start near their final amplitude; the bank fault runs the tune bench only; a bench table in the design notes.
-     - CI on a clean clone, 25 December 2026: the whole .ci/run in 1,674 s (27.9 minutes) on 8 cores; with the switched supply, the supply bench and the 50 us sleep as the startup row's, 1,502 s (25.0 minutes), and 1,356 and 1,238 s in two later runs with the same figures. The bench table is in the design notes. With the drawn core extracted in every bench, the core's own configuration and the kit-rules script: 1,475 s (24.6 minutes).
+     - CI on a clean clone, 25 December 2026: the whole .ci/run in 1,674 s (27.9 minutes) on 8 cores; with the switched supply, the supply bench and the 50 us sleep as the startup row's, 1,502 s (25.0 minutes), and 1,356 and 1,238 s in two later runs with the same figures. The bench table is in the design notes. With the drawn core extracted in every bench, the core's own configuration and the kit-rules script: 1,358 s (22.6 minutes).
    * - R3-9
      - After a last trial that read low, the result regrew from a decayed tank and the lock came at 12.01 us at slow.
      - high

@@ -25,13 +25,15 @@ crosses a peak detector's threshold.
 ## Results
 
 Every row below that involves the core simulates the **extracted core**: the drawn core
-(layout/cumlo_core.tcl) as Magic extracts it, with its parallel fingers on one line a device; the bank,
-bias, detector, buffer, level shifters and header are schematic (xschem leaf cells with estimated wire
-loads, kit models), and the logic runs in Icarus. Figures from the whole `.ci/run` on a clean clone on
-25 December 2026, commit b9ae65c, 1,475 s on 8 cores (`signoff run`, benches named). The
-specification's crossings, run once outside CI on the schematic core, are in doc/crossings.md.
-"typ / slow / fast" are the three corners of the sign-off, without mismatch; rows with mismatch
-samples (five at each corner) give the worst sample too. The tank rows are passive.
+(layout/cumlo_core.tcl) as Magic extracts it, with its parallel fingers on one line a device; the
+bank, bias, detector, buffer, level shifters and header are schematic (xschem leaf cells with
+estimated wire loads, kit models), and the logic runs in Icarus. Figures from the whole `.ci/run` on
+a clean clone on 25 December 2026, commit ce4a12f, 1,358 s on 8 cores (`signoff run`, benches
+named); two earlier runs of the same circuit (b9ae65c, 05bc7f8) gave the same figures except the phase
+noise at fast (−115.185 dBc/Hz, from an operating point that ngspice's transient fallback found,
+since mended). The specification's crossings, run once outside CI on the schematic core, are in
+doc/crossings.md. "typ / slow / fast" are the three corners of the sign-off, without mismatch; rows
+with mismatch samples (five at each corner) give the worst sample too. The tank rows are passive.
 
 | row | figure | limit | typ / slow / fast | worst, run |
 |---|---|---|---|---|

@@ -103,7 +103,7 @@ board a side, 1 pF on each buffer output, iref 10 uA. Corners: typical (tt, 3.3 
 | detector threshold | sine, 40 and 105 MHz | 0.545 | 0.579 | 0.496 | Vpp diff | det_transfer (detector alone) |
 | detector threshold over mismatch | 40 MHz, 5 samples | 0.533 to 0.561 | | | Vpp diff | det_offset |
 
-All figures are from the whole CI run on a clean clone on 25 December 2026 (commit b9ae65c, extracted
+All figures are from the whole CI run on a clean clone on 25 December 2026 (commit ce4a12f, extracted
 core), except make sweep, det_transfer, det_offset and header (design benches, run on their own
 before the core was drawn, on the schematic core or without the core) and the power-down current at
 typical and slow (the sleep bench at those corners, run on its own with the schematic core; CI runs

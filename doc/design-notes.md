@@ -286,15 +286,16 @@ model only in the midtune bench, one co-simulation for the logic, and the long r
 The 50 us sleep at the 0.4 ns ceiling is the longest run.
 
 ## CI time with the drawn core
-The whole .ci/run on a clean clone (25 December 2026, commit b9ae65c, 8 cores) took 1,475 s (24.6
-minutes): the whole circuit's spec group 1,256 s, its two faults 160 s, the core's configuration
-(DRC, LVS, the merged netlist's match, the core bench at three corners, the layout fault) about 45 s,
+The whole .ci/run on a clean clone (25 December 2026, commit ce4a12f, 8 cores) took 1,358 s (22.6
+minutes): the whole circuit's spec group 1,162 s, its two faults 142 s, the core's configuration
+(DRC, LVS, the merged netlist's match, the core bench at three corners, the layout fault) about 40 s,
 and the build with the layout, its extraction and the kit-rules script the rest. Elapsed seconds of
-ngspice's own rusage lines, all runs of each bench (longest run): search 4,858 (300), wake 2,425
-(608), retune 740 (255), midtune 651 (331), tune 472 (159), supply 346 (42), pnoise 171 (69), sleep
-96, tank 4; 9,763 s in all, against 10,388 s on the schematic core. The first clean-clone run of
-this issue (commit 6bb7d94), with a private middle node in each of the 31 tail units, took 1,612 s
-for the spec group alone (see the drawn core's design failures).
+ngspice's own rusage lines, all runs of each bench (longest run): search 4,437 (264), wake 2,217
+(548), retune 744 (254), midtune 627 (315), tune 468 (161), supply 307 (35), pnoise 114 (39), sleep
+77, tank 3; 8,995 s in all, against 10,388 s on the schematic core. Two earlier clean-clone runs of
+this issue's final circuit (b9ae65c and 05bc7f8, before pnoise's shunts) took 1,475 and 1,465 s.
+The first clean-clone run of this issue (commit 6bb7d94), with a private middle node in each of the
+31 tail units, took 1,612 s for the spec group alone (see the drawn core's design failures).
 
 ## CI time after the switched supply
 The first clean-clone CI run with the switched supply (commit 5c84632) was stopped after 17 minutes:
@@ -387,11 +388,12 @@ non-quasi-static model. The core's configuration signs off on this netlist (`ext
 matches it to the schematic and compares its capacitance with Magic's own.
 
 ## The kit-rules script
-scripts/kit_rules.py measures LU.b and the spaces beside wide lines on the drawn core (make
-kit-rules, printed in CI). On the core it finds no N+ outside a well (the core is all pMOS), the
-least space beside a wide line 0.300 um on Metal3 and 0.600 um on Metal4, and no breach. Built
-beside it on test shapes: the kit's deck in this release does not report a gap between two lines
-that are both wide (two 0.5 um Metal2 lines at 0.23 um over 2 um, two 12 um Metal3 lines at 0.5 um
-came back clean; a wide line beside a narrow one is flagged), and its LU.b flags only N+ areas that
-lie wholly beyond a tie grown in 0.5 um octagon steps; the script reports any part beyond 20 um,
-measured as a Euclidean distance.
+scripts/kit_rules.py measures LU.b and the spaces beside wide lines on the drawn core (`make
+kit-rules`, printed in CI). On the core it finds no N+ outside a well (the core is all pMOS), the least
+space beside a wide line 0.300 um on Metal3 and 0.600 um on Metal4, and no breach. The kit's deck,
+run on the script's test shapes (tables latchup, metal1, metaln and topmetal2, one thread), did not
+report a gap between two lines that are both wide: two 0.5 um Metal2 lines at 0.23 um over 2 um and
+two 12 um Metal3 lines at 0.5 um came back clean, while a wide line beside a narrow one was flagged.
+The deck's LU.b, as its rule file reads, flags only N+ areas that lie wholly beyond a tie grown in
+0.5 um octagon steps; the script reports any part beyond 20 um, measured as a Euclidean distance. On
+the core both agree: nothing to flag.
