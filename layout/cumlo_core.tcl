@@ -118,6 +118,7 @@ set UP 5.0     ;# unit pitch across
 set UR 18.3    ;# unit-row pitch
 proc xu {c} { return [expr {($c - 3.5) * $::UP - 0.69}] }
 proc yu {r} { return [expr {-75.0 - ($r + 1) * $::UR}] }
+proc yc {r} { return [expr {[yu $r] + $::yCo}] }   ;# the cascodes' row
 # slots by distance from the centre, each with its point image; 1 + 2 + 4 + 8 + 16 units and a dummy
 set slots {}
 for {set r 0} {$r < 4} {incr r} {
@@ -146,22 +147,23 @@ set XL -24.7
 set XR 24.8
 for {set r -1} {$r <= 4} {incr r} {
     set y [yu $r]
+    set yC [yc $r]
     # vddc plate over the tails
     rect metal3 -27.6 [expr {$y - 1.8}] 27.6 [expr {$y + 1.6}]
     if {$r >= 0 && $r <= 3} {
         for {set k 0} {$k < 5} {incr k} {
             rect metal3 $XL [expr {$y + 2.7 + 0.8 * $k}] $XR [expr {$y + 3.1 + 0.8 * $k}]
             rect metal3 $XL [expr {$y - 2.9 - 0.8 * $k}] $XR [expr {$y - 2.5 - 0.8 * $k}]
-            rect metal3 $XL [expr {$y - 10.4 + 0.8 * $k}] $XR [expr {$y - 10.0 + 0.8 * $k}]
+            rect metal3 $XL [expr {$yC - 1.6 + 0.8 * $k}] $XR [expr {$yC - 1.2 + 0.8 * $k}]
         }
-        rect metal3 $XL [expr {$y - 11.15}] $XR [expr {$y - 10.7}]
+        rect metal3 $XL [expr {$yC - 2.35}] $XR [expr {$yC - 1.9}]
     }
     for {set c -1} {$c <= 8} {incr c} {
         set x [xu $c]
         put $dT $x $y
-        put $dC [expr {$x + $xCo}] [expr {$y + $yCo}]
+        put $dC [expr {$x + $xCo}] $yC
         # t: the tail's drain column to the cascode's source column
-        rect metal2 [expr {$x + 1.09}] [expr {$y - 6.8}] [expr {$x + 1.29}] [expr {$y - 2.0}]
+        rect metal2 [expr {$x + 1.09}] [expr {$yC + 2.0}] [expr {$x + 1.29}] [expr {$y - 2.0}]
         # the tail's source column into the vddc plate
         rect via2 [expr {$x - 1.29}] [expr {$y - 1.6}] [expr {$x - 1.09}] [expr {$y + 1.4}]
         set k d
@@ -172,8 +174,8 @@ for {set r -1} {$r <= 4} {incr r} {
             rect via2 [expr {$x + 1.09}] [expr {$y - 1.6}] [expr {$x + 1.29}] [expr {$y + 1.4}]
             rect metal3 [expr {$x - 0.95}] [expr {$y + 1.5}] [expr {$x + 0.95}] [expr {$y + 2.35}]
             rect via2 [expr {$x - 0.8}] [expr {$y + 2.025}] [expr {$x + 0.8}] [expr {$y + 2.225}]
-            rect metal2 [expr {$xcd - 0.1}] [expr {$y - 11.07}] [expr {$xcd + 0.1}] [expr {$y - 1.2}]
-            rect metal2 [expr {$x + 1.6}] [expr {$y - 11.07}] [expr {$xcd + 0.1}] [expr {$y - 10.78}]
+            rect metal2 [expr {$xcd - 0.1}] [expr {$yC - 2.27}] [expr {$xcd + 0.1}] [expr {$y - 1.2}]
+            rect metal2 [expr {$x + 1.6}] [expr {$yC - 2.27}] [expr {$xcd + 0.1}] [expr {$yC - 1.98}]
             rect via2 [expr {$xcd - 0.1}] [expr {$y - 1.7}] [expr {$xcd + 0.1}] [expr {$y - 1.3}]
         } else {
             # gate riser to the segment's g track, the link to its t track, the cascode's drain to
@@ -181,17 +183,17 @@ for {set r -1} {$r <= 4} {incr r} {
             rect metal2 [expr {$x - 0.15}] [expr {$y + 2.0}] [expr {$x + 0.15}] [expr {$y + 6.3}]
             rect via2 [expr {$x - 0.1}] [expr {$y + 2.75 + 0.8 * $k}] [expr {$x + 0.1}] [expr {$y + 3.05 + 0.8 * $k}]
             rect via2 [expr {$x + 1.09}] [expr {$y - 2.85 - 0.8 * $k}] [expr {$x + 1.29}] [expr {$y - 2.55 - 0.8 * $k}]
-            rect via2 [expr {$xcd - 0.1}] [expr {$y - 10.35 + 0.8 * $k}] [expr {$xcd + 0.1}] [expr {$y - 10.05 + 0.8 * $k}]
-            rect via2 [expr {$x + $xCo - 0.2}] [expr {$y - 11.025}] [expr {$x + $xCo + 0.2}] [expr {$y - 10.825}]
+            rect via2 [expr {$xcd - 0.1}] [expr {$yC - 1.55 + 0.8 * $k}] [expr {$xcd + 0.1}] [expr {$yC - 1.25 + 0.8 * $k}]
+            rect via2 [expr {$x + $xCo - 0.2}] [expr {$yC - 2.225}] [expr {$x + $xCo + 0.2}] [expr {$yC - 2.025}]
         }
     }
 }
 # the tail well's taps, both sides, to the vddc plates
 foreach sx {-1 1} {
     set xt [expr {$sx * 27.3}]
-    rect hvnsd [expr {$xt - 0.25}] [expr {[yu 4] - 12.2}] [expr {$xt + 0.25}] [expr {[yu -1] + 2.0}]
-    rect hvnsc [expr {$xt - 0.18}] [expr {[yu 4] - 12.13}] [expr {$xt + 0.18}] [expr {[yu -1] + 1.9}]
-    rect metal1 [expr {$xt - 0.18}] [expr {[yu 4] - 12.19}] [expr {$xt + 0.18}] [expr {[yu -1] + 1.96}]
+    rect hvnsd [expr {$xt - 0.25}] [expr {[yc 4] - 3.4}] [expr {$xt + 0.25}] [expr {[yu -1] + 2.0}]
+    rect hvnsc [expr {$xt - 0.18}] [expr {[yc 4] - 3.33}] [expr {$xt + 0.18}] [expr {[yu -1] + 1.9}]
+    rect metal1 [expr {$xt - 0.18}] [expr {[yc 4] - 3.39}] [expr {$xt + 0.18}] [expr {[yu -1] + 1.96}]
     for {set r -1} {$r <= 4} {incr r} {
         set y [yu $r]
         rect metal2 [expr {$xt - 0.13}] [expr {$y - 1.56}] [expr {$xt + 0.13}] [expr {$y + 1.36}]
@@ -202,7 +204,7 @@ foreach sx {-1 1} {
 # and a tap strip under every unit row, joined to the side taps (no point of the well's P+ is
 # more than 20 um from a tie: LU.a)
 for {set r -1} {$r <= 4} {incr r} {
-    set y [expr {[yu $r] - 11.7}]
+    set y [expr {[yc $r] - 2.9}]
     rect hvnsd -27.3 [expr {$y - 0.25}] 27.3 [expr {$y + 0.25}]
     rect hvnsc -27.3 [expr {$y - 0.18}] 27.3 [expr {$y + 0.18}]
 }
@@ -210,9 +212,9 @@ for {set r -1} {$r <= 4} {incr r} {
 proc xg {k} { return [expr {3.0 + 4.0 * $k}] }
 for {set k 0} {$k < 5} {incr k} {
     set x [xn $k]
-    rect metal4 $x [expr {[yu 3] - 10.6}] [expr {$x + 0.6}] [expr {$ypair - $k * $rowpitch + 1.2}]
+    rect metal4 $x [expr {[yc 3] - 1.8}] [expr {$x + 0.6}] [expr {$ypair - $k * $rowpitch + 1.2}]
     for {set r 0} {$r <= 3} {incr r} {
-        set yt [expr {[yu $r] - 10.4 + 0.8 * $k}]
+        set yt [expr {[yc $r] - 1.6 + 0.8 * $k}]
         rect via3 [expr {$x + 0.05}] [expr {$yt + 0.05}] [expr {$x + 0.55}] [expr {$yt + 0.35}]
     }
 }
@@ -228,12 +230,12 @@ for {set k 0} {$k < 5} {incr k} {
 set yS [expr {[yu 4] - 25.0}]
 proc yv {r} { return [expr {$::yS - 15.86 - 7.72 * $r}] }
 set ybottom [expr {[yv 15] - 6.5}]
-rect metal4 -10.0 $ybottom -9.2 [expr {[yu 0] - 10.6}]
+rect metal4 -10.0 $ybottom -9.2 [expr {[yc 0] - 1.8}]
 rect metal4 -13.0 $ybottom -11.5 [expr {[yu -1] + 1.6}]
 for {set r -1} {$r <= 4} {incr r} {
     set y [yu $r]
     rect via3 -12.9 [expr {$y - 1.5}] -11.6 [expr {$y + 1.3}]
-    if {$r >= 0 && $r <= 3} { rect via3 -9.9 [expr {$y - 11.1}] -9.3 [expr {$y - 10.75}] }
+    if {$r >= 0 && $r <= 3} { rect via3 -9.9 [expr {[yc $r] - 2.3}] -9.3 [expr {[yc $r] - 1.95}] }
 }
 
 # ---------------------------------------------------------------------------------------------
