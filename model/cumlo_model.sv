@@ -1,0 +1,153 @@
+`timescale 1ns / 1ps
+
+// the tables of one corner; the committed ones are found with -I model
+`ifndef CUMLO_TABLES
+`define CUMLO_TABLES "cumlo_tables_typical.svh"
+`endif
+
+module cumlo (
+  input  logic [3:0] band,
+  input  logic [4:0] seg,
+  input  logic       en,
+  input  logic       det_rst,
+  input  real        vtune,
+  output logic       cmp,
+  output real        freq,         // Hz
+  output real        vpp,          // tank, differential peak to peak
+  output real        i_core        // the tails' current
+);
+
+`include `CUMLO_TABLES
+
+  localparam real PI = 3.141592653589793;
+  localparam real STEP = 1.0;      // ns
+  localparam real KICK = 1.0e-3;   // differential imbalance at each start
+
+  // grid positions
+  function automatic int freq_index(input real f);
+    int k;
+    for (k = 0; k < $size(freq_grid) - 2 && f >= freq_grid[k + 1]; k++);
+    return k;
+  endfunction
+
+  function automatic int vtune_index(input real v);
+    int k;
+    for (k = 0; k < $size(vtune_grid) - 2 && v >= vtune_grid[k + 1]; k++);
+    return k;
+  endfunction
+
+  function automatic int vpp_index(input real v);
+    int k;
+    for (k = 0; k < $size(vpp_grid) - 2 && v >= vpp_grid[k + 1]; k++);
+    return k;
+  endfunction
+
+  // the segments in use and the tail unit of the band pair
+  function automatic real tail_current(input logic [4:0] code, input logic [3:0] b);
+    real i = 0.0;
+    for (int s = 0; s < 5; s++) if (code[s]) i += i_seg[s];
+    return i * i_unit[b >> 1] / i_unit[0];
+  endfunction
+
+  // C = C_bank + C_var(vtune) + C_seg(code) + C_load + C_board, differential
+  function automatic real tank_c(input real f, input logic [3:0] b, input logic [4:0] code, input real v);
+    int kf = freq_index(f);
+    int kv = vtune_index(v);
+    real wf = (f - freq_grid[kf]) / (freq_grid[kf + 1] - freq_grid[kf]);
+    real wv = (v - vtune_grid[kv]) / (vtune_grid[kv + 1] - vtune_grid[kv]);
+    real c, c_v0, c_v1;
+    wf = wf < 0.0 ? 0.0 : wf > 1.0 ? 1.0 : wf;
+    wv = wv < 0.0 ? 0.0 : wv > 1.0 ? 1.0 : wv;
+    c_v0 = c_var[kv][kf] + wf * (c_var[kv][kf + 1] - c_var[kv][kf]);
+    c_v1 = c_var[kv + 1][kf] + wf * (c_var[kv + 1][kf + 1] - c_var[kv + 1][kf]);
+    c = c_v0 + wv * (c_v1 - c_v0);
+    c += c_bank[b][kf] + wf * (c_bank[b][kf + 1] - c_bank[b][kf]);
+    c += c_load[kf] + wf * (c_load[kf + 1] - c_load[kf]);
+    for (int s = 0; s < 5; s++)
+      if (code[s]) c += c_seg[s][kf] + wf * (c_seg[s][kf + 1] - c_seg[s][kf]);
+    return c + c_board;
+  endfunction
+
+  // G = G_coil + G_bank + G_var(vtune) + G_load; the segments' own loss is in k_sw
+  function automatic real tank_g(input real f, input logic [3:0] b, input real v);
+    int kf = freq_index(f);
+    int kv = vtune_index(v);
+    real wf = (f - freq_grid[kf]) / (freq_grid[kf + 1] - freq_grid[kf]);
+    real wv = (v - vtune_grid[kv]) / (vtune_grid[kv + 1] - vtune_grid[kv]);
+    real g, g_v0, g_v1;
+    wf = wf < 0.0 ? 0.0 : wf > 1.0 ? 1.0 : wf;
+    wv = wv < 0.0 ? 0.0 : wv > 1.0 ? 1.0 : wv;
+    g_v0 = g_var[kv][kf] + wf * (g_var[kv][kf + 1] - g_var[kv][kf]);
+    g_v1 = g_var[kv + 1][kf] + wf * (g_var[kv + 1][kf + 1] - g_var[kv + 1][kf]);
+    g = g_v0 + wv * (g_v1 - g_v0);
+    g += g_coil[kf] + wf * (g_coil[kf + 1] - g_coil[kf]);
+    g += g_bank[b][kf] + wf * (g_bank[b][kf + 1] - g_bank[b][kf]);
+    g += g_load[kf] + wf * (g_load[kf + 1] - g_load[kf]);
+    return g;
+  endfunction
+
+  // the pair's switching factor at amplitude v: its fundamental over (2/pi) I_tail
+  function automatic real switching(input logic [3:0] b, input real v);
+    int k = vpp_index(v);
+    int p = b >> 1;
+    real w = (v - vpp_grid[k]) / (vpp_grid[k + 1] - vpp_grid[k]);
+    w = w < 0.0 ? 0.0 : w;
+    if (v > vpp_grid[$size(vpp_grid) - 1]) return k_sw[p][k + 1] * vpp_grid[k + 1] / v;
+    return k_sw[p][k] + w * (k_sw[p][k + 1] - k_sw[p][k]);
+  endfunction
+
+  // f = 1 / (2 pi sqrt(L C(f))), from the previous frequency
+  function automatic real resonance(input real f0, input logic [3:0] b, input logic [4:0] code, input real v);
+    real f = f0;
+    repeat (3) f = 1.0 / (2.0 * PI * $sqrt(l_coil * tank_c(f, b, code, v)));
+    return f;
+  endfunction
+
+  real amplitude;                  // differential peak, V
+  logic [3:0] band_now;
+  logic [4:0] code_now;
+  real vtune_now;
+  real reading;                    // the detector's hold, as the amplitude it reads (Vpp)
+  real c_tank, g_tank, i_tail, i_fund;
+  real tau_start;                  // small-signal growth time constant at the code in use, s
+  logic [4:0] code;
+
+  initial begin
+    load_tables();
+    amplitude = 0.0;
+    reading = 0.0;
+    freq = 70.0e6;
+    cmp = 1'b0;
+    vtune_now = -1.0;
+    forever begin
+      #(STEP);
+      code = $isunknown(seg) ? 5'd0 : seg;
+      if (code !== code_now || band !== band_now || vtune != vtune_now) begin
+        code_now  = code;
+        band_now  = band;
+        vtune_now = vtune;
+        freq      = resonance(freq, band, code, vtune);
+        c_tank    = tank_c(freq, band, code, vtune);
+        g_tank    = tank_g(freq, band, vtune);
+      end
+      i_tail = en === 1'b1 ? tail_current(code, band) : 0.0;
+
+      // I1 = (2/pi) I_tail k_sw(Vpp); dA/dt = (I1 - G A) / 2C
+      i_fund = 2.0 / PI * i_tail * switching(band, 2.0 * amplitude);
+      amplitude += STEP * 1.0e-9 * (i_fund - g_tank * amplitude) / (2.0 * c_tank);
+      if (amplitude < 0.0) amplitude = 0.0;
+      tau_start = i_tail > 0.0 ? 2.0 * c_tank / (gm_unit[band >> 1] * i_tail - g_tank) : 0.0;
+
+      // the hold follows the amplitude from a reset; the comparator reads it against the trip
+      if (en !== 1'b1 || det_rst !== 1'b0) reading = 0.0;
+      else reading += (2.0 * amplitude - reading) * STEP * 1.0e-9 / tau_det;
+      cmp    = en === 1'b1 && det_rst === 1'b0 && reading >= vth;
+      vpp    = 2.0 * amplitude;
+      i_core = i_tail;
+    end
+  end
+
+  // every start from the same imbalance
+  always @(posedge en) if (amplitude < KICK) amplitude = KICK;
+
+endmodule
