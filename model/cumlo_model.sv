@@ -138,10 +138,10 @@ module cumlo (
       if (amplitude < 0.0) amplitude = 0.0;
       tau_start = i_tail > 0.0 ? 2.0 * c_tank / (gm_unit[band >> 1] * i_tail - g_tank) : 0.0;
 
-      // the hold follows the amplitude from a reset; the comparator reads it against the trip
+      // the hold follows the amplitude from a reset; an amplitude at the trip reads it t_char later
       if (en !== 1'b1 || det_rst !== 1'b0) reading = 0.0;
       else reading += (2.0 * amplitude - reading) * STEP * 1.0e-9 / tau_det;
-      cmp    = en === 1'b1 && det_rst === 1'b0 && reading >= vth;
+      cmp    = en === 1'b1 && det_rst === 1'b0 && reading >= vth * (1.0 - $exp(-t_char / tau_det));
       vpp    = 2.0 * amplitude;
       i_core = i_tail;
     end

@@ -134,19 +134,27 @@ def estimate(tag, point):
         raise Failure(f"point {tag}: the devices' noise adds up to {100 * covered:.2f}% of {TOTAL}")
     shares = sorted(((name, 100 * value**2 / total**2) for name, value in shares), key=lambda item: -item[1])
 
-    rp, q, f0, offset = values["rp_ohm"], values["q"], values["f0_hz"], values["offset_hz"]
+    rp, offset = values["rp_ohm"], values["offset_hz"]
     factor = values["in2_a2_hz"] / (4 * BOLTZMANN * kelvin / rp)
     if factor < 1:
         raise Failure(f"point {tag}: F = {factor:.3g} is below 1: in2 is less than the noise of Rp alone")
     psig = (values["vpp"] / 2) ** 2 / (2 * rp)
-    tank = 10 * math.log10(2 * factor * BOLTZMANN * kelvin / psig * (f0 / (2 * q * offset)) ** 2)
+    tank, fm_vtune, fm_vddc, level = levels(values, factor, psig, offset)
+    return {
+        "values": values, "factor": factor, "psig": psig, "tank": tank,
+        "fm_vtune": fm_vtune, "fm_vddc": fm_vddc, "level": level, "shares": shares,
+    }
+
+
+def levels(values, factor, psig, offset):
+    """L_tank, L_vtune, L_vddc and L at an offset, dBc/Hz (an FM term None where it is zero). vn on
+    vtune and vddc are the bench's at its own offset, taken as white at any other."""
+    kelvin = values["temp_c"] + 273.15
+    tank = 10 * math.log10(2 * factor * BOLTZMANN * kelvin / psig * (values["f0_hz"] / (2 * values["q"] * offset)) ** 2)
     fm_vtune = fm_level(values["kvco_vtune_hz_v"], values["vn_vtune_v_rthz"], offset)
     fm_vddc = fm_level(values["kvco_vddc_hz_v"], values["vn_vddc_v_rthz"], offset)
     power = sum(10 ** (level / 10) for level in (tank, fm_vtune, fm_vddc) if level is not None)
-    return {
-        "values": values, "factor": factor, "psig": psig, "tank": tank,
-        "fm_vtune": fm_vtune, "fm_vddc": fm_vddc, "level": 10 * math.log10(power), "shares": shares,
-    }
+    return tank, fm_vtune, fm_vddc, 10 * math.log10(power)
 
 
 def offset_name(offset):

@@ -10,7 +10,7 @@ import sys
 import cumlo_char
 
 SOURCES = ["model/cumlo_model.sv", "rtl/cumlo_search.sv", "rtl/cumlo_keep.sv", "benches/model/model_search_tb.sv"]
-LINE = re.compile(r"^band (\d+) vtune ([\d.]+) code (\d+) vpp ([\d.eE+-]+) f_mhz ([\d.eE+-]+) ready (\S) amp_ok (\S)")
+SEARCH = re.compile(r"^band (\d+) vtune ([\d.]+) code (\d+) vpp ([\d.eE+-]+) f_mhz ([\d.eE+-]+) ready (\S) amp_ok (\S)")
 LOCK = re.compile(r"^lock band (\d+) vtune ([\d.]+) ([\d.eE+-]+) us")
 
 
@@ -31,35 +31,41 @@ def icarus(folder, tables, sources, top, log_name, plusargs=()):
     return result.stdout
 
 
+def summarise(text):
+    """The 32 searches of model_search_tb: each one's line, and the figures over all of them."""
+    searches = [m.groups() for m in map(SEARCH.match, text.splitlines()) if m]
+    locks = [float(m.group(3)) for m in map(LOCK.match, text.splitlines()) if m]
+    if len(searches) != 32 or len(locks) != 31:
+        raise cumlo_char.CharError("%d searches and %d locks read, not 32 and 31" % (len(searches), len(locks)))
+    vpp = [float(s[3]) for s in searches]
+    codes = [int(s[2]) for s in searches]
+    figures = {
+        "code_min": min(codes),
+        "code_max": max(codes),
+        # a search that never raised ready prints -1
+        "t_lock_max_us": -1 if min(locks) < 0 else max(locks),
+        "unlocked": sum(1 for s in searches if s[5] != "1" or s[6] != "1"),
+        "vpp_min": min(vpp),
+        "vpp_max": max(vpp),
+    }
+    lines = ["band %s vtune %s: code %s, %s Vpp, %s MHz, ready %s, amp_ok %s" % s for s in searches]
+    return lines, figures
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     tables = os.path.join(folder, "cumlo_tables.svh")
     try:
         model = cumlo_char.characterise(folder)
-        cumlo_char.write_tables(model, tables, "block simulations at %s" % os.environ["SIGNOFF_CORNER"])
-        text = icarus(folder, tables, SOURCES, "model_search_tb", "model_search.log")
+        cumlo_char.write_tables(model, tables, cumlo_char.source("model"))
+        lines, figures = summarise(icarus(folder, tables, SOURCES, "model_search_tb", "model_search.log"))
     except cumlo_char.CharError as e:
         print("model bench: %s" % e, file=sys.stderr)
         return 1
-
-    rows = [LINE.match(line) for line in text.splitlines()]
-    rows = [m for m in rows if m]
-    locks = [float(m.group(3)) for m in map(LOCK.match, text.splitlines()) if m]
-    if len(rows) != 32 or len(locks) != 31:
-        print("model bench: %d searches and %d locks read, not 32 and 31" % (len(rows), len(locks)), file=sys.stderr)
-        return 1
-    for m in rows:
-        print("band %s vtune %s: code %s, %s Vpp, %s MHz, ready %s, amp_ok %s" % m.groups())
-    vpp = [float(m.group(4)) for m in rows]
-    codes = [int(m.group(3)) for m in rows]
-    unlocked = sum(1 for m in rows if m.group(6) != "1" or m.group(7) != "1")
+    print("\n".join(lines))
     print("vth_vpp = %.4f" % model["vth"])
-    print("code_min = %d" % min(codes))
-    print("code_max = %d" % max(codes))
-    print("t_lock_max_us = %.3f" % max(locks) if min(locks) > 0 else "t_lock_max_us = -1")
-    print("unlocked = %d" % unlocked)
-    print("vpp_min = %.4f" % min(vpp))
-    print("vpp_max = %.4f" % max(vpp))
+    for name, value in figures.items():
+        print("%s = %s" % (name, "%.4f" % value if isinstance(value, float) else value))
     return 0
 
 

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 
@@ -5,6 +6,8 @@ import numpy
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+
+import leeson
 
 
 def tuning_ends(path):
@@ -39,15 +42,146 @@ def wake(axes, data, t0):
     axes.set_ylabel("va - vb (V)")
 
 
+def read_curves(path):
+    """Lines 'band vtune_v f_mhz' of scripts/model_curves.py: every band on one rising vtune grid."""
+    curves = {}
+    try:
+        lines = open(path).read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        sys.exit("plot: cannot read %s: %s" % (path, error))
+    for number, line in enumerate(lines, 1):
+        if line.startswith("#"):
+            continue
+        try:
+            band, vtune, f = line.split()
+            point = (float(vtune), float(f))
+            band = int(band)
+        except ValueError:
+            sys.exit("plot: %s:%d: not 'band vtune_v f_mhz': %r" % (path, number, line))
+        if not all(map(math.isfinite, point)) or point[1] <= 0:
+            sys.exit("plot: %s:%d: not a finite, positive frequency: %r" % (path, number, line))
+        curves.setdefault(band, []).append(point)
+    if sorted(curves) != list(range(16)):
+        sys.exit("plot: %s does not hold all 16 bands" % path)
+    grid = [v for v, _ in curves[0]]
+    for band, points in curves.items():
+        if [v for v, _ in points] != grid or len(grid) < 3 or any(b <= a for a, b in zip(grid, grid[1:])):
+            sys.exit("plot: %s: band %d is not on one rising vtune grid of 3 points or more" % (path, band))
+    return {band: numpy.array(points) for band, points in curves.items()}
+
+
+def band_colours(figure, axes):
+    colours = plt.get_cmap("viridis")
+    scale = plt.cm.ScalarMappable(cmap=colours, norm=matplotlib.colors.Normalize(0, 15))
+    bar = figure.colorbar(scale, ax=axes, ticks=[0, 3, 6, 9, 12, 15], pad=0.02)
+    bar.set_label("band")
+    return lambda band: colours(band / 15)
+
+
+def curves(figure, axes, path):
+    colour = band_colours(figure, axes)
+    for band, points in sorted(read_curves(path).items()):
+        axes.plot(points[:, 0], points[:, 1], color=colour(band), linewidth=1)
+    axes.axhline(40, color="grey", linestyle=":", label="40 and 100 MHz")
+    axes.axhline(100, color="grey", linestyle=":")
+    axes.legend(fontsize=7, loc="upper right")
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency (MHz)")
+
+
+def kvco(figure, axes, path):
+    colour = band_colours(figure, axes)
+    for band, points in sorted(read_curves(path).items()):
+        vtune, f = points[:, 0], points[:, 1]
+        axes.plot((vtune[1:] + vtune[:-1]) / 2, numpy.diff(f) / numpy.diff(vtune), color=colour(band), linewidth=1)
+    axes.set_xlabel("vtune (V), between adjacent points")
+    axes.set_ylabel("Kvco, df/dvtune (MHz/V)")
+
+
+def read_search(path):
+    """The model bench's lines 'band B vtune V: code C, X Vpp, F MHz, ready R, amp_ok A' and its vth_vpp."""
+    pattern = re.compile(r"^band (\d+) vtune ([\d.]+): code (\d+), ([\d.eE+-]+) Vpp, ([\d.eE+-]+) MHz, ready (\S), amp_ok (\S)$")
+    ends, trip = {}, None
+    try:
+        lines = open(path).read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        sys.exit("plot: cannot read %s: %s" % (path, error))
+    for number, line in enumerate(lines, 1):
+        match = pattern.match(line)
+        try:
+            if match:
+                bands = ends.setdefault(float(match[2]), {})
+                if int(match[1]) in bands:
+                    sys.exit("plot: %s:%d: band %s at vtune %s given twice" % (path, number, match[1], match[2]))
+                bands[int(match[1])] = float(match[4])
+            elif line.startswith("vth_vpp = "):
+                if trip is not None:
+                    sys.exit("plot: %s:%d: vth_vpp given twice" % (path, number))
+                trip = float(line.split(" = ")[1])
+        except ValueError:
+            sys.exit("plot: %s:%d: not a number in %r" % (path, number, line))
+    if trip is None or not math.isfinite(trip) or sorted(ends) != [0.3, 3.0] or any(sorted(bands) != list(range(16)) for bands in ends.values()):
+        sys.exit("plot: %s does not hold vth_vpp and the search in all 16 bands at vtune 0.3 and 3.0 V" % path)
+    return ends, trip
+
+
+def amplitude(axes, path):
+    ends, trip = read_search(path)
+    for vtune, marker in ((0.3, "o"), (3.0, "s")):
+        bands = sorted(ends[vtune])
+        axes.plot(bands, [ends[vtune][b] for b in bands], marker=marker, markersize=4, linewidth=1,
+                  label="vtune %.1f V" % vtune)
+    axes.axhline(trip, color="tab:red", linestyle="--", label="detector trip %.3f Vpp" % trip)
+    axes.axhline(0.45, color="grey", linestyle=":", label="limits 0.45, 0.75 Vpp")
+    axes.axhline(0.75, color="grey", linestyle=":")
+    axes.set_xticks(range(16))
+    every = [vpp for bands in ends.values() for vpp in bands.values()]
+    axes.set_ylim(min(0.4, min(every) - 0.02), max(0.85, max(every) + 0.02))
+    axes.legend(fontsize=7, ncol=2, loc="upper center")
+    axes.set_xlabel("band")
+    axes.set_ylabel("amplitude at the searched code (Vpp diff)")
+
+
+def pnoise(axes, path):
+    try:
+        points = leeson.read_points(path)
+        results = {tag: leeson.estimate(tag, points[tag]) for tag in ("low", "mid")}
+    except leeson.Failure as error:
+        sys.exit("plot: %s" % error)
+    offsets = numpy.logspace(4, 7, 61)
+    for tag, style, where in (("low", "-", ""), ("mid", "--", ", mid-tuning, 1 kohm on vtune")):
+        result = results[tag]
+        values = result["values"]
+        level = [leeson.levels(values, result["factor"], result["psig"], offset)[3] for offset in offsets]
+        axes.semilogx(offsets, level, style, label="vtune %.2f V, %.1f MHz%s" % (values["vtune_v"], values["f0_hz"] / 1e6, where))
+    axes.plot([1e5], [-115], "kx", label="limit at 100 kHz, vtune 0.3 V")
+    # leeson.py leaves out Leeson's floor term, which equals the 1/df^2 term at f0/2Q
+    values = results["low"]["values"]
+    axes.axvline(values["f0_hz"] / (2 * values["q"]), color="grey", linestyle=":",
+                 label="f0/2Q at 0.3 V: the floor, left out, dominates above")
+    axes.legend(fontsize=7, loc="lower left")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+
+
 def main(kind, source, png, title, *rest):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     if kind == "tune":
         tune(axes, source)
     elif kind == "wake":
         wake(axes, source, float(rest[0]))
+    elif kind == "curves":
+        curves(figure, axes, source)
+    elif kind == "kvco":
+        kvco(figure, axes, source)
+    elif kind == "amplitude":
+        amplitude(axes, source)
+    elif kind == "pnoise":
+        pnoise(axes, source)
     else:
         sys.exit("plot: unknown kind %s" % kind)
-    axes.set_title(title, fontsize=9)
+    # "; " breaks a long title
+    axes.set_title(title.replace("; ", "\n"), fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(png)

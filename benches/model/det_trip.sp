@@ -1,6 +1,7 @@
 * cumlo model: the detector's trip and reading time, with its bias from cumlo_bias. A 40 MHz tank
-* sine through 100 ohm a side after a reset; the trip by bisection of the comparator's state 1.4 us
-* after the reset, then a sine 10% above the trip gives the reading's time
+* sine through 100 ohm a side after a reset; the trip by bisection of the comparator's state 11 clocks
+* (1.375 us) after the reset ends, where a trial of the search reads it, then a sine 10% above the trip
+* gives the reading's time
 .param vpp=0.54 fr=40e6
 
 * supplies; iref drawn out of the pin through a 10 Mohm source
@@ -38,9 +39,9 @@ repeat 8
   set mid = $&a
   alterparam vpp = $mid
   reset
-  tran 1n 1.4u
-  meas tran vc find v(cmp) at=1.4u
-  meas tran vd find v(vdd) at=1.4u
+  tran 1n 1.51u
+  meas tran vc find v(cmp) at=1.506u
+  meas tran vd find v(vdd) at=1.506u
   if vc gt vd / 2
     set hi = $mid
   else
@@ -48,11 +49,13 @@ repeat 8
   end
 end
 let vth = ($lo + $hi) / 2
+let tchar = 1.506u - 131n
 echo "tab det 0 vth $&vth"
+echo "tab det 0 tchar $&tchar"
 let a = 1.1 * vth
 alterparam vpp = $&a
 reset
-tran 1n 1.4u
+tran 1n 1.51u
 let half = v(vdd)[0] / 2
 let tc = -1
 meas tran tc when v(cmp)=$&half rise=1 from=0.14u

@@ -1,0 +1,375 @@
+`timescale 1ns / 1ps
+
+module cumlo_model_logic_tb;
+
+  localparam realtime PERIOD = 125.0;
+  localparam realtime BUDGET = 12000.0;
+  localparam realtime SETTLE = 2000.0;
+  localparam realtime SLEEP = 3000.0;
+  localparam real PI = 3.141592653589793;
+
+  logic clk = 1'b0;
+  logic clock_on = 1'b0;
+  logic rst_n;
+  logic en;
+  logic req = 1'b0;
+  logic [3:0] band = '0;
+  real vtune = 3.0;
+
+  // pins, through cumlo_keep's isolation
+  logic [4:0] seg;
+  logic ready, amp_ok;
+
+  // the search on vddl_sw, as it drives its outputs
+  logic [4:0] search_seg;
+  logic [3:0] target;
+  logic search_ready, search_amp_ok, det_rst, prech, store;
+
+  // cumlo_keep on vddl
+  logic srst_n, kept_valid;
+  logic [4:0] kept_code;
+  logic [3:0] kept_tag;
+
+  logic cmp;
+  real freq, vpp, i_core;
+
+  int failures = 0;
+  int reset_unknowns = 0;
+
+  // vddl_sw: on; off, where every search output is unknown and the search is held in reset; or
+  // ramping, where those outputs read as a store of other values than the kept ones. Keep and the
+  // model's shifter inputs see the same outputs.
+  typedef enum {ON, OFF, RAMP} supply_t;
+  supply_t supply = OFF;
+
+  logic [4:0] code_before;
+  logic [3:0] tag_before;
+  logic valid_before;
+
+  logic search_rst_n, out_store, out_ready, out_amp_ok, out_det_rst;
+  logic [4:0] out_seg;
+  logic [3:0] out_target;
+
+  assign search_rst_n = supply == ON ? srst_n : 1'b0;
+  assign out_store    = supply == ON ? store : supply == OFF ? 1'bx : 1'b1;
+  assign out_target   = supply == ON ? target : supply == OFF ? 4'bx : ~tag_before;
+  assign out_seg      = supply == ON ? search_seg : supply == OFF ? 5'bx : ~code_before;
+  assign out_ready    = supply == ON ? search_ready : supply == OFF ? 1'bx : 1'b1;
+  assign out_amp_ok   = supply == ON ? search_amp_ok : supply == OFF ? 1'bx : 1'b1;
+  assign out_det_rst  = supply == ON ? det_rst : supply == OFF ? 1'bx : 1'b1;
+
+  cumlo_search search (
+    .clk        (clk),
+    .rst_n      (search_rst_n),
+    .req        (req),
+    .band       (band),
+    .cmp        (cmp),
+    .kept_code  (kept_code),
+    .kept_tag   (kept_tag),
+    .kept_valid (kept_valid),
+    .seg        (search_seg),
+    .ready      (search_ready),
+    .det_rst    (det_rst),
+    .prech      (prech),
+    .amp_ok     (search_amp_ok),
+    .store      (store),
+    .target     (target)
+  );
+
+  cumlo_keep keep (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .en         (en),
+    .store      (out_store),
+    .target     (out_target),
+    .seg_in     (out_seg),
+    .ready_in   (out_ready),
+    .amp_ok_in  (out_amp_ok),
+    .srst_n     (srst_n),
+    .kept_code  (kept_code),
+    .kept_tag   (kept_tag),
+    .kept_valid (kept_valid),
+    .seg        (seg),
+    .ready      (ready),
+    .amp_ok     (amp_ok)
+  );
+
+  cumlo dut (
+    .band    (band),
+    .seg     (out_seg),
+    .en      (en),
+    .det_rst (out_det_rst),
+    .vtune   (vtune),
+    .cmp     (cmp),
+    .freq    (freq),
+    .vpp     (vpp),
+    .i_core  (i_core)
+  );
+
+  always begin
+    #(PERIOD / 2);
+    clk = clock_on ? ~clk : 1'b0;
+  end
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0.1f ns: %s", $realtime, what);
+    end
+  endtask
+
+  // the model's settled amplitude at a code: the root of its amplitude equation,
+  // (2/pi) I_tail k_sw(Vpp) = G Vpp / 2, by bisection through its own functions and tables
+  function automatic real settled_vpp(input logic [3:0] b, input logic [4:0] code, input real v);
+    real f = 70.0e6;
+    real g, i_tail, low, high, peak;
+    repeat (3) f = dut.resonance(f, b, code, v);
+    g = dut.tank_g(f, b, v);
+    i_tail = dut.tail_current(code, b);
+    low = 0.0;
+    high = 5.0;
+    repeat (60) begin
+      peak = (low + high) / 2.0;
+      if (2.0 / PI * i_tail * dut.switching(b, 2.0 * peak) > g * peak) low = peak;
+      else high = peak;
+    end
+    return 2.0 * low;
+  endfunction
+
+  // the smallest code whose settled amplitude reaches the trip; 32 where none does
+  function automatic int expected_code(input logic [3:0] b, input real v);
+    for (int k = 0; k < 32; k++) if (settled_vpp(b, k, v) >= dut.vth) return k;
+    return 32;
+  endfunction
+
+  // ready never rises before amp_ok; no time-out is expected, as every kept code's settled amplitude
+  // reaches the model's trip
+  logic amp_ok_before = 1'b0;
+  always @(negedge clk) amp_ok_before = amp_ok;
+  always @(posedge ready) check(amp_ok_before === 1'b1, "ready rose before amp_ok");
+
+  // pins clamped low unless en and the release are both high, else the search's own. Every
+  // stimulus and clock edge falls on a whole half nanosecond; the check falls between them.
+  initial begin
+    #0.25;
+    forever begin
+      #7;
+      if (!(en === 1'b1 && srst_n === 1'b1))
+        check(seg === '0 && ready === 1'b0 && amp_ok === 1'b0,
+              $sformatf("pins seg %b ready %b amp_ok %b not clamped", seg, ready, amp_ok));
+      else if (supply == ON)
+        check(seg === search_seg && ready === search_ready && amp_ok === search_amp_ok,
+              "pins differ from the search's outputs");
+    end
+  end
+
+  // from en falling until the search's reset is released, the kept bits never move
+  bit frozen = 1'b0;
+
+  always @(kept_code or kept_tag or kept_valid)
+    if (frozen) check(1'b0, $sformatf("kept bits moved in sleep: code %b tag %b valid %b",
+                                      kept_code, kept_tag, kept_valid));
+
+  task automatic freeze;
+    code_before  = kept_code;
+    tag_before   = kept_tag;
+    valid_before = kept_valid;
+    frozen = 1'b1;
+  endtask
+
+  // detector resets ended, one for each trial and one in a restore
+  int resets = 0;
+  always @(negedge det_rst) resets++;
+
+  // every output of both blocks; the search's as it drives them, whatever vddl_sw does
+  task automatic count_unknowns(input string where);
+    logic [32:0] outputs;
+    int n = 0;
+    outputs = {seg, ready, amp_ok, srst_n, kept_code, kept_tag, kept_valid,
+               search_seg, search_ready, search_amp_ok, det_rst, prech, store, target};
+    foreach (outputs[i]) if ($isunknown(outputs[i])) n++;
+    if (n != 0) $display("UNKNOWN %s: %0d output bits", where, n);
+    reset_unknowns += n;
+  endtask
+
+  // stimulus between clock edges
+  task automatic change_band(input logic [3:0] b, output realtime t0);
+    @(negedge clk);
+    #20 band = b;
+    t0 = $realtime;
+    resets = 0;
+  endtask
+
+  task automatic pulse_req(output realtime t0);
+    @(negedge clk);
+    #20 req = 1'b1;
+    t0 = $realtime;
+    resets = 0;
+    #(3 * PERIOD) req = 1'b0;
+  endtask
+
+  // en falls; the search clears, then vddl_sw goes off for the whole sleep
+  task automatic sleep_now(input bit clock_running);
+    if (!clock_running) clock_on = 1'b0;
+    en = 1'b0;
+    #1 check(seg === 5'd0 && ready === 1'b0 && amp_ok === 1'b0 && srst_n === 1'b0 &&
+             search_seg === 5'd31 && det_rst === 1'b0, "en fell: pins not clamped or the search not cleared");
+    freeze();
+    #1 supply = OFF;
+  endtask
+
+  // en rises between edges, or with the clock stopped and the clock started later; vddl_sw stays
+  // off, or ramping, until the release on the second edge. t0 is when the logic can first see en.
+  task automatic wake(output realtime t0, input bit clock_late = 1'b0, input bit ramp = 1'b0);
+    resets = 0;
+    if (ramp) supply = RAMP;
+    if (clock_late) begin
+      #10 en = 1'b1;
+      #(4 * PERIOD) check(srst_n === 1'b0, "search out of reset with the clock stopped");
+      clock_on = 1'b1;
+      t0 = $realtime;
+    end else begin
+      clock_on = 1'b1;
+      @(negedge clk);
+      #10 en = 1'b1;
+      t0 = $realtime;
+    end
+    @(posedge clk);
+    #1 check(srst_n === 1'b0, "search out of reset on the first edge after en");
+    // vddl_sw comes up after every flop has sampled the second edge, so the ramp reaches keep at both
+    @(posedge clk);
+    #0 supply = ON;
+    #1 check(srst_n === 1'b1, "search still in reset after the second edge after en");
+    check(kept_code === code_before && kept_tag === tag_before && kept_valid === valid_before &&
+          !$isunknown({kept_code, kept_tag, kept_valid}),
+          $sformatf("kept bits changed over sleep and wake: code %0d tag %0d valid %b, were %0d %0d %b",
+                    kept_code, kept_tag, kept_valid, code_before, tag_before, valid_before));
+    frozen = 1'b0;
+  endtask
+
+  // ready within the budget of t0 with amp_ok high and the code given, kept code and tag following,
+  // and the lock held with the model's amplitude settled on its equation's
+  task automatic check_lock(input realtime t0, input int code, input string what);
+    realtime t_ready;
+    real settled, below;
+    logic [4:0] found;
+
+    while (ready !== 1'b1 && $realtime < t0 + BUDGET) #1;
+    t_ready = $realtime - t0;
+    found = seg;
+    check(ready === 1'b1, $sformatf("%s: no ready within %0.0f us", what, BUDGET / 1000.0));
+    check(amp_ok === 1'b1, $sformatf("%s: amp_ok %b at ready", what, amp_ok));
+    check(found === code, $sformatf("%s: code %0d, not %0d (%0.4f Vpp settled at %0d, trip %0.4f)",
+                                    what, found, code, settled_vpp(band, code, vtune), code, dut.vth));
+    #1 check(kept_valid === 1'b1 && kept_code === found && kept_tag === band,
+             $sformatf("%s: kept code %0d tag %0d valid %b", what, kept_code, kept_tag, kept_valid));
+
+    #(SETTLE);
+    settled = settled_vpp(band, found, vtune);
+    below = found > 0 ? settled_vpp(band, found - 1, vtune) : 0.0;
+    check(ready === 1'b1 && amp_ok === 1'b1 && seg === found, $sformatf("%s: lock not held", what));
+    check(vpp > 0.99 * settled && vpp < 1.01 * settled,
+          $sformatf("%s: model at %0.4f Vpp, its equation at %0.4f", what, vpp, settled));
+    $display("%s: code %0d at %0.4f Vpp (%0.4f a code below, trip %0.4f), ready after %0.3f us",
+             what, seg, vpp, below, dut.vth, t_ready / 1000.0);
+  endtask
+
+  // a search after a band change, req or wake
+  task automatic check_search(input realtime t0, input string what);
+    while (ready === 1'b1 && $realtime < t0 + 6 * PERIOD) #1;
+    check(ready !== 1'b1, $sformatf("%s: no search", what));
+    check_lock(t0, expected_code(band, vtune), what);
+    check(resets == 5 || resets == 6, $sformatf("%s: %0d detector resets, not 5 or 6", what, resets));
+  endtask
+
+  // a restore: the kept code after the boost and a single detector reset
+  task automatic check_restore(input realtime t0, input string what);
+    check_lock(t0, code_before, what);
+    check(resets == 1, $sformatf("%s: %0d detector resets, not 1", what, resets));
+  endtask
+
+  realtime t0;
+
+  initial begin
+    // reset
+    #1;
+    rst_n = 1'b0;
+    en = 1'b0;
+    #10 count_unknowns("in reset, clock stopped");
+    clock_on = 1'b1;
+    repeat (3) @(posedge clk);
+    #1 count_unknowns("in reset, clocked");
+    rst_n = 1'b1;
+    freeze();
+    repeat (3) @(posedge clk);
+    #1 count_unknowns("after reset, en low");
+
+    // every band at both tuning ends
+    wake(t0);
+    check_search(t0, "wake in band 0 at 3.0 V");
+    for (int b = 1; b < 16; b++) begin
+      change_band(b, t0);
+      check_search(t0, $sformatf("band change to %0d at 3.0 V", b));
+    end
+    @(negedge clk) vtune = 0.3;
+    #(SETTLE) pulse_req(t0);
+    check_search(t0, "req in band 15 at 0.3 V");
+    for (int b = 14; b >= 0; b--) begin
+      change_band(b, t0);
+      check_search(t0, $sformatf("band change to %0d at 0.3 V", b));
+    end
+
+    // band change mid-search
+    change_band(4'd7, t0);
+    wait (resets >= 2);
+    #(3 * PERIOD) change_band(4'd8, t0);
+    check_search(t0, "band change to 8 in the search of band 7");
+
+    // en falls in a search by req, clock running: the code kept before it is restored
+    pulse_req(t0);
+    wait (resets >= 3);
+    #(4 * PERIOD) sleep_now(1'b1);
+    #(SLEEP) wake(t0);
+    check_restore(t0, "wake after en fell in a search by req, clock running");
+
+    // en falls in a search of a new band, clock stopped: the wake searches that band, whose code
+    // differs from the kept one
+    change_band(4'd0, t0);
+    wait (resets >= 2);
+    #(4 * PERIOD) sleep_now(1'b0);
+    #(SLEEP) wake(t0, 1'b1);
+    check_search(t0, "wake after en fell in the search of band 0, clock stopped");
+
+    // sleep and wake
+    sleep_now(1'b1);
+    #(SLEEP) wake(t0);
+    check_restore(t0, "wake, clock running in sleep");
+    sleep_now(1'b0);
+    #(SLEEP) wake(t0, 1'b1, 1'b1);
+    check_restore(t0, "wake, clock stopped in sleep, vddl_sw ramping");
+
+    // reset in sleep clears the kept code; the wake searches
+    sleep_now(1'b0);
+    frozen = 1'b0;
+    rst_n = 1'b0;
+    #100 count_unknowns("second reset");
+    check(kept_valid === 1'b0 && kept_code === 5'd0 && kept_tag === 4'd0, "kept code not cleared by reset");
+    rst_n = 1'b1;
+    freeze();
+    #(SLEEP) wake(t0);
+    check_search(t0, "wake after reset in band 0");
+
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish;
+  end
+
+  initial begin
+    #2ms;
+    $display("FAIL: bench timed out");
+    $display("failures = %0d", failures + 1);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish;
+  end
+
+endmodule
