@@ -86,14 +86,24 @@ module cumlo (
     return g;
   endfunction
 
-  // the pair's switching factor at amplitude v: its fundamental over (2/pi) I_tail
-  function automatic real switching(input logic [3:0] b, input real v);
+  // the pair's switching factor at amplitude v and frequency f: its fundamental over (2/pi) I_tail,
+  // between the two ends of the band pair's frequency range
+  function automatic real switching(input logic [3:0] b, input real v, input real f);
     int k = vpp_index(v);
     int p = b >> 1;
     real w = (v - vpp_grid[k]) / (vpp_grid[k + 1] - vpp_grid[k]);
-    w = w < 0.0 ? 0.0 : w;
-    if (v > vpp_grid[$size(vpp_grid) - 1]) return k_sw[p][k + 1] * vpp_grid[k + 1] / v;
-    return k_sw[p][k] + w * (k_sw[p][k + 1] - k_sw[p][k]);
+    real u = (f - f_drive[p][0]) / (f_drive[p][1] - f_drive[p][0]);
+    real k_high, k_low;
+    u = u < 0.0 ? 0.0 : u > 1.0 ? 1.0 : u;
+    if (v > vpp_grid[$size(vpp_grid) - 1]) begin
+      k_high = k_sw[p][0][k + 1] * vpp_grid[k + 1] / v;
+      k_low = k_sw[p][1][k + 1] * vpp_grid[k + 1] / v;
+    end else begin
+      w = w < 0.0 ? 0.0 : w;
+      k_high = k_sw[p][0][k] + w * (k_sw[p][0][k + 1] - k_sw[p][0][k]);
+      k_low = k_sw[p][1][k] + w * (k_sw[p][1][k + 1] - k_sw[p][1][k]);
+    end
+    return k_high + u * (k_low - k_high);
   endfunction
 
   // f = 1 / (2 pi sqrt(L C(f))), from the previous frequency
@@ -133,7 +143,7 @@ module cumlo (
       i_tail = en === 1'b1 ? tail_current(code, band) : 0.0;
 
       // I1 = (2/pi) I_tail k_sw(Vpp); dA/dt = (I1 - G A) / 2C
-      i_fund = 2.0 / PI * i_tail * switching(band, 2.0 * amplitude);
+      i_fund = 2.0 / PI * i_tail * switching(band, 2.0 * amplitude, freq);
       amplitude += STEP * 1.0e-9 * (i_fund - g_tank * amplitude) / (2.0 * c_tank);
       if (amplitude < 0.0) amplitude = 0.0;
       tau_start = i_tail > 0.0 ? 2.0 * c_tank / (gm_unit[band >> 1] * i_tail - g_tank) : 0.0;

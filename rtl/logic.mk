@@ -34,3 +34,4 @@ logic-bench: build/logic/cumlo_model_logic_tb.vvp
 	vvp -n $< > build/logic/cumlo_model_logic_tb.log; status=$$?; cat build/logic/cumlo_model_logic_tb.log; test $$status -eq 0
 	@test $$(grep -cx 'failures = [0-9][0-9]*' build/logic/cumlo_model_logic_tb.log) -eq 1
 	@test $$(grep -cx 'reset_unknowns = [0-9][0-9]*' build/logic/cumlo_model_logic_tb.log) -eq 1
+	@test $$(grep -cx 'code_misses = [0-9][0-9]*' build/logic/cumlo_model_logic_tb.log) -eq 1

@@ -131,32 +131,35 @@ def tank_tables(tables):
 
 
 def drive_frequencies(model):
-    """Each band pair's frequency at mid-tuning (vtune 1.6 V), where its describing function is taken."""
+    """Each band pair's frequency range: its upper band at vtune 0.3 V and its lower band at 3.0 V."""
     out = []
     for b in BAND_PAIRS:
-        c = model["c_bank"][b] + model["c_var"][13] + model["c_load"] + model["c_board"]
-        out.append(1 / (2 * math.pi * math.sqrt(model["l_coil"] * float(np.mean(c)))))
+        for band, vtune in ((b, 0), (b + 1, len(VTUNE_GRID) - 1)):
+            c = model["c_bank"][band] + model["c_var"][vtune] + model["c_load"] + model["c_board"]
+            out.append(1 / (2 * math.pi * math.sqrt(model["l_coil"] * float(np.mean(c)))))
     return out
 
 
 def core_tables(tables, model):
-    """The pair's switching factor: its fundamental over (2/pi)*I_tail, segment 4 alone, less the off core."""
+    """The pair's switching factor: its fundamental over (2/pi)*I_tail, segment 4 alone, less the off core,
+    at both ends of each band pair's frequency range; and its small-signal transconductance per ampere."""
     freq = model["freq"]
-    drive = drive_frequencies(model)
+    drive = np.reshape(drive_frequencies(model), (len(BAND_PAIRS), 2))
     g_off = need(tables, "var", "0.3", "g")
     k_sw = []
     gm = []
     for n, b in enumerate(BAND_PAIRS):
         i_tail = need(tables, "tail", "%d,16" % b, "i", 1)[0]
-        g0 = float(np.interp(drive[n], freq, g_off))
-        g16 = float(np.interp(drive[n], freq, need(tables, "gss", b, "g")))
+        g0 = float(np.interp(np.mean(drive[n]), freq, g_off))
+        g16 = float(np.interp(np.mean(drive[n]), freq, need(tables, "gss", b, "g")))
         gm.append((g0 - g16) / i_tail)
-        row = []
-        for vpp in VPP_GRID:
-            i1 = need(tables, "df", "%d,%s" % (b, vpp), "i1", 1)[0] + g0 * vpp / 2
-            row.append(i1 / (2 / math.pi * i_tail))
-        k_sw.append(row)
-    model["f_drive"] = np.array(drive)
+        ends = []
+        for e in (0, 1):
+            g0 = float(np.interp(drive[n][e], freq, g_off))
+            ends.append([(need(tables, "df", "%d,%d,%s" % (b, e, vpp), "i1", 1)[0] + g0 * vpp / 2)
+                         / (2 / math.pi * i_tail) for vpp in VPP_GRID])
+        k_sw.append(ends)
+    model["f_drive"] = drive
     model["gm_unit"] = np.array(gm)
     model["k_sw"] = np.array(k_sw)
     if np.any(model["gm_unit"] <= 0) or np.any(model["k_sw"] <= 0):
@@ -198,7 +201,7 @@ def characterise(folder, parts=("tank", "core", "detector")):
     if "core" in parts:
         drive = " ".join("%.6g" % f for f in drive_frequencies(model))
         tables.update(parse(run_deck("benches/model/core_df.sp", "core_df", folder, header, netlist,
-                                     "let fdrive = vector(8)\ncompose fdrive values " + drive)))
+                                     "let fdrive = vector(16)\ncompose fdrive values " + drive)))
         model = core_tables(tables, model)
     if "detector" in parts:
         tables.update(parse(run_deck("benches/model/det_trip.sp", "det_trip", folder, header, netlist)))
@@ -248,9 +251,10 @@ def write_tables(model, path, source):
     array("i_unit", model["i_unit"])
     if "k_sw" in model:
         array("vpp_grid", [0.0, VPP_SMALL] + VPP_GRID)
+        array("f_drive", model["f_drive"])
         array("gm_unit", model["gm_unit"])
         small = [g * VPP_SMALL / 2 / (2 / math.pi) for g in model["gm_unit"]]
-        array("k_sw", [[0.0, s] + list(row) for s, row in zip(small, model["k_sw"])])
+        array("k_sw", [[[0.0, s] + list(row) for row in ends] for s, ends in zip(small, model["k_sw"])])
     if "vth" in model:
         scalar("vth", model["vth"])
         scalar("t_char", model["t_char"])

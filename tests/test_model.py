@@ -63,10 +63,11 @@ def synthetic_tables(c_bank=2e-12, g_coil=1e-4, k_sw=1.2, i16=20e-6, vth=0.55, t
         lines += [tables_line("seg", s, "c", [0] * 9), tables_line("tail", "0,%d" % s, "i", [i16 * s / 16])]
     for b in cumlo_char.BAND_PAIRS:
         lines += [tables_line("tail", "%d,16" % b, "i", [i16]), tables_line("gss", b, "g", [1e-6 - 4e-4] * 9)]
-        for vpp in cumlo_char.VPP_GRID:
-            # what the core delivers: (2/pi) I k_sw from the pair, less the off core's loss
-            i1 = 2 / math.pi * i16 * k_sw - 1e-6 * vpp / 2
-            lines.append(tables_line("df", "%d,%s" % (b, vpp), "i1", [i1]))
+        for e in (0, 1):
+            for vpp in cumlo_char.VPP_GRID:
+                # what the core delivers: (2/pi) I k_sw from the pair, less the off core's loss
+                i1 = 2 / math.pi * i16 * k_sw - 1e-6 * vpp / 2
+                lines.append(tables_line("df", "%d,%d,%s" % (b, e, vpp), "i1", [i1]))
     lines += [tables_line("det", 0, "vth", [vth]), tables_line("det", 0, "tread", [t_read]),
               tables_line("det", 0, "tchar", [1.27e-6])]
     return cumlo_char.parse("\n".join(lines))
@@ -80,7 +81,7 @@ def synthetic_model(**kw):
 
 def test_core_tables_give_the_switching_factor_and_transconductance():
     model = synthetic_model(k_sw=1.2)
-    assert model["k_sw"] == pytest.approx(np.full((8, 5), 1.2), rel=1e-9)
+    assert model["k_sw"] == pytest.approx(np.full((8, 2, 5), 1.2), rel=1e-9)
     assert model["gm_unit"] == pytest.approx(np.full(8, 4e-4 / 20e-6), rel=1e-9)
     assert model["i_seg"] == pytest.approx([1.25e-6, 2.5e-6, 5e-6, 10e-6, 20e-6])
     tau = model["tau_det"]

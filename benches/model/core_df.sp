@@ -1,8 +1,8 @@
 * cumlo model: the core's large-signal describing function at each step of the tail unit, segment 4
-* alone. The tank nodes are driven in antiphase at the band pair's frequency (fdrive, from the .ac
-* tables) with a differential amplitude that steps every four periods through the grid below (peak to
-* peak), and the fundamental of the current that the core delivers, in phase with va - vb, is read
-* over the last two periods of each step.
+* alone, at both ends of the band pair's frequency range (fdrive, from the .ac tables). The tank nodes
+* are driven in antiphase with a differential amplitude that steps every four periods through the
+* grid below (peak to peak), and the fundamental of the current that the core delivers, in phase with
+* va - vb, is read over the last two periods of each step.
 .param band=0 code=16 vt=0.3 fd=70e6
 .include benches/model/controls.inc
 
@@ -17,23 +17,25 @@ xcore ca cb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vddc 0 cumlo_c
 set num_threads=1
 foreach b 0 2 4 6 8 10 12 14
   alterparam band = $b
-  let f = fdrive[$b / 2]
-  alterparam fd = $&f
-  reset
-  let tp = 1 / f
-  let tstop = 20 * tp
-  let tstep = tp / 50
-  tran $&tstep $&tstop 0 $&tstep
-  let idel = (i(bca) - i(bcb)) / 2
-  let pin = idel * sin(2 * pi * f * time)
-  let k = 0
-  foreach a 0.2 0.4 0.55 0.7 0.9
-    let t1 = (4 * k + 2) * tp
-    let t2 = (4 * k + 4) * tp
-    meas tran s integ pin from=$&t1 to=$&t2
-    let i1 = s / tp
-    echo "tab df $b,$a i1 $&i1"
-    let k = k + 1
+  foreach e 0 1
+    let f = fdrive[$b + $e]
+    alterparam fd = $&f
+    reset
+    let tp = 1 / f
+    let tstop = 20 * tp
+    let tstep = tp / 50
+    tran $&tstep $&tstop 0 $&tstep
+    let idel = (i(bca) - i(bcb)) / 2
+    let pin = idel * sin(2 * pi * f * time)
+    let k = 0
+    foreach a 0.2 0.4 0.55 0.7 0.9
+      let t1 = (4 * k + 2) * tp
+      let t2 = (4 * k + 4) * tp
+      meas tran s integ pin from=$&t1 to=$&t2
+      let i1 = s / tp
+      echo "tab df $b,$e,$a i1 $&i1"
+      let k = k + 1
+    end
   end
 end
 .endc
