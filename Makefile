@@ -12,7 +12,7 @@ BAND ?= 0
 VTUNE ?= 1.2
 EN_EDGE ?= 2ns
 
-.PHONY: all tools netlist logic tb sweep startup cal test check lock
+.PHONY: all tools netlist logic tb sweep startup cal test check lock pnr
 all: tools netlist logic layout extract
 
 # the machine's EDA tools must be there
@@ -77,16 +77,33 @@ startup: all
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
 	signoff sim signoff/cumlo.toml wake --corner $(CORNER) --samples 0 --at en_edge=$(EN_EDGE) --at tsleep=2u --out build/startup_$(CORNER)
 	run=$$(ls -d build/startup_$(CORNER)/spec/wake/*/ | head -1); \
-	  python3 scripts/plot.py wake $$run/wake.dat doc/wake_$(CORNER).png "schematic, wake bench, $(CORNER)" $$(cat $$run/t_wake.txt)
+	  python3 scripts/plot.py wake $$run/wake.dat doc/wake_$(CORNER).png "extracted core, wake bench, $(CORNER)" $$(cat $$run/t_wake.txt)
 
 cal: all
 	signoff sim signoff/cumlo.toml search --corner $(CORNER)
+
+# the model's tables at three corners from the model bench's block simulations, into build/model;
+# record-model copies them to model/, where a receiver simulation finds them with -I model
+MODEL_CORNERS = typical slow fast
+.PHONY: model record-model
+model: all
+	@mkdir -p build/model
+	for c in $(MODEL_CORNERS); do \
+	  signoff sim signoff/cumlo.toml model --corner $$c --samples 0 --out build/model/$$c || exit 1; \
+	  cp build/model/$$c/spec/model/$$c/cumlo_tables.svh build/model/cumlo_tables_$$c.svh || exit 1; \
+	done
+record-model: model
+	cp $(MODEL_CORNERS:%=build/model/cumlo_tables_%.svh) model/
 
 # LU.b and the spaces beside wide lines, measured on the drawn core by the project's own script
 KIT_RULES_GDS ?= build/layout/cumlo_core.gds
 .PHONY: kit-rules
 kit-rules: layout
 	$${PYTHON_EXE:-python3} scripts/kit_rules.py $(KIT_RULES_GDS) cumlo_core
+
+# the search logic through the kit's stock OpenROAD flow, into build/flow
+pnr:
+	flow/pnr.sh
 
 test: all
 	python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q numpy pytest
@@ -100,3 +117,26 @@ lock:
 check: all test
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 	@echo "pending:"; cat signoff/pending
+
+# the datasheet's plots at one corner, into build/plots: the model's tuning curves and Kvco at a fixed
+# code from the committed tables, the amplitude of the model's search in every band (model bench),
+# and the phase-noise estimate over offset (pnoise bench); record-plots copies them to doc/
+PLOT_CODE ?= 20
+PLOTS = model_tuning model_kvco model_amplitude pnoise
+.PHONY: plots record-plots
+plots: all
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	@mkdir -p build/plots
+	python3 scripts/model_curves.py model/cumlo_tables_$(CORNER).svh build/plots/model_curves_$(CORNER).txt --code $(PLOT_CODE)
+	python3 scripts/plot.py curves build/plots/model_curves_$(CORNER).txt build/plots/model_tuning_$(CORNER).png \
+	  "Tuning curves of the 16 bands at code $(PLOT_CODE); model, $(CORNER) tables (model/cumlo_tables_$(CORNER).svh), make plots"
+	python3 scripts/plot.py kvco build/plots/model_curves_$(CORNER).txt build/plots/model_kvco_$(CORNER).png \
+	  "Kvco of the 16 bands at code $(PLOT_CODE); model, $(CORNER) tables (model/cumlo_tables_$(CORNER).svh), make plots"
+	signoff sim signoff/cumlo.toml model --corner $(CORNER) --samples 0 --out build/plots/model
+	python3 scripts/plot.py amplitude build/plots/model/spec/model/$(CORNER)/command.log build/plots/model_amplitude_$(CORNER).png \
+	  "Amplitude at the searched code, both tuning ends; model, its search in every band (model bench at $(CORNER))"
+	signoff sim signoff/cumlo.toml pnoise --corner $(CORNER) --samples 0 --out build/plots/pnoise
+	python3 scripts/plot.py pnoise build/plots/pnoise/spec/pnoise/$(CORNER)/pnoise.txt build/plots/pnoise_$(CORNER).png \
+	  "Phase noise of band 0 (highest), pnoise bench at $(CORNER); estimate: Leeson from .noise, not a periodic noise analysis, extracted core"
+record-plots: plots
+	cp $(PLOTS:%=build/plots/%_$(CORNER).png) doc/

@@ -148,17 +148,14 @@ def pnoise(axes, path):
         results = {tag: leeson.estimate(tag, points[tag]) for tag in ("low", "mid")}
     except leeson.Failure as error:
         sys.exit("plot: %s" % error)
-    offsets = numpy.logspace(4, 7, 61)
+    # the 1/df^2 region only: leeson.py leaves out the floor, which takes over above f0/2Q (about 1.8 MHz)
+    offsets = numpy.logspace(4, 6, 41)
     for tag, style, where in (("low", "-", ""), ("mid", "--", ", mid-tuning, 1 kohm on vtune")):
         result = results[tag]
         values = result["values"]
         level = [leeson.levels(values, result["factor"], result["psig"], offset)[3] for offset in offsets]
         axes.semilogx(offsets, level, style, label="vtune %.2f V, %.1f MHz%s" % (values["vtune_v"], values["f0_hz"] / 1e6, where))
     axes.plot([1e5], [-115], "kx", label="limit at 100 kHz, vtune 0.3 V")
-    # leeson.py leaves out Leeson's floor term, which equals the 1/df^2 term at f0/2Q
-    values = results["low"]["values"]
-    axes.axvline(values["f0_hz"] / (2 * values["q"]), color="grey", linestyle=":",
-                 label="f0/2Q at 0.3 V: the floor, left out, dominates above")
     axes.legend(fontsize=7, loc="lower left")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")

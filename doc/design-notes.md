@@ -397,3 +397,46 @@ two 12 um Metal3 lines at 0.5 um came back clean, while a wide line beside a nar
 The deck's LU.b, as its rule file reads, flags only N+ areas that lie wholly beyond a tie grown in
 0.5 um octagon steps; the script reports any part beyond 20 um, measured as a Euclidean distance. On
 the core both agree: nothing to flag.
+
+## The model's tables (issue of the model)
+The model (model/cumlo_model.sv) takes its tables from block simulations at the corner being judged
+(benches/model, scripts/cumlo_char.py): each block's differential admittance across va-vb by .ac,
+the tails' current by segment and band pair, the core's describing function by transient, and the
+detector's trip by bisection. The attempts that failed on the way:
+- One .ac deck with every block on its own pair of tank nodes took 42 s a corner, because every
+  alterparam re-solved the operating point of the whole circuit, and it had no operating point at
+  all without rshunt (gmin stepping failed at the detector's threshold string). Fix: one deck a block
+  group (bank 1 s, coil with detector and buffer 1 s, core with bias 7 s), rshunt of 10 Gohm where the
+  detector is.
+- The describing function, first taken at each band pair's mid-tuning frequency, put band 0's
+  amplitude at code 13 7.6% under the transistors' (0.545 against 0.590 Vpp, typical): the core's
+  fundamental rises 2.7% from 80 to 108 MHz (core_df, typical, 0.55 Vpp), and the amplitude about
+  1.4 times as much near the operating point. Fix: both ends of each band pair's range, interpolated in
+  frequency; band 0 at code 13 then reads 0.572 Vpp and band 15 at code 20 0.555 Vpp, against 0.590
+  and 0.579 on transistors (search, typical, extracted core).
+- A slow amplitude ramp through the trip (0.40 to 0.75 Vpp over 3 us) read the trip at 0.595 Vpp
+  against 0.546 Vpp by bisection: the hold node lags a rising amplitude by about 0.4 us. Fix: the
+  bisection of det_transfer, 8 runs of 1.4 us at a 1 ns step under trap, which gives the same trip as
+  0.1 ns under gear (0.5459 Vpp, typical) in 9 s instead of 35.
+- The model's reading first followed the amplitude with a time constant fitted to one step (1.1 times
+  the trip) and was held against the bisected trip itself. At the bisection's reading time the lag
+  left the reading 0.7% short, so codes settling within 0.5% above the trip read low in the model
+  (bands 8 and 9 at vtune 0.3 V, logic bench, 3 failures). Normalised to the bisection's reading time
+  (1.27 us), the trials, which read 11 clocks (1.375 us) after the reset, tripped 0.2% under the trip
+  instead (4 failures the other way). Fix: the trip is bisected at the search's own reading time, 11
+  clocks after the reset ends, and the reading is held against vth (1 − exp(−t_char/τ)), so an
+  amplitude at the trip reads it exactly when a trial does.
+
+## The logic bench around the model
+The first check of the bench held each search's code to the smallest code whose settled model
+amplitude reaches the trip. After the fixes above one search still missed it: band 13 at vtune 3.0
+V kept code 20, which settles at 0.5435 Vpp, 0.2% under the trip (0.5447 Vpp), where 21 gives 0.5754
+(logic bench, typical tables). The logic did what it is specified to do: the last trial read low, the
+landing applied code 31 and then 20, and the detector read 20 high while its amplitude still fell
+from code 31's (the second review's R4-1). The bench now checks the logic against its own trials'
+readings (the code found is the smallest that a trial read high; failures), and counts apart each
+search whose code is not the smallest settled crossing (code_misses, the project row
+logic_smallest_code), which stays pending until a code is read only once the tank has settled on it.
+A trial cut from 14 to 10 clocks shows only in code_misses (13 against 1), so the logic's fault in the
+sign-off is the result one code low (search_result_off_by_one: 61 failures). With the slow and fast
+tables (the same bench compiled against them, outside CI) every code is the smallest settled crossing.
