@@ -49,61 +49,49 @@ module cumlo (
     return i * i_unit[b >> 1] / i_unit[0];
   endfunction
 
+  // linear interpolation, the weight clamped to the grid step
+  function automatic real weight(input real x, input real x0, input real x1);
+    real w = (x - x0) / (x1 - x0);
+    return w < 0.0 ? 0.0 : w > 1.0 ? 1.0 : w;
+  endfunction
+
+  function automatic real lerp(input real y0, input real y1, input real w);
+    return y0 + w * (y1 - y0);
+  endfunction
+
   // C = C_bank + C_var(vtune) + C_seg(code) + C_load + C_board, differential
   function automatic real tank_c(input real f, input logic [3:0] b, input logic [4:0] code, input real v);
     int kf = freq_index(f);
     int kv = vtune_index(v);
-    real wf = (f - freq_grid[kf]) / (freq_grid[kf + 1] - freq_grid[kf]);
-    real wv = (v - vtune_grid[kv]) / (vtune_grid[kv + 1] - vtune_grid[kv]);
-    real c, c_v0, c_v1;
-    wf = wf < 0.0 ? 0.0 : wf > 1.0 ? 1.0 : wf;
-    wv = wv < 0.0 ? 0.0 : wv > 1.0 ? 1.0 : wv;
-    c_v0 = c_var[kv][kf] + wf * (c_var[kv][kf + 1] - c_var[kv][kf]);
-    c_v1 = c_var[kv + 1][kf] + wf * (c_var[kv + 1][kf + 1] - c_var[kv + 1][kf]);
-    c = c_v0 + wv * (c_v1 - c_v0);
-    c += c_bank[b][kf] + wf * (c_bank[b][kf + 1] - c_bank[b][kf]);
-    c += c_load[kf] + wf * (c_load[kf + 1] - c_load[kf]);
-    for (int s = 0; s < 5; s++)
-      if (code[s]) c += c_seg[s][kf] + wf * (c_seg[s][kf + 1] - c_seg[s][kf]);
-    return c + c_board;
+    real wf = weight(f, freq_grid[kf], freq_grid[kf + 1]);
+    real c = lerp(lerp(c_var[kv][kf], c_var[kv][kf + 1], wf), lerp(c_var[kv + 1][kf], c_var[kv + 1][kf + 1], wf),
+                  weight(v, vtune_grid[kv], vtune_grid[kv + 1]));
+    c += lerp(c_bank[b][kf], c_bank[b][kf + 1], wf) + lerp(c_load[kf], c_load[kf + 1], wf) + c_board;
+    for (int s = 0; s < 5; s++) if (code[s]) c += lerp(c_seg[s][kf], c_seg[s][kf + 1], wf);
+    return c;
   endfunction
 
   // G = G_coil + G_bank + G_var(vtune) + G_load; the segments' own loss is in k_sw
   function automatic real tank_g(input real f, input logic [3:0] b, input real v);
     int kf = freq_index(f);
     int kv = vtune_index(v);
-    real wf = (f - freq_grid[kf]) / (freq_grid[kf + 1] - freq_grid[kf]);
-    real wv = (v - vtune_grid[kv]) / (vtune_grid[kv + 1] - vtune_grid[kv]);
-    real g, g_v0, g_v1;
-    wf = wf < 0.0 ? 0.0 : wf > 1.0 ? 1.0 : wf;
-    wv = wv < 0.0 ? 0.0 : wv > 1.0 ? 1.0 : wv;
-    g_v0 = g_var[kv][kf] + wf * (g_var[kv][kf + 1] - g_var[kv][kf]);
-    g_v1 = g_var[kv + 1][kf] + wf * (g_var[kv + 1][kf + 1] - g_var[kv + 1][kf]);
-    g = g_v0 + wv * (g_v1 - g_v0);
-    g += g_coil[kf] + wf * (g_coil[kf + 1] - g_coil[kf]);
-    g += g_bank[b][kf] + wf * (g_bank[b][kf + 1] - g_bank[b][kf]);
-    g += g_load[kf] + wf * (g_load[kf + 1] - g_load[kf]);
-    return g;
+    real wf = weight(f, freq_grid[kf], freq_grid[kf + 1]);
+    real g = lerp(lerp(g_var[kv][kf], g_var[kv][kf + 1], wf), lerp(g_var[kv + 1][kf], g_var[kv + 1][kf + 1], wf),
+                  weight(v, vtune_grid[kv], vtune_grid[kv + 1]));
+    return g + lerp(g_coil[kf], g_coil[kf + 1], wf) + lerp(g_bank[b][kf], g_bank[b][kf + 1], wf)
+             + lerp(g_load[kf], g_load[kf + 1], wf);
   endfunction
 
   // the pair's switching factor at amplitude v and frequency f: its fundamental over (2/pi) I_tail,
-  // between the two ends of the band pair's frequency range
+  // between the two ends of the band pair's frequency range; above the grid the pair is switched
+  // hard and its fundamental holds
   function automatic real switching(input logic [3:0] b, input real v, input real f);
     int k = vpp_index(v);
     int p = b >> 1;
-    real w = (v - vpp_grid[k]) / (vpp_grid[k + 1] - vpp_grid[k]);
-    real u = (f - f_drive[p][0]) / (f_drive[p][1] - f_drive[p][0]);
-    real k_high, k_low;
-    u = u < 0.0 ? 0.0 : u > 1.0 ? 1.0 : u;
-    if (v > vpp_grid[$size(vpp_grid) - 1]) begin
-      k_high = k_sw[p][0][k + 1] * vpp_grid[k + 1] / v;
-      k_low = k_sw[p][1][k + 1] * vpp_grid[k + 1] / v;
-    end else begin
-      w = w < 0.0 ? 0.0 : w;
-      k_high = k_sw[p][0][k] + w * (k_sw[p][0][k + 1] - k_sw[p][0][k]);
-      k_low = k_sw[p][1][k] + w * (k_sw[p][1][k + 1] - k_sw[p][1][k]);
-    end
-    return k_high + u * (k_low - k_high);
+    real w = weight(v, vpp_grid[k], vpp_grid[k + 1]);
+    real u = weight(f, f_drive[p][0], f_drive[p][1]);
+    if (v > vpp_grid[k + 1]) return lerp(k_sw[p][0][k + 1], k_sw[p][1][k + 1], u) * vpp_grid[k + 1] / v;
+    return lerp(lerp(k_sw[p][0][k], k_sw[p][0][k + 1], w), lerp(k_sw[p][1][k], k_sw[p][1][k + 1], w), u);
   endfunction
 
   // f = 1 / (2 pi sqrt(L C(f))), from the previous frequency

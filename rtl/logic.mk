@@ -15,9 +15,12 @@ build/logic/%_cells.spice: rtl/synth.tcl rtl/%_pins.sv rtl/%.sv
 	TMPDIR=/tmp LOGIC_TOP=$* yosys -q -l build/logic/$*_synth.log -c rtl/synth.tcl
 	@test -s $@
 
-build/logic/cumlo_logic_tb.vvp: tests/logic/cumlo_logic_tb.sv $(LOGIC_RTL)
+# both logic benches include the wiring of search and keep and the search's supply from one file
+LOGIC_HARNESS = benches/logic/cumlo_logic_harness.svh
+
+build/logic/cumlo_logic_tb.vvp: tests/logic/cumlo_logic_tb.sv $(LOGIC_RTL) $(LOGIC_HARNESS)
 	@mkdir -p build/logic
-	iverilog -g2012 -s cumlo_logic_tb -o $@ $^
+	iverilog -g2012 -I benches/logic -s cumlo_logic_tb -o $@ $(filter %.sv,$^)
 
 logic-test: build/logic/cumlo_logic_tb.vvp
 	vvp -n $< > build/logic/cumlo_logic_tb.log
@@ -25,9 +28,10 @@ logic-test: build/logic/cumlo_logic_tb.vvp
 	@grep -qx 'failures = 0' build/logic/cumlo_logic_tb.log
 	@grep -qx 'reset_unknowns = 0' build/logic/cumlo_logic_tb.log
 
-build/logic/cumlo_model_logic_tb.vvp: benches/logic/cumlo_model_logic_tb.sv $(LOGIC_RTL) model/cumlo_model.sv model/cumlo_tables_typical.svh
+build/logic/cumlo_model_logic_tb.vvp: benches/logic/cumlo_model_logic_tb.sv $(LOGIC_RTL) model/cumlo_model.sv \
+  model/cumlo_tables_typical.svh $(LOGIC_HARNESS)
 	@mkdir -p build/logic
-	iverilog -g2012 -I model -s cumlo_model_logic_tb -o $@ $(filter %.sv,$^)
+	iverilog -g2012 -I model -I benches/logic -s cumlo_model_logic_tb -o $@ $(filter %.sv,$^)
 
 # the logic around the model; its figures are judged by signoff, and a run that prints no figures fails
 logic-bench: build/logic/cumlo_model_logic_tb.vvp

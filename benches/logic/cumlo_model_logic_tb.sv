@@ -2,97 +2,16 @@
 
 module cumlo_model_logic_tb;
 
-  localparam realtime PERIOD = 125.0;
+  real vtune = 3.0;
+  logic cmp;
+  real freq, vpp, i_core;
+
+`include "cumlo_logic_harness.svh"
+
   localparam realtime BUDGET = 12000.0;
   localparam realtime SETTLE = 2000.0;
   localparam realtime SLEEP = 3000.0;
   localparam real PI = 3.141592653589793;
-
-  logic clk = 1'b0;
-  logic clock_on = 1'b0;
-  logic rst_n;
-  logic en;
-  logic req = 1'b0;
-  logic [3:0] band = '0;
-  real vtune = 3.0;
-
-  // pins, through cumlo_keep's isolation
-  logic [4:0] seg;
-  logic ready, amp_ok;
-
-  // the search on vddl_sw, as it drives its outputs
-  logic [4:0] search_seg;
-  logic [3:0] target;
-  logic search_ready, search_amp_ok, det_rst, prech, store;
-
-  // cumlo_keep on vddl
-  logic srst_n, kept_valid;
-  logic [4:0] kept_code;
-  logic [3:0] kept_tag;
-
-  logic cmp;
-  real freq, vpp, i_core;
-
-  int failures = 0;
-  int reset_unknowns = 0;
-
-  // vddl_sw: on; off, where every search output is unknown and the search is held in reset; or
-  // ramping, where those outputs read as a store of other values than the kept ones. Keep and the
-  // model's shifter inputs see the same outputs.
-  typedef enum {ON, OFF, RAMP} supply_t;
-  supply_t supply = OFF;
-
-  logic [4:0] code_before;
-  logic [3:0] tag_before;
-  logic valid_before;
-
-  logic search_rst_n, out_store, out_ready, out_amp_ok, out_det_rst;
-  logic [4:0] out_seg;
-  logic [3:0] out_target;
-
-  assign search_rst_n = supply == ON ? srst_n : 1'b0;
-  assign out_store    = supply == ON ? store : supply == OFF ? 1'bx : 1'b1;
-  assign out_target   = supply == ON ? target : supply == OFF ? 4'bx : ~tag_before;
-  assign out_seg      = supply == ON ? search_seg : supply == OFF ? 5'bx : ~code_before;
-  assign out_ready    = supply == ON ? search_ready : supply == OFF ? 1'bx : 1'b1;
-  assign out_amp_ok   = supply == ON ? search_amp_ok : supply == OFF ? 1'bx : 1'b1;
-  assign out_det_rst  = supply == ON ? det_rst : supply == OFF ? 1'bx : 1'b1;
-
-  cumlo_search search (
-    .clk        (clk),
-    .rst_n      (search_rst_n),
-    .req        (req),
-    .band       (band),
-    .cmp        (cmp),
-    .kept_code  (kept_code),
-    .kept_tag   (kept_tag),
-    .kept_valid (kept_valid),
-    .seg        (search_seg),
-    .ready      (search_ready),
-    .det_rst    (det_rst),
-    .prech      (prech),
-    .amp_ok     (search_amp_ok),
-    .store      (store),
-    .target     (target)
-  );
-
-  cumlo_keep keep (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .en         (en),
-    .store      (out_store),
-    .target     (out_target),
-    .seg_in     (out_seg),
-    .ready_in   (out_ready),
-    .amp_ok_in  (out_amp_ok),
-    .srst_n     (srst_n),
-    .kept_code  (kept_code),
-    .kept_tag   (kept_tag),
-    .kept_valid (kept_valid),
-    .seg        (seg),
-    .ready      (ready),
-    .amp_ok     (amp_ok)
-  );
 
   cumlo dut (
     .band    (band),
@@ -105,18 +24,6 @@ module cumlo_model_logic_tb;
     .vpp     (vpp),
     .i_core  (i_core)
   );
-
-  always begin
-    #(PERIOD / 2);
-    clk = clock_on ? ~clk : 1'b0;
-  end
-
-  task automatic check(input bit ok, input string what);
-    if (!ok) begin
-      failures++;
-      $display("FAIL at %0.1f ns: %s", $realtime, what);
-    end
-  endtask
 
   // the model's settled amplitude at a code: the root of its amplitude equation,
   // (2/pi) I_tail k_sw(Vpp) = G Vpp / 2, by bisection through its own functions and tables
@@ -148,35 +55,6 @@ module cumlo_model_logic_tb;
   always @(negedge clk) amp_ok_before = amp_ok;
   always @(posedge ready) check(amp_ok_before === 1'b1, "ready rose before amp_ok");
 
-  // pins clamped low unless en and the release are both high, else the search's own. Every
-  // stimulus and clock edge falls on a whole half nanosecond; the check falls between them.
-  initial begin
-    #0.25;
-    forever begin
-      #7;
-      if (!(en === 1'b1 && srst_n === 1'b1))
-        check(seg === '0 && ready === 1'b0 && amp_ok === 1'b0,
-              $sformatf("pins seg %b ready %b amp_ok %b not clamped", seg, ready, amp_ok));
-      else if (supply == ON)
-        check(seg === search_seg && ready === search_ready && amp_ok === search_amp_ok,
-              "pins differ from the search's outputs");
-    end
-  end
-
-  // from en falling until the search's reset is released, the kept bits never move
-  bit frozen = 1'b0;
-
-  always @(kept_code or kept_tag or kept_valid)
-    if (frozen) check(1'b0, $sformatf("kept bits moved in sleep: code %b tag %b valid %b",
-                                      kept_code, kept_tag, kept_valid));
-
-  task automatic freeze;
-    code_before  = kept_code;
-    tag_before   = kept_tag;
-    valid_before = kept_valid;
-    frozen = 1'b1;
-  endtask
-
   // detector resets ended, one for each trial and one in a restore
   int resets = 0;
   always @(negedge det_rst) resets++;
@@ -201,17 +79,6 @@ module cumlo_model_logic_tb;
     resets = 0;
     trial_codes.delete();
     trial_reads.delete();
-  endtask
-
-  // every output of both blocks; the search's as it drives them, whatever vddl_sw does
-  task automatic count_unknowns(input string where);
-    logic [32:0] outputs;
-    int n = 0;
-    outputs = {seg, ready, amp_ok, srst_n, kept_code, kept_tag, kept_valid,
-               search_seg, search_ready, search_amp_ok, det_rst, prech, store, target};
-    foreach (outputs[i]) if ($isunknown(outputs[i])) n++;
-    if (n != 0) $display("UNKNOWN %s: %0d output bits", where, n);
-    reset_unknowns += n;
   endtask
 
   // stimulus between clock edges

@@ -2,7 +2,6 @@
 
 module cumlo_logic_tb;
 
-  localparam realtime PERIOD = 125.0;
   localparam int NEVER = 32;
   localparam realtime FAST = 200.0;
   // the latest rise a trial still reads: det_rst falls one clock in, the read is 11 clocks later
@@ -17,91 +16,9 @@ module cumlo_logic_tb;
   localparam int HOLD = 14;
   localparam int RESTORE = 26;
 
-  logic clk = 1'b0;
-  logic clock_on = 1'b0;
-  logic rst_n;
-  logic en;
-  logic req = 1'b0;
-  logic [3:0] band = '0;
   logic cmp = 1'b0;
 
-  // pins, through cumlo_keep's isolation
-  logic [4:0] seg;
-  logic ready, amp_ok;
-
-  // the search on vddl_sw
-  logic [4:0] search_seg;
-  logic [3:0] target;
-  logic search_ready, search_amp_ok, det_rst, prech, store;
-
-  // cumlo_keep on vddl
-  logic srst_n, kept_valid;
-  logic [4:0] kept_code;
-  logic [3:0] kept_tag;
-
-  int failures = 0;
-  int reset_unknowns = 0;
-
-  // vddl_sw: on; off, where every search output that keep sees is unknown and the search is held in
-  // reset; or ramping, where those outputs read as a store of other values than the kept ones
-  typedef enum {ON, OFF, RAMP} supply_t;
-  supply_t supply = OFF;
-
-  logic [4:0] code_before;
-  logic [3:0] tag_before;
-  logic valid_before;
-
-  logic search_rst_n, keep_store, keep_ready, keep_amp_ok;
-  logic [4:0] keep_seg;
-  logic [3:0] keep_target;
-
-  assign search_rst_n = supply == ON ? srst_n : 1'b0;
-  assign keep_store   = supply == ON ? store : supply == OFF ? 1'bx : 1'b1;
-  assign keep_target  = supply == ON ? target : supply == OFF ? 4'bx : ~tag_before;
-  assign keep_seg     = supply == ON ? search_seg : supply == OFF ? 5'bx : ~code_before;
-  assign keep_ready   = supply == ON ? search_ready : supply == OFF ? 1'bx : 1'b1;
-  assign keep_amp_ok  = supply == ON ? search_amp_ok : supply == OFF ? 1'bx : 1'b1;
-
-  cumlo_search search (
-    .clk        (clk),
-    .rst_n      (search_rst_n),
-    .req        (req),
-    .band       (band),
-    .cmp        (cmp),
-    .kept_code  (kept_code),
-    .kept_tag   (kept_tag),
-    .kept_valid (kept_valid),
-    .seg        (search_seg),
-    .ready      (search_ready),
-    .det_rst    (det_rst),
-    .prech      (prech),
-    .amp_ok     (search_amp_ok),
-    .store      (store),
-    .target     (target)
-  );
-
-  cumlo_keep keep (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .en         (en),
-    .store      (keep_store),
-    .target     (keep_target),
-    .seg_in     (keep_seg),
-    .ready_in   (keep_ready),
-    .amp_ok_in  (keep_amp_ok),
-    .srst_n     (srst_n),
-    .kept_code  (kept_code),
-    .kept_tag   (kept_tag),
-    .kept_valid (kept_valid),
-    .seg        (seg),
-    .ready      (ready),
-    .amp_ok     (amp_ok)
-  );
-
-  always begin
-    #(PERIOD / 2);
-    clk = clock_on ? ~clk : 1'b0;
-  end
+`include "cumlo_logic_harness.svh"
 
   // comparator model: high once the code has reached the threshold for rise_delay
   int threshold = NEVER;
@@ -121,32 +38,6 @@ module cumlo_logic_tb;
 
   // the bank's precharge only inside a detector reset, never on its own
   always @(posedge clk) if (prech === 1'b1 && det_rst !== 1'b1) check(1'b0, "prech outside det_rst");
-
-  // pins clamped low unless en and the release are both high, else the search's own
-  always begin
-    #7;
-    if (!(en === 1'b1 && srst_n === 1'b1)) begin
-      if (seg !== '0 || ready !== 1'b0 || amp_ok !== 1'b0)
-        check(1'b0, $sformatf("pins seg %b ready %b amp_ok %b not clamped", seg, ready, amp_ok));
-    end else if (supply == ON) begin
-      if (seg !== search_seg || ready !== search_ready || amp_ok !== search_amp_ok)
-        check(1'b0, "pins differ from the search's outputs");
-    end
-  end
-
-  // from en falling until the search's reset is released, the kept bits never move
-  bit frozen = 1'b0;
-
-  always @(kept_code or kept_tag or kept_valid)
-    if (frozen) check(1'b0, $sformatf("kept bits moved in sleep: code %b tag %b valid %b",
-                                      kept_code, kept_tag, kept_valid));
-
-  task automatic freeze;
-    code_before  = kept_code;
-    tag_before   = kept_tag;
-    valid_before = kept_valid;
-    frozen = 1'b1;
-  endtask
 
   // ready never rises before amp_ok, except at a time-out the test expects
   logic amp_ok_before = 1'b0;
@@ -197,34 +88,6 @@ module cumlo_logic_tb;
     foreach (seg_time[i]) if (seg_time[i] > t0 && seg_time[i] <= t1) n++;
     return n;
   endfunction
-
-  task automatic check(input bit ok, input string what);
-    if (!ok) begin
-      failures++;
-      $display("FAIL at %0.1f ns: %s", $realtime, what);
-    end
-  endtask
-
-  // every output of both blocks; the search's as it drives them, whatever vddl_sw does
-  task automatic count_unknowns(input string where);
-    int n = 0;
-    for (int i = 0; i < 5; i++) if ($isunknown(seg[i])) n++;
-    if ($isunknown(ready)) n++;
-    if ($isunknown(amp_ok)) n++;
-    if ($isunknown(srst_n)) n++;
-    for (int i = 0; i < 5; i++) if ($isunknown(kept_code[i])) n++;
-    for (int i = 0; i < 4; i++) if ($isunknown(kept_tag[i])) n++;
-    if ($isunknown(kept_valid)) n++;
-    for (int i = 0; i < 5; i++) if ($isunknown(search_seg[i])) n++;
-    if ($isunknown(search_ready)) n++;
-    if ($isunknown(search_amp_ok)) n++;
-    if ($isunknown(det_rst)) n++;
-    if ($isunknown(prech)) n++;
-    if ($isunknown(store)) n++;
-    for (int i = 0; i < 4; i++) if ($isunknown(target[i])) n++;
-    if (n != 0) $display("UNKNOWN %s: %0d output bits", where, n);
-    reset_unknowns += n;
-  endtask
 
   function automatic int expected_code(input int limit);
     if (limit > 31) return 31;
