@@ -10,27 +10,6 @@ import matplotlib.pyplot as plt
 import leeson
 
 
-def tuning_ends(path):
-    pattern = re.compile(r"^band (\d+) vtune ([\d.]+) code \d+ f ([\d.eE+-]+) MHz")
-    ends = {}
-    for line in open(path):
-        match = pattern.match(line)
-        if match:
-            ends.setdefault(int(match[1]), {})[float(match[2])] = float(match[3])
-    if len(ends) != 16 or any(len(pair) != 2 for pair in ends.values()):
-        sys.exit("plot: %s does not hold both tuning ends of all 16 bands" % path)
-    return ends
-
-
-def tune(axes, log):
-    for band, pair in sorted(tuning_ends(log).items()):
-        axes.plot([band, band], [min(pair.values()), max(pair.values())], color="tab:blue", linewidth=5)
-    axes.axhline(40, color="grey", linestyle=":")
-    axes.axhline(100, color="grey", linestyle=":")
-    axes.set_xlabel("band")
-    axes.set_ylabel("frequency (MHz), vtune 0.3 to 3.0 V")
-
-
 def wake(axes, data, t0):
     record = numpy.loadtxt(data)
     if record.ndim != 2 or record.shape[1] != 2:
@@ -163,9 +142,7 @@ def pnoise(axes, path):
 
 def main(kind, source, png, title, *rest):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    if kind == "tune":
-        tune(axes, source)
-    elif kind == "wake":
+    if kind == "wake":
         wake(axes, source, float(rest[0]))
     elif kind == "curves":
         curves(figure, axes, source)

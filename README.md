@@ -27,52 +27,68 @@ crosses a peak detector's threshold.
 Every row below that involves the core simulates the **extracted core**: the drawn core
 (layout/cumlo_core.tcl) as Magic extracts it, with its parallel fingers on one line a device; the
 bank, bias, detector, buffer, level shifters and header are schematic (xschem leaf cells with
-estimated wire loads, kit models), and the logic runs in Icarus. Figures from the whole `.ci/run` on
-a clean clone on 25 December 2026, commit ce4a12f, 1,358 s on 8 cores (`signoff run`, benches
-named); two earlier runs of the same circuit (b9ae65c, 05bc7f8) gave the same figures except the phase
-noise at fast (−115.185 dBc/Hz, from an operating point that ngspice's transient fallback found,
-since mended). The specification's crossings, run once outside CI on the schematic core, are in
-doc/crossings.md. "typ / slow / fast" are the three corners of the sign-off, without mismatch; rows
-with mismatch samples (five at each corner) give the worst sample too. The tank rows are passive.
+estimated wire loads, kit models), and the logic runs in Icarus. The model rows judge the
+SystemVerilog model (model/cumlo_model.sv), whose tables the model and tune benches make from block
+simulations of the same netlists at the corner being judged. Figures from the whole `.ci/run` on a
+clean clone on 25 December 2026, commit 282fe18, 1,710 s on 8 cores (`signoff run`, benches named).
+"typ / slow / fast" are the three corners of the sign-off; rows with mismatch samples (five at each
+corner) give the nominal corner from the same bench run alone (search) or from `make model` (model)
+and the range over the samples. The specification's crossings, run once outside CI on the schematic
+core, are in doc/crossings.md. The tank rows are passive.
 
 | row | figure | limit | typ / slow / fast | worst, run |
 |---|---|---|---|---|
 | coverage_low | lowest frequency, band 15 at vtune 3.0 V | ≤ 40 MHz | 38.47 / 37.19 / 39.88 MHz | 39.88 fast, tune |
 | coverage_high | highest frequency, band 0 at vtune 0.3 V | ≥ 100 MHz | 109.12 / 108.99 / 109.10 MHz | 108.99 slow, tune |
 | band_overlap | least overlap of adjacent bands | ≥ 3% | 4.38 / 3.49 / 5.45% | 3.49 slow, tune |
-| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.579 / 0.584 / 0.501 Vpp | 0.499 to 0.614 over the samples, search |
-| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.590 / 0.598 / 0.511 Vpp | 0.504 to 0.617 over the samples, search |
+| model_agreement | the model's frequency against the transistors', 16 bands at both tuning ends | ≤ 2% | 0.60 / 0.81 / 0.48% | 0.81 slow, tune (model against extracted core) |
+| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.579 / 0.584 / 0.502 Vpp | 0.499 to 0.614 over the samples, search |
+| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.592 / 0.599 / 0.512 Vpp | 0.504 to 0.617 over the samples, search |
+| amplitude_model_min | model: least amplitude at the searched code, 16 bands at both tuning ends | ≥ 0.45 Vpp | 0.544 / 0.579 / 0.495 Vpp | 0.485 fast sample 3, model |
+| amplitude_model_max | model: greatest amplitude at the searched code, likewise | ≤ 0.75 Vpp | 0.587 / 0.633 / 0.545 Vpp | 0.641 slow sample 2, model |
 | function_typical, function | band change to ready with amplitude above threshold | ≤ 12 us | 10.89 / 9.64 / 11.00 us | 11.00 fast, search |
 | startup | wake with the kept code after a 50 us sleep: within 10% and 0.5% of final | ≤ 4 us | 2.21 / 2.07 / 2.59 us | 2.59 fast, wake |
 | wake_short_sleep | the same after a 2 us sleep | ≤ 4 us | 2.24 / 2.07 / 2.56 us | 2.56 fast, wake |
 | active_power | lowest band at the searched code | ≤ 8 mW | 2.00 mW (typical only) | search |
 | power_down | vdd, vddc and vddl, enable low, bands 0 and 15 | ≤ 1 uA | 0.425 uA (fast only; 0.412 of it on vddl) | sleep |
+| logic_bench | self-checking Icarus bench of the search and keep around the model | 0 failures | 0 | logic |
+| logic_reset | unknown outputs after reset | 0 | 0 | logic |
+| flow_routing | routing and antenna violations, cumlo_search and cumlo_keep | 0 | 0 | flow |
+| flow_setup, flow_hold | worst slack over both blocks at the slow and fast corners, 5% derate | ≥ 0 ns | 72.71 ns setup, 0.112 ns hold | flow |
+| flow_derate | derate in the flow's timing | ≥ 5% | 5% | flow |
 | retune_search | band 0 searched at 3.0 V, vtune moved to 0.3 V, req | 0.45 to 0.75 Vpp | 0.592 / 0.599 / 0.512 Vpp | retune |
 | midtune_amplitude | band 0 at vtune 1.36 V, varactor channel loss simulated | 0.45 to 0.75 Vpp | 0.584 / 0.632 / 0.544 Vpp | midtune |
 | supply_order_peak | peak from all supplies, each supply first, en low, then en | ≤ 5 mA | 1.07 / 0.85 / 1.40 mA | 1.40 fast, supply |
 | supply_order_rails | level-shifter outputs off a rail after each supply comes up | 0 | 0 / 0 / 0 in every order | supply |
 | tank_q_tune, tank_f_tune, tank_q_whole, tank_q_pnoise | the bench coil's Q and frequency under each bench's settings | ±3%, ±0.3% | Q +2.27% at most, f −0.25% at most | tank |
+| logic_smallest_code (open) | searches around the model whose code is not the smallest whose settled amplitude reaches the trip | 0 | 1 of 34 (typical tables) | logic; signoff/pending |
 | current_scaling (stretch) | core current, highest band against lowest | ≤ 40% | 24.1 / 22.9 / 26.2% | search |
 | phase_noise (stretch) | labelled Leeson estimate at 100 kHz, highest band, vtune 0.3 V | ≤ −115 dBc/Hz | −115.8 / −116.5 / −115.2 dBc/Hz | pnoise (estimate); −105.4 dBc/Hz at mid-tuning, from the bench's 1 kohm on vtune |
 | core_startup (cumlo_core) | extracted core alone on the bench coil, code 31, vtune 0.3 V, from 1 mV | ≤ 4 us | 0.210 / 0.219 / 0.245 us | core (signoff/cumlo_core.toml) |
 | core DRC, LVS (cumlo_core) | the kit's KLayout deck; Magic and netgen against the schematic | 0, match | 0 errors, match | drc, lvs |
-| model rows, logic and flow rows | | | not built yet | signoff/pending |
 
 The drawn core: 86.0 × 337.7 um, 29,044 um² (signoff's area); 3,133 fF of extracted wiring
 capacitance, 1,150 fF on va and 1,136 fF on vb (98 fF of it between them); picture in
 doc/cumlo_core_layout.png. The project's own measurement of two kit rules on it (make kit-rules, in
 CI): no N+ outside a well (LU.b), least space beside a wide line 0.300 um on Metal3 and 0.600 um on
-Metal4, no breach. The layout fault pair_interleave_slip (gates AABB under ABBA drains) fails the
-core's LVS, as it must.
+Metal4, no breach.
 
-The last line of the whole circuit's run was `SIGNOFF OPEN`: every row that failed stands in
-signoff/pending with its reason, and so does every part not built yet; the core's own configuration
-ended `SIGNOFF PASS`. Only `SIGNOFF PASS` is signed off.
+Planted faults, each caught in the same run: pair_interleave_slip (the pair's gates AABB under ABBA
+drains) fails the core's LVS; bank_bits_swapped (bank bits 1 and 2 crossed) fails band_overlap
+(−6.55% at slow); bias_step_on_band2 (the tail reference's band[3] leg switched by band2, so bands 8
+to 11 lose their tail step) fails amplitude_model_min (0.420 Vpp at slow, 13 of 15 samples out), a
+slip that the transistor benches' two bands cannot see; search_result_off_by_one fails logic_bench
+(61 failures).
+
+The last line of the whole circuit's run was `SIGNOFF OPEN`: its one failing row,
+logic_smallest_code, stands in signoff/pending with its reason. The core's own configuration ended
+`SIGNOFF PASS`. Only `SIGNOFF PASS` is signed off.
 
 ## Set-up and use
 
 The project needs the EDA tools of this machine kind (ngspice 45, xschem, Icarus Verilog, Yosys,
-Magic), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and the klayout module
+Magic, OpenROAD with the stock flow under `FLOW_HOME`, KLayout), jq (installed by .ci/run when
+missing), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and the klayout module
 (installed by `make test` when missing), and `signoff`, the sign-off command
 that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending).
@@ -91,14 +107,18 @@ frequency, amplitude, supply currents and the code that the search found. Other 
 |---|---|
 | `make netlist` | netlists the xschem leaf cells into build/spice |
 | `make logic` | cumlo_search and cumlo_keep for ngspice (one Icarus co-simulation of both through d_cosim) and each as kit cells (Yosys) |
-| `make sweep` | the code found at both tuning ends, Kvco over vtune and the amplitude at iref ±10% in bands 0-4, 7, 8 and 15 at one corner, into results/ |
-| `make startup EN_EDGE=1ns` | the wake bench: power-down, then wake with the kept code |
+| `make sweep` | the code found at both tuning ends, Kvco over vtune and the amplitude at iref ±10% in bands 0-4, 7, 8 and 15 at one corner, into build/; `make record-sweep` copies the table to results/ |
+| `make startup EN_EDGE=1ns` | the wake bench: power-down, then wake with the kept code; its plot into build/plots |
 | `make cal` | the search bench |
+| `make pnr` | cumlo_search and cumlo_keep through the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate, into build/flow (about 1.5 minutes); prints violations and slack |
+| `make model` | the model's tables at the typical, slow and fast corners from the model bench's block simulations, into build/model; `make record-model` copies them to model/ |
+| `make logic-bench` | the search and keep around the model in Icarus (the sign-off's logic bench) |
+| `make plots` | the datasheet's plots into build/plots: the model's tuning curves, Kvco and searched amplitude, the phase-noise estimate; `make record-plots` copies them and the wake plot to doc/ |
 | `make layout` | draws the core with layout/cumlo_core.tcl in Magic into build/layout/cumlo_core.gds |
 | `make extract` | the drawn core extracted by Magic (through `signoff extract`, which also matches it to the schematic) and its parallel fingers merged into one line a device (scripts/merge_parallel.py), the netlist every bench simulates |
 | `make layout-png` | doc/cumlo_core_layout.png from the built GDS |
 | `make kit-rules` | the project's own measurement of LU.b and the spaces beside wide lines on the drawn core |
-| `make check` | what CI runs: the tests, then `signoff run` on every configuration in signoff/ |
+| `make check` | the tests, then `signoff run` on every configuration in signoff/ |
 
 The leaf cells are xschem schematics in xschem/. The bias, detector, buffer, level shifters and the
 search's supply header are drawn by hand, the .sch being the source, with the reason for each size beside its device. Only the
@@ -110,7 +130,41 @@ layout/cumlo_core.tcl, which places the kit's device generator and paints the wi
 with end dummies, one well a segment; tails and cascodes common-centroid with a dummy ring; varactor
 rows of va and vb alternating, a tap ring on each; p+ rings to vss), shown in doc/cumlo_core_layout.png;
 the logic is SystemVerilog in rtl/ (cumlo_search on the
-switched supply, cumlo_keep always on). The benches in benches/ are plain ngspice decks that signoff
+switched supply, cumlo_keep always on), and its stock-flow configuration is in flow/. The benches in
+benches/ are plain ngspice decks that signoff
 runs at each corner; benches/design/ holds the design benches (varactor C-V, bank C and Q, detector
 transfer and offset, buffer input admittance, level shifters, the header's droop, the sweep), and
 benches/crossings.toml adds the specification's crossings as corners for them.
+
+## The model
+
+model/cumlo_model.sv is a SystemVerilog real-number model of the analog block, module `cumlo`, for
+receiver simulations. It takes the segment code and the detector reset from cumlo_search, and gives
+the search its comparator:
+
+| port | direction | type | meaning |
+|---|---|---|---|
+| band[3:0] | in | logic | bank code, 0 the highest band |
+| seg[4:0] | in | logic | segment code, the search's seg |
+| en | in | logic | high: the tails on; each rise starts the tank from a 1 mV imbalance |
+| det_rst | in | logic | the search's detector reset |
+| vtune | in | real | tuning voltage, V |
+| cmp | out | logic | the detector's comparator, to the search's cmp |
+| freq | out | real | oscillation frequency, Hz |
+| vpp | out | real | tank amplitude, V peak to peak differential |
+| i_core | out | real | the tails' current, A |
+
+```
+iverilog -g2012 -I model model/cumlo_model.sv rtl/cumlo_search.sv rtl/cumlo_keep.sv receiver.sv
+iverilog -g2012 -I model -DCUMLO_TABLES='"cumlo_tables_slow.svh"' ...      # another corner
+```
+
+It reads like its equations: f = 1/(2π sqrt(L·C)), with C the sum of the bank, varactor (over
+vtune), segments, detector and buffer, and board capacitances; the amplitude A grows as dA/dt =
+(I1(A) − G·A)/2C, where I1 = (2/π)·I_tail·k_sw(Vpp, f) is the pair's fundamental, so that it settles at
+Vpp = (4/π)·I_tail·Rp·k_sw; the detector's reading follows the amplitude after each reset and trips
+at vth when a trial of the search reads it. The committed tables (model/cumlo_tables_typical.svh,
+_slow, _fast) are written by `make model` (scripts/cumlo_char.py from the decks in benches/model);
+the model and tune benches make their own at each corner and sample. benches/logic holds the logic
+bench around the model and the wiring of search and keep that both logic benches include.
+
