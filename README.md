@@ -30,7 +30,7 @@ bank, bias, detector, buffer, level shifters and header are schematic (xschem le
 estimated wire loads, kit models), and the logic runs in Icarus. The model rows judge the
 SystemVerilog model (model/cumlo_model.sv), whose tables the model and tune benches make from block
 simulations of the same netlists at the corner being judged. Figures from the whole `.ci/run` on a
-clean clone on 25 December 2026, commit 282fe18, 1,710 s on 8 cores (`signoff run`, benches named).
+clean clone on 25 December 2026, commit 7de62e1, 1,657 s on 8 cores (`signoff run`, benches named).
 "typ / slow / fast" are the three corners of the sign-off; rows with mismatch samples (five at each
 corner) give the nominal corner from the same bench run alone (search) or from `make model` (model)
 and the range over the samples. The specification's crossings, run once outside CI on the schematic
@@ -42,8 +42,8 @@ core, are in doc/crossings.md. The tank rows are passive.
 | coverage_high | highest frequency, band 0 at vtune 0.3 V | ≥ 100 MHz | 109.12 / 108.99 / 109.10 MHz | 108.99 slow, tune |
 | band_overlap | least overlap of adjacent bands | ≥ 3% | 4.38 / 3.49 / 5.45% | 3.49 slow, tune |
 | model_agreement | the model's frequency against the transistors', 16 bands at both tuning ends | ≤ 2% | 0.60 / 0.81 / 0.48% | 0.81 slow, tune (model against extracted core) |
-| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.579 / 0.584 / 0.502 Vpp | 0.499 to 0.614 over the samples, search |
-| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.592 / 0.599 / 0.512 Vpp | 0.504 to 0.617 over the samples, search |
+| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.579 / 0.584 / 0.502 Vpp | 0.499 (fast, sample 4) to 0.614 over the samples, search |
+| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.592 / 0.599 / 0.512 Vpp | 0.504 (fast, sample 4) to 0.617 over the samples, search |
 | amplitude_model_min | model: least amplitude at the searched code, 16 bands at both tuning ends | ≥ 0.45 Vpp | 0.544 / 0.579 / 0.495 Vpp | 0.485 fast sample 3, model |
 | amplitude_model_max | model: greatest amplitude at the searched code, likewise | ≤ 0.75 Vpp | 0.587 / 0.633 / 0.545 Vpp | 0.641 slow sample 2, model |
 | function_typical, function | band change to ready with amplitude above threshold | ≤ 12 us | 10.89 / 9.64 / 11.00 us | 11.00 fast, search |

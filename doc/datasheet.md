@@ -1,34 +1,57 @@
 # cumlo datasheet
 
 cumlo is an LC VCO hard block for 40 to 100 MHz on IHP SG13G2, with an off-chip 726 nH centre-tapped
-coil. Five binary-weighted pMOS cross-coupled segments, each with its own tail, set the negative
-resistance; a 4-bit MIM bank picks one of 16 bands, a pMOS inversion-mode varactor pair tunes within
-the band, and a successive-approximation search picks the smallest segment code whose amplitude
-crosses the detector's threshold.
+coil whose tap is grounded on the board. Five binary-weighted pMOS cross-coupled segments, each with
+its own tail switched off through its gate, set the negative resistance; a 4-bit MIM bank picks one of
+16 bands, a pMOS inversion-mode varactor pair tunes within the band, and a successive-approximation
+search (cumlo_search) picks the smallest segment code whose amplitude crosses a peak detector's
+threshold; cumlo_keep holds that code through power-down.
 
-Every figure below that involves the core is from the extracted core (the drawn core as Magic
-extracts it) with the other blocks from their schematics (leaf cells netlisted from xschem, with
-estimated wire loads), simulated in ngspice by the named bench of the sign-off configuration; the
-detector's and the header's own benches and make sweep are marked where they still ran on the
-schematic core. None is from the model, which does not exist yet.
+## Where the figures come from
+
+Each figure names its run and its source:
+
+- **extracted core**: the drawn core (layout/cumlo_core.tcl) as Magic extracts it, with the bank,
+  bias, detector, buffer, level shifters and header from their xschem schematics (kit models,
+  junction areas, estimated wire loads) and the logic in Icarus, simulated in ngspice by the named
+  bench of the sign-off (signoff/cumlo.toml). Every whole-circuit bench runs this way.
+- **schematic**: the same with the core from its schematic, or a block alone on a design bench
+  (benches/design); these runs predate the drawn core or do not use the core.
+- **model**: model/cumlo_model.sv, a real-number model whose tables come from block simulations of
+  the netlists above (model bench, tune bench, `make model`).
+
+The sign-off figures are from the whole `.ci/run` on a clean clone on 25 December 2026 (commit
+7de62e1, 8 cores). Corners: typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, −40 C,
+resistors and capacitors wcs), fast (ff, 3.6 V, 1.32 V, 85 C, bcs). Rows with mismatch run the
+nominal corner and five fixed-seed mismatch samples at each corner; the worst sample is named.
 
 ## Pins
 
 | pin | direction | level | function |
 |---|---|---|---|
 | va, vb | analog | 0 V DC, ±0.19 V | coil ends, tank nodes |
-| vtune | analog in | 0.3 to 3.0 V, never above vddc + 0.3 V | varactor control; frequency falls as vtune rises. The varactors' source and drain sit in a well on vddc: vtune above vddc (vddc absent) forward-biases them |
-| iref | analog | 10 uA drawn out of the pin | reference current, off in power-down |
+| vtune | analog in | 0.3 to 3.0 V, and never above vddc + 0.3 V | varactor control; frequency falls as vtune rises |
+| iref | analog | 10 uA drawn out of the pin | reference current, off in power-down (see "iref") |
 | outp, outn | analog out | about 1.6 V common mode | buffered tank, 1 pF load each |
 | en | in, 1.2 V | | high: active; low: power-down, the kept code stays |
-| band[3:0] | in, 1.2 V | | bank code: 0 highest band, 15 lowest |
-| clk, rst_n | in, 1.2 V | 8 MHz | search clock (may stop while en is low); reset clears the kept code |
-| req | in, 1.2 V | | a rising edge starts a new search in the present band |
+| band[3:0] | in, 1.2 V | | bank code: 0 the highest band, 15 the lowest |
+| clk, rst_n | in, 1.2 V | 8 MHz | search clock (may stop while en is low); rst_n low clears the kept code |
+| req | in, 1.2 V | at least two clock periods high | a rising edge starts a new search in the present band |
 | seg[4:0] | out, 1.2 V | | segment code in use |
 | ready | out, 1.2 V | | the code is searched, or restored after a wake |
-| amp_ok | out, 1.2 V | | the synchronised comparator: amplitude above threshold |
-| vdd, vddc | supply | 3.0 to 3.6 V | vddc feeds only the core and the varactors' well (joined to vdd on the board, its own pin so that the core's current can be measured) |
+| amp_ok | out, 1.2 V | | the synchronised comparator: amplitude above the threshold |
+| vdd, vddc | supply | 3.0 to 3.6 V | vddc feeds only the core and the varactors' well (joined to vdd on the board; its own pin so that the core's current can be measured) |
 | vddl, vss | supply | 1.08 to 1.32 V, 0 V | vddl: the logic (the search through an internal switch) and the level shifters' inputs |
+
+## Modes
+
+| mode | entered by | what runs | outputs | current (typical) |
+|---|---|---|---|---|
+| power-down | en low | cumlo_keep on vddl only; bias, core, detector, buffer off through their gates; the search's supply switched off | seg, ready, amp_ok 0; outp, outn at rest | 0.008 uA (0.425 uA at fast, 85 C) |
+| search | en rising with no valid kept code for the band, a band change, or req | code 31 for 4 clocks, 250 ns bank precharge, five trials of 14 clocks MSB first, landing on the result | ready and amp_ok high at the end, within 12 us | core 25 to 105 uA from vddc; 2.00 mW in all at the lowest band |
+| restore | en rising with a valid kept code for the present band and no req | code 31 for 4 clocks, then the kept code | ready when amp_ok reads high, or after 26 clocks with amp_ok low | as active |
+| active | after ready | the kept code; the detector and comparator keep reading, amp_ok follows | seg, ready, amp_ok | as search |
+| req | a rising edge of req while en is high | a new search in the present band, at the vtune of the moment | ready low until the new code is found | as search |
 
 ## Operation
 
@@ -41,81 +64,183 @@ precharge of the bank's off drains, then five trials of 14 clocks, MSB first, ea
 detector reset. A last trial that reads high is the result, and ready rises at once; after a last
 trial that reads low, code 31 is applied for two clocks, then the next code up, so that the amplitude
 falls onto the result from above, and ready rises when amp_ok does or after 14 clocks. A band change
-or a rising req while en is high starts a search too; req must stay high for at least two clock
-periods. en low clears ready and the search at once, with no clock edge needed.
+or a rising req while en is high starts a search too. en low clears ready and the search at once, with
+no clock edge needed.
 
-The tail current of every segment unit is stepped by the band: 1.75 uA in bands 0 and 1, and each band
-bit adds its binary weight (0.44 uA a band pair, 4.8 uA in bands 14 and 15), so that the code found
-at either tuning end lies in 12 to 28 in every band. The varactor's channel loss near the inversion
-edge is simulated in the midtune bench with the kit's non-quasi-static model (netlist parameter
-varactor_rf = 1); every other bench uses the quasi-static model.
+The amplitude at a kept code moves with vtune (the tank's Rp grows with frequency), so the receiver
+searches at the vtune where it will run and pulses req once its loop has settled after a large move:
+the retune bench searches band 0 at 3.0 V, moves vtune to 0.3 V and pulses req (0.592 / 0.599 /
+0.512 Vpp after the new search, extracted core).
 
-## Power-down and supplies
+The tail current of every segment unit is stepped by the band: 1.75 uA in bands 0 and 1, and each
+band bit adds its binary weight (0.44 uA a band pair, 4.8 uA in bands 14 and 15), so that the code
+found at either tuning end lies in 13 to 23 in every band (model bench, three corners, nominal).
 
-en low is power-down. The bias, core, detector and buffer turn off through their gates; the search
-logic (cumlo_search) loses its supply vddl_sw, which an hv pMOS header switches from vddl, so its
-flops' leakage is gone; cumlo_keep stays on vddl and keeps the searched code, its band and a valid
-bit. Sleep order: en falls; keep isolates the search's outputs at once (seg, ready and amp_ok read 0)
-and holds the search in reset; the seven level shifters fed from the search clamp their inputs low;
-the header opens. Wake order: en rises and the header closes; keep releases the search's reset on the
-second clock edge after en, by when vddl_sw is up, and lifts the isolation; the search then boosts,
-and restores the kept code or searches. The clock may stop while en is low. rst_n clears the kept
-code.
+## Sleep and wake protocol
 
-Supplies may come up in any order with en low; the level shifters take a state of their own while
-vddl is absent (every output low, every complement at vdd), with no current. vtune should not exceed
-vddc by more than a diode's threshold while vddc is absent (the receiver's loop filter on the same
-3.3 V does this).
+en low is power-down. The bias, core, detector and buffer turn off through their gates; cumlo_search
+loses its supply vddl_sw, which an hv pMOS header switches from vddl, so its flops' leakage is gone;
+cumlo_keep stays on vddl and keeps the searched code, its band and a valid bit.
+
+1. Sleep: en falls. cumlo_keep isolates the search's outputs at once (seg, ready and amp_ok read 0)
+   and holds the search in reset; the seven level shifters fed from the search clamp their inputs
+   low; the header opens. No clock edge is needed; the clock may stop.
+2. Wake: en rises and the header closes. cumlo_keep releases the search's reset on the second clock
+   edge after en, by when vddl_sw is up, and lifts the isolation. The search boosts (code 31, 4
+   clocks), then restores the kept code or searches.
+3. The tank reaches 10% of its amplitude and 0.5% of its frequency 2.21 / 2.07 / 2.59 us after en
+   (50 us sleep) and 2.24 / 2.07 / 2.56 us (2 us sleep), typical / slow / fast (wake, extracted core).
+   ready follows at 3.14 us (typical) and 3.64 us (slow) with amp_ok high; at fast the restore may
+   time out with amp_ok low (below), and the receiver then pulses req.
+4. rst_n low clears the kept code; the next wake searches.
+
+## Supply order
+
+vdd, vddc and vddl may come up in any order with en low: the level shifters take a state of their own
+while vddl is absent (every output low, every complement at vdd), with no current through them. Raise
+en only once all three are up. The supply bench brings each supply up first in 0.5 us ramps with en
+low, then raises en: no shifter output leaves a rail in any order, and the peak from all supplies is
+1.07 / 0.85 / 1.40 mA (typical / slow / fast, extracted core), at en, of which the header's inrush
+into vddl_sw's 9.4 pF is 0.51 / 0.21 / 0.90 mA. vtune must not exceed vddc by more than 0.3 V while
+vddc is absent or low (below).
+
+## iref
+
+iref is 10 uA drawn out of the pin, off in power-down with en (the chip's bias generator shares en).
+It sets both the tails and the detector's threshold: the tail units are mirrored from it, and the
+threshold is I0·R, I0 copied from iref, R an rppd string. So:
+
+- With the search running, the searched amplitude follows the threshold, and so follows iref in
+  proportion: iref +x% moves every searched amplitude by about +x%.
+- At a fixed code, iref ±10% moves the amplitude by −11.4% / +11.1% (band 0, vtune 0.3 V, code 13:
+  0.521 and 0.653 against 0.588 Vpp; make sweep at typical, results/sweep_typical.csv, schematic
+  core), and the threshold moves with it, so a kept code keeps its relation to the threshold.
+- The searched amplitudes span 0.485 to 0.641 Vpp over every band, both tuning ends, three corners
+  and their mismatch samples (model bench) and 0.499 to 0.617 Vpp in the two bands on transistors
+  (search bench). Against 0.45 and 0.75 Vpp this leaves iref −7.2% / +17% on the model's figures and
+  −9.8% / +21% on the transistors' (scaled from those runs, not simulated at those currents).
+
+iref must therefore be within ±7% of 10 uA over process and temperature, its own error included. A
+current made as V/R on the same rppd type cancels R's corner in I0·R (the trip then follows the
+reference voltage alone); a bench that shows the trip with iref following rppd is work still to do
+(the amplitude control's issue, R4-2).
+
+## vtune
+
+vtune drives the varactors' source and drain; their well sits on vddc. Absolute limits: 0 V to
+vddc + 0.3 V (the well's diode); with vddc absent, vtune must stay under 0.3 V, which the receiver's
+loop filter on the same 3.3 V supply does. Operating range 0.3 to 3.0 V, over which the specification's
+coverage is met. The varactors' gates are the tank nodes and vtune drives their sources and drains;
+vtune's loading has not been characterised yet (the amplitude control's issue).
+
+The inversion-mode varactor turns over in a narrow range: nearly all the tuning lies between 1.1 and
+1.6 V, and below 1.0 V and above 2.0 V the frequency moves by less than 1.3 MHz/V. Kvco is negative
+(frequency falls as vtune rises). Its largest magnitude in each band, from the model at code 20
+(`make plots` grid of 0.05 V, scripts/model_curves.py; typical / slow / fast tables):
+
+| band | 0 | 1 | 2 | 3 | 4 | 7 | 8 | 11 | 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| largest \|Kvco\|, MHz/V | 183 / 234 / 155 | 123 / 146 / 102 | 89 / 102 / 73 | 69 / 77 / 56 | 55 / 60 / 45 | 33 / 35 / 27 | 29 / 30 / 24 | 20 / 21 / 17 | 14 / 14 / 12 |
+| at vtune, V | 1.33 / 1.33 / 1.23 | | | | | | | | 1.33 / 1.33 / 1.33 |
+
+On transistors, the schematic core's sweep on a 0.3 V grid gives at most 94 / 95 / 89 MHz/V in band 0
+and 8.2 / 7.2 / 9.2 MHz/V in band 15 (make sweep, results/sweep_*.csv): the coarser grid averages the
+peak. A loop filter's resistor adds its noise through Kvco: at mid-tuning the pnoise bench's 1 kohm
+on vtune sets −105.4 dBc/Hz at 100 kHz in band 0 (estimate).
+
+## Coil and board
+
+The figures assume the bench coil: 726 nH centre-tapped, modelled as two 191 nH halves with coupling
+k = 0.9, the tap grounded on the board, Q = 30 at 40 and at 100 MHz (series and parallel loss fitted at
+both), and 1 pF of pad and board on each of va and vb. The tank rows (tank bench) hold the coil's Q
+within ±3% and its frequency within ±0.3% under each bench's settings (Q +2.27% at most, f −0.25% at
+most). A lower Q needs a larger code: the highest code found is 23 of 31 (model, slow tables), so
+the tails keep about a third of their current in reserve; no run at another Q has been made, and the
+range of Q over which every row holds is still to be stated (the amplitude control's issue).
 
 ## Characteristics
 
-Conditions: the bench coil (two 191 nH halves, k = 0.9, Q = 30 at 40 and 100 MHz), 1 pF of pad and
-board a side, 1 pF on each buffer output, iref 10 uA. Corners: typical (tt, 3.3 V, 1.2 V, 27 C), slow
-(ss, 3.0 V, 1.08 V, −40 C, resistors and capacitors wcs), fast (ff, 3.6 V, 1.32 V, 85 C, bcs).
+Conditions: the coil and board above, 1 pF on each buffer output, iref 10 uA, the three corners.
 
-| parameter | condition | typical | slow | fast | unit | bench |
-|---|---|---|---|---|---|---|
-| lowest frequency | band 15, vtune 3.0 V | 38.47 | 37.19 | 39.88 | MHz | tune |
-| highest frequency | band 0, vtune 0.3 V | 109.12 | 108.99 | 109.10 | MHz | tune |
-| least band overlap | adjacent bands | 4.38 | 3.49 | 5.45 | % | tune |
-| amplitude, lowest band | searched at vtune 3.0 V | 0.579 | 0.584 | 0.501 | Vpp diff | search |
-| amplitude, highest band | searched at vtune 0.3 V | 0.590 | 0.598 | 0.511 | Vpp diff | search |
-| amplitude over mismatch | both bands, 5 samples a corner | | | | Vpp diff | search: 0.499 to 0.617 over all |
-| code found | lowest / highest band | 20 / 13 | 21 / 13 | 17 / 12 | | search |
-| code found at the tuning ends | bands 0-4, 7, 8, 15 at vtune 0.3 and 3.0 V | 13 to 20 | 13 to 21 | 13 to 20 | | make sweep (schematic core) |
-| largest Kvco | band 0 / band 15, between 0.3 V steps | 94 / 8.2 | 95 / 7.2 | 89 / 9.2 | MHz/V | make sweep (schematic core) |
-| amplitude at mid-tuning | band 0, vtune 1.36 V, channel loss simulated | 0.584 | 0.632 | 0.544 | Vpp diff | midtune |
-| amplitude after a retune | band 0, searched at 3.0 V, moved to 0.3 V, req | 0.592 | 0.599 | 0.512 | Vpp diff | retune |
-| search time | band change to ready, amplitude above threshold | 10.89 | 9.64 | 11.00 | us | search |
-| wake-up | within 10% and 0.5% of final, 50 / 2 us sleep | 2.21 / 2.24 | 2.07 / 2.07 | 2.59 / 2.56 | us | wake |
-| ready after a wake | from en; amp_ok high at ready, 50 us sleep | 3.14, yes | 3.64, yes | 3.89, no (time-out) | us | wake |
-| active power | lowest band | 2.00 | 1.80 | 2.16 | mW | search |
-| core current | lowest / highest band, from vddc | 105 / 25.2 | 108 / 24.8 | 91 / 23.7 | uA | search |
-| power-down current | band 0 / band 15, all supplies | 0.0079 / 0.0079 | 0.0006 / 0.0006 | 0.425 / 0.425 | uA | sleep |
-| power-down current by supply | vdd / vddc / vddl, band 15 | 0.0003 / 0.0001 / 0.0076 | 0.0001 / 0.00003 / 0.0004 | 0.011 / 0.002 / 0.412 | uA | sleep |
-| peak supply current, any order | 0.5 us ramps, en low, then en | 1.07 | 0.85 | 1.40 | mA | supply |
-| header inrush at en | into vddl_sw's 9.4 pF | 0.51 | 0.21 | 0.90 | mA | supply |
-| charging during a ramp | mean over a supply's ramp, largest | 0.086 | 0.067 | 0.105 | mA | supply |
-| vddl_sw droop at a clock edge | 21 edges of a search | | 17 to 54 | | mV | header |
-| phase noise (estimate) | 100 kHz, band 0, vtune 0.3 V | −115.8 | −116.5 | −115.2 | dBc/Hz | pnoise |
-| phase noise (estimate) | 100 kHz, band 0, mid-tuning, 1 kohm on vtune | −105.4 | −105.4 | −105.4 | dBc/Hz | pnoise |
-| noise factor | band 0, vtune 0.3 V | 2.76 | 3.07 | 2.58 | | pnoise |
-| detector threshold | sine, 40 and 105 MHz | 0.545 | 0.579 | 0.496 | Vpp diff | det_transfer (detector alone) |
-| detector threshold over mismatch | 40 MHz, 5 samples | 0.533 to 0.561 | | | Vpp diff | det_offset |
+| parameter | condition | typical | slow | fast | worst mismatch sample | unit | run, source |
+|---|---|---|---|---|---|---|---|
+| lowest frequency | band 15, vtune 3.0 V | 38.47 | 37.19 | 39.88 | | MHz | tune, extracted core |
+| highest frequency | band 0, vtune 0.3 V | 109.12 | 108.99 | 109.10 | | MHz | tune, extracted core |
+| least band overlap | adjacent bands | 4.38 | 3.49 | 5.45 | | % | tune, extracted core |
+| amplitude, lowest band | searched at vtune 3.0 V | 0.579 | 0.584 | 0.502 | 0.499 (fast, sample 4) to 0.614 (slow, sample 2) | Vpp diff | search, extracted core |
+| amplitude, highest band | searched at vtune 0.3 V | 0.592 | 0.599 | 0.512 | 0.504 (fast, sample 4) to 0.617 (slow, sample 1) | Vpp diff | search, extracted core |
+| code found | lowest / highest band | 20 / 13 | 21 / 13 | 17 / 12 | | | search, extracted core |
+| search time | band change to ready, amplitude above threshold | 10.89 | 9.64 | 11.00 | | us | search, extracted core |
+| amplitude at mid-tuning | band 0, vtune 1.36 V, channel loss simulated | 0.584 | 0.632 | 0.544 | | Vpp diff | midtune, extracted core |
+| amplitude after a retune | band 0, searched at 3.0 V, moved to 0.3 V, req | 0.592 | 0.599 | 0.512 | | Vpp diff | retune, extracted core |
+| wake-up | within 10% and 0.5% of final, 50 / 2 us sleep | 2.21 / 2.24 | 2.07 / 2.07 | 2.59 / 2.56 | | us | wake, extracted core |
+| ready after a wake | from en; amp_ok high at ready, 50 us sleep | 3.14, yes | 3.64, yes | 3.89 (time-out), no | | us | wake, extracted core |
+| active power | lowest band | 2.00 | 1.80 | 2.16 | | mW | search, extracted core |
+| core current | lowest / highest band, from vddc | 105 / 25.2 | 108 / 24.8 | 91 / 23.7 | | uA | search, extracted core |
+| power-down current | bands 0 and 15, all supplies | 0.0079 | 0.0006 | 0.425 | | uA | sleep (fast: extracted core; typical, slow: schematic) |
+| power-down current by supply | vdd / vddc / vddl, band 15 | 0.0003 / 0.0001 / 0.0076 | 0.0001 / 0.00003 / 0.0004 | 0.011 / 0.002 / 0.412 | | uA | sleep, as above |
+| peak supply current, any order | 0.5 us ramps, en low, then en | 1.07 | 0.85 | 1.40 | | mA | supply, extracted core |
+| vddl_sw droop at a clock edge | 21 edges of a search | | 17 to 54 | | | mV | header (design bench), schematic |
+| phase noise (estimate) | 100 kHz, band 0, vtune 0.3 V | −115.8 | −116.5 | −115.2 | | dBc/Hz | pnoise, extracted core |
+| phase noise (estimate) | 100 kHz, band 0, mid-tuning, 1 kohm on vtune | −105.4 | −105.4 | −105.4 | | dBc/Hz | pnoise, extracted core |
+| noise factor | band 0, vtune 0.3 V | 2.76 | 3.07 | 2.58 | | | pnoise, extracted core |
+| detector threshold | sine, 40 and 105 MHz | 0.545 | 0.579 | 0.496 | 0.533 to 0.561 (typical, 40 MHz) | Vpp diff | det_transfer, det_offset (design benches), schematic |
+| start-up of the core alone | bench coil, code 31, vtune 0.3 V, from 1 mV | 0.210 | 0.219 | 0.245 | | us | core (signoff/cumlo_core.toml), extracted core |
 
-All figures are from the whole CI run on a clean clone on 25 December 2026 (commit ce4a12f, extracted
-core), except make sweep, det_transfer, det_offset and header (design benches, run on their own
-before the core was drawn, on the schematic core or without the core) and the power-down current at
-typical and slow (the sleep bench at those corners, run on its own with the schematic core; CI runs
-it at fast, where the row is judged). At slow the power-down reading lies at the level of the
-10 Tohm shunts that the sleep bench puts on every node (at most 0.36 pA each). The figures without
-mismatch are single runs at the nominal corner; the sign-off adds five mismatch samples at each corner
-for the amplitude rows. In power-down nearly all the current is on vddl: cumlo_keep's twelve kit flops
-and its isolation gates. At fast, a wake with the
-kept code raises ready at the time-out with amp_ok low, because that code's amplitude sits on the
-trip (design notes). The phase noise is a Leeson estimate from .noise at a fresh DC operating point,
-not a periodic noise analysis; at mid-tuning it is set by the 1 kohm source the bench puts on vtune
-(a loop filter of 1 kohm) through a Kvco of −186 MHz/V.
+Model rows (the model bench runs the model with the search logic in Icarus in all 16 bands at both
+tuning ends, on tables it makes at the corner and sample being judged; the tune bench holds the
+model's frequency against its own transistor runs):
+
+| parameter | condition | typical | slow | fast | worst mismatch sample | unit | run, source |
+|---|---|---|---|---|---|---|---|
+| model agreement | frequency, 16 bands at both tuning ends, against the transistors | 0.60 | 0.81 | 0.48 | | % | tune, model against extracted core |
+| least amplitude | at the searched code, 16 bands, both ends | 0.544 | 0.579 | 0.495 | 0.485 (fast, sample 3) | Vpp diff | model |
+| greatest amplitude | likewise | 0.587 | 0.633 | 0.545 | 0.641 (slow, sample 2) | Vpp diff | model |
+| codes found | likewise | 13 to 21 | 14 to 23 | 13 to 20 | | | model (`make model`) |
+| detector trip | bisected at the search's reading time | 0.545 | 0.579 | 0.494 | | Vpp diff | model bench's detector deck, schematic |
+
+The model's amplitude at the transistors' own codes (typical): band 15 at code 20, 0.555 Vpp against
+0.579 (−4.1%); band 0 at code 13, 0.572 Vpp against 0.592 (−3.4%) (model against the search bench,
+extracted core). The model sits low by a few percent, so its amplitude rows are the stricter.
+
+Logic and flow (no corners in the logic bench; the flow at the slow and fast corners):
+
+| row | figure | result | run |
+|---|---|---|---|
+| logic_bench | failures of the search and keep around the model: every band at both ends, band change and en mid-search, req, sleep and wake with the clock running and stopped | 0 | logic (Icarus) |
+| logic_reset | unknown outputs after reset | 0 | logic (Icarus) |
+| logic_smallest_code (open) | searches whose code is not the smallest settled crossing | 1 of 34 (typical tables) | logic; see below |
+| flow_routing | routing and antenna violations, cumlo_search and cumlo_keep | 0 | flow (`make pnr`) |
+| flow_setup, flow_hold | worst slack, slow and fast, 5% derate | 72.71 ns, 0.112 ns | flow |
+
+Notes on the tables:
+
+- Power-down: in power-down nearly all the current is on vddl, from cumlo_keep's twelve kit flops and
+  its isolation gates. The sign-off judges the row at fast, 85 C; the typical and slow figures are
+  the sleep bench run on its own with the schematic core, and at slow lie at the level of the 10 Tohm
+  shunts that the bench puts on every node (at most 0.36 pA each).
+- Ready after a wake at fast: the kept code's steady amplitude, 0.497 Vpp, sits on the trip (0.496
+  Vpp), because the search's landing reads the result from above while the peak detector still holds
+  the decaying amplitude; ready comes at the 26-clock time-out with amp_ok low (open, signoff/pending
+  wake_amp_ok; the amplitude control's issue, R4-1).
+- The logic bench's one miss is the same cause: band 13 at vtune 3.0 V keeps code 20, which settles
+  0.2% under the trip (model, typical tables); the amplitude is still inside the specification's
+  window.
+- The phase noise is a Leeson estimate from .noise at a fresh DC operating point, not a periodic noise
+  analysis (ngspice has none); at mid-tuning it is set by the 1 kohm source the bench puts on vtune
+  through Kvco.
+- The varactor's channel loss near the inversion edge is simulated in the midtune bench with the kit's
+  non-quasi-static model; every other bench uses the quasi-static model.
+
+## The model
+
+model/cumlo_model.sv, module `cumlo`, is the block for receiver simulations: band, seg, en and
+det_rst in, a real vtune, and cmp, freq, vpp and i_core out (ports and use in the README). Its
+frequency is 1/(2π sqrt(L·C)) with C the bank's, varactor's (over vtune), segments', detector's and
+buffer's and board capacitance; its amplitude grows as dA/dt = (I1(A) − G·A)/2C with I1 = (2/π)·I_tail·
+k_sw(Vpp, f), settling at Vpp = (4/π)·I_tail·Rp·k_sw; its detector reading follows the amplitude after
+each reset and trips at the bisected threshold when a trial reads it. Tables for the three corners
+are committed (model/cumlo_tables_*.svh, written by `make model`).
 
 ## The drawn core
 
@@ -124,11 +249,18 @@ layout/cumlo_core.tcl: 86.0 × 337.7 um, 29,044 um², pins va and vb at the top 
 controls (s0-s4, s0_b-s4_b, vbt) on the right edge, vtune, vbc and vddc at the bottom, vss on the
 outer p+ ring. Its extracted wiring capacitance is 3,133 fF: 1,150 fF on va and 1,136 fF on vb, 98
 fF between them (Magic, make extract). Its own sign-off (signoff/cumlo_core.toml): zero DRC errors in
-the kit's deck, an LVS match, and start-up alone on the bench coil from a 1 mV imbalance in 0.210,
-0.219 and 0.245 us at typical, slow and fast (core bench, extracted core).
+the kit's deck and an LVS match.
 
-![The drawn core, from the built GDS; drawn by make layout-png (scripts/layout_png.py)](cumlo_core_layout.png)
+## Plots
 
-![Tuning range of the 16 bands, schematic, tune bench, typical; drawn by scripts/plot.py tune from the bench's log](tune_typical.png)
+![Tuning curves of the 16 bands at code 20; model, typical tables; make plots](model_tuning_typical.png)
 
-![Wake with the kept code after a 2 us sleep, schematic, wake bench, typical; drawn by make startup (scripts/plot.py wake)](wake_typical.png)
+![Kvco over vtune in every band at code 20; model, typical tables; make plots](model_kvco_typical.png)
+
+![Amplitude at the searched code in every band at both tuning ends; model, model bench at typical; make plots](model_amplitude_typical.png)
+
+![Wake with the kept code after a 2 us sleep; extracted core, wake bench at typical; make startup](wake_typical.png)
+
+![Phase-noise estimate of band 0 over offset; extracted core, pnoise bench at typical (Leeson from .noise); make plots](pnoise_typical.png)
+
+![The drawn core, from the built GDS; make layout-png](cumlo_core_layout.png)

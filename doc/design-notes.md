@@ -440,3 +440,32 @@ logic_smallest_code), which stays pending until a code is read only once the tan
 A trial cut from 14 to 10 clocks shows only in code_misses (13 against 1), so the logic's fault in the
 sign-off is the result one code low (search_result_off_by_one: 61 failures). With the slow and fast
 tables (the same bench compiled against them, outside CI) every code is the smallest settled crossing.
+
+## CI time with the model, the logic bench and the flow
+The whole .ci/run on a clean clone (25 December 2026, commit 7de62e1, 8 cores) took 1,657 s (27.6
+minutes), within the specification's aim of 30: the whole circuit's spec group 1,244 s, its three
+faults 360 s (the logic fault reruns the logic bench, the bias fault the model bench at three corners
+with its samples, the bank fault the tune bench), the core's configuration about 34 s, and the build,
+tests and kit-rules script the rest. An earlier clean-clone run of the same benches (commit 282fe18)
+took 1,710 s. Each bench's share of the runs, from ngspice's own elapsed-time line for the ngspice
+benches and from the wall time of each command run for the command benches (model, tune, logic,
+flow):
+
+| bench | runs | elapsed s, all runs | longest run, s | share |
+|---|---|---|---|---|
+| search | 18 (3 corners, nominal and 5 mismatch samples) | 4,141 | 241 | 43.9% |
+| wake | 6 (3 corners, 50 and 2 us sleep) | 2,168 | 526 | 23.0% |
+| retune | 3 | 689 | 239 | 7.3% |
+| model | 15 (3 corners, 5 mismatch samples) | 670 | 47 | 7.1% |
+| midtune | 3 | 617 | 312 | 6.5% |
+| tune | 3 (the transistor runs and the model's own tables) | 519 | 174 | 5.5% |
+| supply | 9 (3 corners, 3 orders) | 310 | 35 | 3.3% |
+| pnoise | 3 | 120 | 42 | 1.3% |
+| flow | 1 (both blocks, slow and fast) | 112 | 112 | 1.2% |
+| sleep | 1 (fast) | 76 | 76 | 0.8% |
+| logic | 1 | 10 | 10 | 0.1% |
+| tank | 3 | 4 | 1 | 0.0% |
+
+The runs sum to 9,436 s. The wake bench's 50 us sleep at fast (526 s) and the midtune run at fast
+(312 s) are the longest single runs, and the search bench's eighteen runs are the largest share; the
+model bench's runs are short (47 s at most) because each block is simulated on its own.
