@@ -25,7 +25,7 @@ run by ``signoff`` at the typical, slow and fast corners.
      - The amplitude at a kept code moves with vtune by Rp ∝ ω, so a code found at one tuning end is wrong at the other.
      - medium
      - The search runs at the vtune of the moment: the lowest band at 3.0 V, the highest at 0.3 V; req starts a new search once the loop has settled.
-     - search bench conditions as stated. make sweep (results/sweep_*.csv, schematic core): the codes found at vtune 0.3 and 3.0 V in bands 0-4, 7, 8 and 15 differ by up to 4 codes between the ends (band 0: 13 and 17 at typical). Model bench (model, all 16 bands searched at both ends, three corners, five mismatch samples each): 0.485 to 0.641 Vpp at the searched code (amplitude_model_min and _max pass). retune (extracted core): band 0 searched at 3.0 V, moved to 0.3 V, req: 0.592, 0.599 and 0.512 Vpp.
+     - search bench conditions as stated. make sweep (results/sweep_*.csv, extracted core): the codes found at vtune 0.3 and 3.0 V in bands 0-4, 7, 8 and 15 differ by up to 4 codes between the ends (band 0: 13 and 17 at typical). Model bench (model, all 16 bands searched at both ends, three corners, five mismatch samples each): 0.485 to 0.641 Vpp at the searched code (amplitude_model_min and _max pass). retune (extracted core): band 0 searched at 3.0 V, moved to 0.3 V, req: 0.592, 0.599 and 0.512 Vpp.
    * - DR-3
      - Source, drain and well all on vtune give Cmax/Cmin of 2.5 to 2.8, short of 2.9.
      - high
@@ -105,7 +105,7 @@ run by ``signoff`` at the typical, slow and fast corners.
      - One code step spans the amplitude window in the highest band (codes 6 to 9).
      - high
      - The tail unit is stepped by every band bit with binary weights (14 uA base, +3.5, +7 and +14 uA for band[1], band[2] and band[3] into the tail reference), 1.75 uA a unit in bands 0 and 1, 0.44 uA more a band pair.
-     - make sweep (results/sweep_typical.csv, _slow, _fast, schematic): the codes found at vtune 0.3 and 3.0 V lie in 13 to 21 in bands 0-4, 7, 8 and 15 at all three corners (band 0: 13 and 17; band 15: 18 and 19 at typical), 0.540 to 0.596 Vpp at the found code; the amplitude at iref ±10% is in the same files. CI on a clean clone (commit 7de62e1, extracted core): amplitude_low_band 0.499 to 0.614 Vpp and amplitude_high_band 0.504 to 0.617 Vpp over the nominal runs and five mismatch samples at each of three corners (worst: fast, sample 4). Model bench (model, all 16 bands at both tuning ends): codes 13 to 21, 14 to 23 and 13 to 20 at typical, slow and fast (nominal tables, make model), 0.485 to 0.641 Vpp at the searched code over the three corners and their samples. The planted fault bias_step_on_band2 (band[3]'s tail-reference leg switched by band[2]) fails amplitude_model_min at 0.420 Vpp (slow, sample 3; 13 of 15 runs out), a slip in bands 8 to 11 that the transistor benches' two bands do not reach.
+     - make sweep (results/sweep_typical.csv, _slow, _fast, extracted core, re-recorded at commit 7a41320): the codes found at vtune 0.3 and 3.0 V lie in 13 to 21 in bands 0-4, 7, 8 and 15 at all three corners (band 0: 13 and 17; band 15: 18 and 19 at typical), 0.541 to 0.597 Vpp at the found code; the amplitude at iref ±10% is in the same files. CI on a clean clone (commit 7de62e1, extracted core): amplitude_low_band 0.499 to 0.614 Vpp and amplitude_high_band 0.504 to 0.617 Vpp over the nominal runs and five mismatch samples at each of three corners (worst: fast, sample 4). Model bench (model, all 16 bands at both tuning ends): codes 13 to 21, 14 to 23 and 13 to 20 at typical, slow and fast (nominal tables, make model), 0.485 to 0.641 Vpp at the searched code over the three corners and their samples. The planted fault bias_step_on_band2 (band[3]'s tail-reference leg switched by band[2]) fails amplitude_model_min at 0.420 Vpp (slow, sample 3; 13 of 15 runs out), a slip in bands 8 to 11 that the transistor benches' two bands do not reach.
    * - R3-4
      - The level shifters have no state of their own: at the sleep bench's operating point all twelve sat with both outputs high (every bank switch and holder on, 15.5 uA in band 0 at fast), and with vdd up before vddl they drew 0.74 mA.
      - high

@@ -112,9 +112,10 @@ threshold is I0·R, I0 copied from iref, R an rppd string. So:
 
 - With the search running, the searched amplitude follows the threshold, and so follows iref in
   proportion: iref +x% moves every searched amplitude by about +x%.
-- At a fixed code, iref ±10% moves the amplitude by −11.4% / +11.1% (band 0, vtune 0.3 V, code 13:
-  0.521 and 0.653 against 0.588 Vpp; make sweep at typical, results/sweep_typical.csv, schematic
-  core), and the threshold moves with it, so a kept code keeps its relation to the threshold.
+- At a fixed code, iref ±10% moves the amplitude by −11.2% / +10.7% (band 0, vtune 0.3 V, code 13:
+  0.525 and 0.655 against 0.592 Vpp; make sweep at typical, results/sweep_typical.csv, extracted
+  core; −10.5% / +10.3% at slow, −12.1% / +11.3% at fast), and the threshold moves with it, so a kept
+  code keeps its relation to the threshold.
 - The searched amplitudes span 0.485 to 0.641 Vpp over every band, both tuning ends, three corners
   and their mismatch samples (model bench) and 0.499 to 0.617 Vpp in the two bands on transistors
   (search bench). Against 0.45 and 0.75 Vpp this leaves iref −7.2% / +17% on the model's figures and
@@ -143,8 +144,8 @@ The inversion-mode varactor turns over in a narrow range: nearly all the tuning 
 | largest \|Kvco\|, MHz/V | 183 / 234 / 155 | 123 / 146 / 102 | 89 / 102 / 73 | 69 / 77 / 56 | 55 / 60 / 45 | 33 / 35 / 27 | 29 / 30 / 24 | 20 / 21 / 17 | 14 / 14 / 12 |
 | at vtune, V | 1.33 / 1.33 / 1.23 | | | | | | | | 1.33 / 1.33 / 1.33 |
 
-On transistors, the schematic core's sweep on a 0.3 V grid gives at most 94 / 95 / 89 MHz/V in band 0
-and 8.2 / 7.2 / 9.2 MHz/V in band 15 (make sweep, results/sweep_*.csv): the coarser grid averages the
+On transistors, the sweep on a 0.3 V grid gives at most 89 / 91 / 85 MHz/V in band 0 and 7.4 / 6.5 /
+8.4 MHz/V in band 15 (make sweep, results/sweep_*.csv, extracted core): the coarser grid averages the
 peak. A loop filter's resistor adds its noise through Kvco: at mid-tuning the pnoise bench's 1 kohm
 on vtune sets −105.4 dBc/Hz at 100 kHz in band 0 (estimate).
 
