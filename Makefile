@@ -29,8 +29,8 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@
 
 # the core's layout from its Magic script (Magic's own log in build/layout/magic.log), and its picture
-# for the datasheet
-.PHONY: layout layout-png
+# for the datasheet into build/plots; record-layout-png copies it to doc/
+.PHONY: layout layout-png record-layout-png
 layout: build/layout/cumlo_core.gds
 build/layout/cumlo_core.gds: layout/cumlo_core.tcl
 	@mkdir -p build/layout
@@ -54,7 +54,10 @@ build/extracted/cumlo_core_merged.spice: build/layout/cumlo_core.gds $(NETLISTS)
 
 layout-png: layout
 	@test -n "$$PYTHON_EXE" || { echo "layout-png: PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
-	$$PYTHON_EXE scripts/layout_png.py build/layout/cumlo_core.gds doc/cumlo_core_layout.png
+	@mkdir -p build/plots
+	$$PYTHON_EXE scripts/layout_png.py build/layout/cumlo_core.gds build/plots/cumlo_core_layout.png
+record-layout-png: layout-png
+	cp build/plots/cumlo_core_layout.png doc/
 
 include rtl/logic.mk
 

@@ -116,7 +116,7 @@ frequency, amplitude, supply currents and the code that the search found. Other 
 | `make plots` | the datasheet's plots into build/plots: the model's tuning curves, Kvco and searched amplitude, the phase-noise estimate; `make record-plots` copies them and the wake plot to doc/ |
 | `make layout` | draws the core with layout/cumlo_core.tcl in Magic into build/layout/cumlo_core.gds |
 | `make extract` | the drawn core extracted by Magic (through `signoff extract`, which also matches it to the schematic) and its parallel fingers merged into one line a device (scripts/merge_parallel.py), the netlist every bench simulates |
-| `make layout-png` | doc/cumlo_core_layout.png from the built GDS |
+| `make layout-png` | the drawn core's picture from the built GDS, into build/plots; `make record-layout-png` copies it to doc/ |
 | `make kit-rules` | the project's own measurement of LU.b and the spaces beside wide lines on the drawn core |
 | `make check` | the tests, then `signoff run` on every configuration in signoff/ |
 

@@ -264,4 +264,4 @@ the kit's deck and an LVS match.
 
 ![Phase-noise estimate of band 0 over offset; extracted core, pnoise bench at typical (Leeson from .noise); make plots](pnoise_typical.png)
 
-![The drawn core, from the built GDS; make layout-png](cumlo_core_layout.png)
+![The drawn core, from the built GDS; make record-layout-png](cumlo_core_layout.png)
