@@ -136,3 +136,49 @@
     if (n != 0) $display("UNKNOWN %s: %0d output bits", where, n);
     reset_unknowns += n;
   endtask
+
+  // en falls; the search clears, then vddl_sw goes off for the whole sleep
+  task automatic sleep_now(input bit clock_running = 1'b0);
+    if (!clock_running) clock_on = 1'b0;
+    en = 1'b0;
+    #1;
+    check(ready === 1'b0 && amp_ok === 1'b0, "ready or amp_ok held after en fell");
+    check(seg === 5'd0, "seg pins not clamped after en fell");
+    check(search_seg === 5'd31, "search's seg not 31 after en fell");
+    check(det_rst === 1'b0, "det_rst held after en fell");
+    check(srst_n === 1'b0, "search's reset not asserted after en fell");
+    freeze();
+    #1 supply = OFF;
+  endtask
+
+  // raise en en_phase after a falling edge, or with the clock stopped for `stopped` and started
+  // then; vddl_sw stays off, or ramping, until the release on the second edge after en. t_en is when
+  // the logic can first see en, t_release that second edge.
+  task automatic wake_edges(output realtime t_en, output realtime t_release, input bit clock_late,
+                            input bit ramp, input realtime en_phase, input realtime stopped);
+    if (ramp) supply = RAMP;
+    if (clock_late) begin
+      #10 en = 1'b1;
+      #(stopped);
+      check(srst_n === 1'b0, "search out of reset with the clock stopped");
+      clock_on = 1'b1;
+    end else begin
+      clock_on = 1'b1;
+      @(negedge clk);
+      #(en_phase) en = 1'b1;
+    end
+    t_en = $realtime;
+    @(posedge clk);
+    #1 check(srst_n === 1'b0, "search out of reset on the first edge after en");
+    // vddl_sw comes up after every flop has sampled the second edge (#0) and before the release
+    // takes effect, so the ramp's values reach keep at both edges
+    @(posedge clk);
+    t_release = $realtime;
+    #0 supply = ON;
+    #1 check(srst_n === 1'b1, "search still in reset after the second edge after en");
+    check(kept_code === code_before && kept_tag === tag_before && kept_valid === valid_before &&
+          (^{kept_code, kept_tag, kept_valid}) !== 1'bx,
+          $sformatf("kept bits changed over sleep and wake: code %0d tag %0d valid %b, were %0d %0d %b",
+                    kept_code, kept_tag, kept_valid, code_before, tag_before, valid_before));
+    frozen = 1'b0;
+  endtask

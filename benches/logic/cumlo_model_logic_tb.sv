@@ -97,43 +97,12 @@ module cumlo_model_logic_tb;
     #(3 * PERIOD) req = 1'b0;
   endtask
 
-  // en falls; the search clears, then vddl_sw goes off for the whole sleep
-  task automatic sleep_now(input bit clock_running);
-    if (!clock_running) clock_on = 1'b0;
-    en = 1'b0;
-    #1 check(seg === 5'd0 && ready === 1'b0 && amp_ok === 1'b0 && srst_n === 1'b0 &&
-             search_seg === 5'd31 && det_rst === 1'b0, "en fell: pins not clamped or the search not cleared");
-    freeze();
-    #1 supply = OFF;
-  endtask
-
-  // en rises between edges, or with the clock stopped and the clock started later; vddl_sw stays
-  // off, or ramping, until the release on the second edge. t0 is when the logic can first see en.
+  // en rises between edges, or with the clock stopped and the clock started later (the harness's
+  // wake_edges); t0 is when the logic can first see en
   task automatic wake(output realtime t0, input bit clock_late = 1'b0, input bit ramp = 1'b0);
+    realtime t_release;
     new_search();
-    if (ramp) supply = RAMP;
-    if (clock_late) begin
-      #10 en = 1'b1;
-      #(4 * PERIOD) check(srst_n === 1'b0, "search out of reset with the clock stopped");
-      clock_on = 1'b1;
-      t0 = $realtime;
-    end else begin
-      clock_on = 1'b1;
-      @(negedge clk);
-      #10 en = 1'b1;
-      t0 = $realtime;
-    end
-    @(posedge clk);
-    #1 check(srst_n === 1'b0, "search out of reset on the first edge after en");
-    // vddl_sw comes up after every flop has sampled the second edge, so the ramp reaches keep at both
-    @(posedge clk);
-    #0 supply = ON;
-    #1 check(srst_n === 1'b1, "search still in reset after the second edge after en");
-    check(kept_code === code_before && kept_tag === tag_before && kept_valid === valid_before &&
-          !$isunknown({kept_code, kept_tag, kept_valid}),
-          $sformatf("kept bits changed over sleep and wake: code %0d tag %0d valid %b, were %0d %0d %b",
-                    kept_code, kept_tag, kept_valid, code_before, tag_before, valid_before));
-    frozen = 1'b0;
+    wake_edges(t0, t_release, clock_late, ramp, 10.0, 4 * PERIOD);
   endtask
 
   // ready within the budget of t0 with amp_ok high and the code given (a search's own, where it is -1),

@@ -114,49 +114,12 @@ module cumlo_logic_tb;
     seg_time.push_back($realtime);
   endtask
 
-  // raise en between edges, or with the clock stopped and the clock started later; vddl_sw stays
-  // off, or ramping, until the release. Returns the edge where the search leaves reset, the second
-  // after en rises.
+  // raise en between edges, or with the clock stopped and the clock started later (the harness's
+  // wake_edges). Returns the edge where the search leaves reset, the second after en rises.
   task automatic wake(output realtime t_release, input bit clock_late = 1'b0, input bit ramp = 1'b0,
                       input realtime en_phase = 10.0);
-    if (ramp) supply = RAMP;
-    if (clock_late) begin
-      #10 en = 1'b1;
-      #(4 * PERIOD + 20.0);
-      check(srst_n === 1'b0, "search out of reset with the clock stopped");
-      clock_on = 1'b1;
-    end else begin
-      clock_on = 1'b1;
-      @(negedge clk);
-      #(en_phase) en = 1'b1;
-    end
-    @(posedge clk);
-    #1 check(srst_n === 1'b0, "search out of reset on the first edge after en");
-    // vddl_sw comes up after every flop has sampled the second edge (#0) and before the release
-    // takes effect, so the ramp's values reach keep at both edges
-    @(posedge clk);
-    t_release = $realtime;
-    #0 supply = ON;
-    #1 check(srst_n === 1'b1, "search still in reset after the second edge after en");
-    check(kept_code === code_before && kept_tag === tag_before && kept_valid === valid_before &&
-          (^{kept_code, kept_tag, kept_valid}) !== 1'bx,
-          $sformatf("kept bits changed over sleep and wake: code %0d tag %0d valid %b, were %0d %0d %b",
-                    kept_code, kept_tag, kept_valid, code_before, tag_before, valid_before));
-    frozen = 1'b0;
-  endtask
-
-  // en falls; the search clears, then vddl_sw goes off for the whole sleep
-  task automatic sleep_now(input bit clock_running = 1'b0);
-    if (!clock_running) clock_on = 1'b0;
-    en = 1'b0;
-    #1;
-    check(ready === 1'b0 && amp_ok === 1'b0, "ready or amp_ok held after en fell");
-    check(seg === 5'd0, "seg pins not clamped after en fell");
-    check(search_seg === 5'd31, "search's seg not 31 after en fell");
-    check(det_rst === 1'b0, "det_rst held after en fell");
-    check(srst_n === 1'b0, "search's reset not asserted after en fell");
-    freeze();
-    #1 supply = OFF;
+    realtime t_en;
+    wake_edges(t_en, t_release, clock_late, ramp, en_phase, 4 * PERIOD + 20.0);
   endtask
 
   task automatic pulse_req;
