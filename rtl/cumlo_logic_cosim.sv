@@ -6,7 +6,7 @@
 // kit buffers on vddl_sw bring them low in the deck.
 module cumlo_logic_cosim (
   input  logic [8:0]  inputs,
-  output logic [13:0] outputs
+  output logic [14:0] outputs
 );
 
   logic clk, rst_n, en, req, cmp;
@@ -14,7 +14,7 @@ module cumlo_logic_cosim (
 
   logic [4:0] sseg, seg, kept_code;
   logic [3:0] target, kept_tag;
-  logic       srst_n, kept_valid, store, sready, samp_ok, det_rst, prech, ready, amp_ok;
+  logic       srst_n, kept_valid, store, sready, samp_ok, det_rst, prech, thr, ready, amp_ok;
 
   assign {clk, rst_n, en, req, band[0], band[1], band[2], band[3], cmp} = inputs;
 
@@ -32,6 +32,7 @@ module cumlo_logic_cosim (
     .det_rst    (det_rst),
     .prech      (prech),
     .amp_ok     (samp_ok),
+    .thr        (thr),
     .store      (store),
     .target     (target)
   );
@@ -54,7 +55,7 @@ module cumlo_logic_cosim (
     .amp_ok     (amp_ok)
   );
 
-  assign outputs = {sseg[0], sseg[1], sseg[2], sseg[3], sseg[4], det_rst, prech,
+  assign outputs = {sseg[0], sseg[1], sseg[2], sseg[3], sseg[4], det_rst, prech, thr,
                     seg[0], seg[1], seg[2], seg[3], seg[4], ready, amp_ok};
 
 endmodule

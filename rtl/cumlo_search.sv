@@ -14,6 +14,7 @@ module cumlo_search (
   output logic       det_rst,
   output logic       prech,
   output logic       amp_ok,
+  output logic       thr,           // the detector's threshold: high, the search's; low, the monitor's
   output logic       store,
   output logic [3:0] target
 );
@@ -21,7 +22,10 @@ module cumlo_search (
   // clock 8 MHz, 125 ns
   localparam int BOOST = 4;       // code 31 at each wake, 0.5 us, with the detector held in reset
   localparam int PRECHARGE = 2;   // the bank's drains at a band change, 0.25 us
-  localparam int W = 14;          // a trial: the reading may rise up to 11 clocks after det_rst falls
+  localparam int W = 14;          // a trial: the code, RST clocks of detector reset while the tank
+                                  // settles on it, then the reading, taken at the trial's end
+  localparam int RST = 5;         // three envelope time constants at the lowest band (R4-1): the
+                                  // reading starts only once the amplitude has left the previous code
   localparam int LAND = 2;        // code 31 after a last trial that read low, so the amplitude falls
                                   // onto the result from above (R3-9)
   localparam int HOLD = W;        // time-out after the landing: the result reads within a trial's window
@@ -53,6 +57,7 @@ module cumlo_search (
   logic [4:0] timer;
   logic [4:0] probe;              // the trial's bit; in the landing, the result
   logic       pending;
+  logic       found;              // a trial of this search read high: its result is a code read high
 
   // synchronisers
   always_ff @(posedge clk or negedge rst_n)
@@ -84,6 +89,8 @@ module cumlo_search (
 
   assign boost_done  = state == BOOSTING && timer == BOOST - 1;
   assign last_trial  = probe[0];
+  // the trials read at their end only, RST clocks of reset and W - RST - 2 of hold before the
+  // synchroniser's sample
   assign trial_end   = state == TRYING && timer == W - 1;
   assign can_restore = kept_valid && kept_tag == band_sync && !pending;
   assign restored    = state == RESTORING && (seen || timer == RESTORE - 1);
@@ -99,9 +106,11 @@ module cumlo_search (
     endcase
   end
 
-  // a search ends on a last trial that read high (its code is the result), or after the landing;
-  // the kept code takes seg and target on this edge
-  assign store = !start && (trial_end && last_trial && cmp_high || held);
+  // a search stores only a code read high against the search's threshold (R4-1): the last trial's
+  // code where it read high, else the result after the landing, which a trial read high unless none
+  // did (then the landing's own reading, still against the search's threshold, must be high); the
+  // kept code takes seg and target on this edge
+  assign store = !start && (trial_end && last_trial && cmp_high || held && (found || seen));
 
   // a trial that reads low keeps its bit; after a last trial that read low, the result is one code up
   assign kept_bits = cmp_high ? seg & ~probe : seg;
@@ -110,7 +119,7 @@ module cumlo_search (
   state_t     state_next;
   logic [4:0] timer_next, probe_next, seg_next;
   logic [3:0] target_next;
-  logic       pending_next, ready_next, det_rst_next, prech_next;
+  logic       pending_next, ready_next, det_rst_next, prech_next, found_next, thr_next;
 
   // search sequence
   always_comb begin
@@ -123,6 +132,7 @@ module cumlo_search (
     ready_next   = ready;
     det_rst_next = 1'b0;
     prech_next   = 1'b0;
+    found_next   = found;
 
     if (start) begin
       state_next   = PRECHARGING;
@@ -131,6 +141,7 @@ module cumlo_search (
       ready_next   = 1'b0;
       det_rst_next = 1'b1;
       prech_next   = 1'b1;
+      found_next   = 1'b0;
     end else begin
       case (state)
         // the detector stays reset until one clock into the kept code
@@ -162,9 +173,11 @@ module cumlo_search (
           end
         end
 
-        TRYING:
+        TRYING: begin
+          det_rst_next = timer < RST - 1;
           if (trial_end) begin
             timer_next = '0;
+            found_next = found | cmp_high;
             if (!last_trial) begin
               probe_next   = probe >> 1;
               seg_next     = kept_bits | (probe >> 1);
@@ -179,6 +192,7 @@ module cumlo_search (
               det_rst_next = 1'b1;
             end
           end
+        end
 
         // det_rst through the landing and one clock into the result, as at a trial's start
         LANDING: begin
@@ -201,6 +215,15 @@ module cumlo_search (
     end
   end
 
+  // the search's threshold through a search's trials, and through its landing where no trial read
+  // high; the monitor's elsewhere: amp_ok, a restore's ready and a landing after a code read high
+  always_comb
+    case (state_next)
+      PRECHARGING, TRYING: thr_next = 1'b1;
+      LANDING, HOLDING:    thr_next = !found_next;
+      default:             thr_next = 1'b0;
+    endcase
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state   <= BOOSTING;
@@ -212,6 +235,8 @@ module cumlo_search (
       ready   <= 1'b0;
       det_rst <= 1'b0;
       prech   <= 1'b0;
+      found   <= 1'b0;
+      thr     <= 1'b0;
     end else begin
       state   <= state_next;
       timer   <= timer_next;
@@ -222,6 +247,8 @@ module cumlo_search (
       ready   <= ready_next;
       det_rst <= det_rst_next;
       prech   <= prech_next;
+      found   <= found_next;
+      thr     <= thr_next;
     end
 
   assign amp_ok = cmp_high;

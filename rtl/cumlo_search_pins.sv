@@ -29,6 +29,7 @@ module cumlo_search_pins (
   output logic det_rst,
   output logic prech,
   output logic amp_ok,
+  output logic thr,
   output logic store,
   output logic target0,
   output logic target1,
@@ -52,6 +53,7 @@ module cumlo_search_pins (
     .det_rst    (det_rst),
     .prech      (prech),
     .amp_ok     (amp_ok),
+    .thr        (thr),
     .store      (store),
     .target     ({target3, target2, target1, target0})
   );

@@ -5,7 +5,7 @@
 .subckt cumlo va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
 + seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddc vddl vss
 xvco va vb vtune iref outp outn en band0 band1 band2 band3 sseg0 sseg1 sseg2 sseg3 sseg4
-+ det_rst prech cmp vdd vddc vddl vddl_sw vss cumlo_vco
-xlogic clk rst_n en req band0 band1 band2 band3 cmp sseg0 sseg1 sseg2 sseg3 sseg4 det_rst prech
++ det_rst prech thr cmp vdd vddc vddl vddl_sw vss cumlo_vco
+xlogic clk rst_n en req band0 band1 band2 band3 cmp sseg0 sseg1 sseg2 sseg3 sseg4 det_rst prech thr
 + seg0 seg1 seg2 seg3 seg4 ready amp_ok vddl vddl_sw vss cumlo_logic
 .ends

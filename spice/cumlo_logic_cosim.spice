@@ -3,7 +3,7 @@
 * fall with it in sleep; keep's on vddl. The sleep bench takes spice/cumlo_logic_cells.spice instead.
 
 .subckt cumlo_logic clk rst_n en req band0 band1 band2 band3 cmp sseg0 sseg1 sseg2 sseg3 sseg4 det_rst
-+ prech seg0 seg1 seg2 seg3 seg4 ready amp_ok vddl vddl_sw vss
++ prech thr seg0 seg1 seg2 seg3 seg4 ready amp_ok vddl vddl_sw vss
 
 aread [clk rst_n en req band0 band1 band2 band3 cmp]
 + [clk_d rst_n_d en_d req_d band0_d band1_d band2_d band3_d cmp_d] logic_in
@@ -11,13 +11,13 @@ aread [clk rst_n en req band0 band1 band2 band3 cmp]
 
 * the first node of each vector is the wrapper's msb
 alogic [clk_d rst_n_d en_d req_d band0_d band1_d band2_d band3_d cmp_d]
-+ [sseg0_d sseg1_d sseg2_d sseg3_d sseg4_d det_rst_d prech_d seg0_d seg1_d seg2_d seg3_d seg4_d
++ [sseg0_d sseg1_d sseg2_d sseg3_d sseg4_d det_rst_d prech_d thr_d seg0_d seg1_d seg2_d seg3_d seg4_d
 + ready_d amp_ok_d] null logic_rtl
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cumlo_logic.vvp"]
 
-adrive [sseg0_d sseg1_d sseg2_d sseg3_d sseg4_d det_rst_d prech_d seg0_d seg1_d seg2_d seg3_d seg4_d
+adrive [sseg0_d sseg1_d sseg2_d sseg3_d sseg4_d det_rst_d prech_d thr_d seg0_d seg1_d seg2_d seg3_d seg4_d
 + ready_d amp_ok_d]
-+ [sseg0_b sseg1_b sseg2_b sseg3_b sseg4_b det_rst_b prech_b seg0_b seg1_b seg2_b seg3_b seg4_b
++ [sseg0_b sseg1_b sseg2_b sseg3_b sseg4_b det_rst_b prech_b thr_b seg0_b seg1_b seg2_b seg3_b seg4_b
 + ready_b amp_ok_b] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
 
@@ -29,6 +29,7 @@ xbuf3 sseg3 sseg3_b vddl_sw vss sg13g2_buf_2
 xbuf4 sseg4 sseg4_b vddl_sw vss sg13g2_buf_2
 xbuf5 det_rst det_rst_b vddl_sw vss sg13g2_buf_2
 xbuf6 prech prech_b vddl_sw vss sg13g2_buf_2
+xbuf14 thr thr_b vddl_sw vss sg13g2_buf_2
 xbuf7 seg0 seg0_b vddl vss sg13g2_buf_2
 xbuf8 seg1 seg1_b vddl vss sg13g2_buf_2
 xbuf9 seg2 seg2_b vddl vss sg13g2_buf_2

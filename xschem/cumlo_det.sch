@@ -6,7 +6,8 @@ S {}
 E {}
 T {cumlo_det: the tank's two sides drive pMOS followers into one hold node, which sits below the
 replica follower (gate at the tank's DC level) by the reading. The comparator trips when the reading
-passes I0 R across the threshold resistor. en and det_rst are not used here (their complements are).} -300 -920 0 0 0.3 0.3 {}
+passes I0 R across the threshold resistor (the search's tap or the monitor's, by thr). det_rst is not used
+here (its complement is).} -300 -920 0 0 0.3 0.3 {}
 C {ipin.sym} -200 160 0 0 {name=p1 lab=va}
 C {ipin.sym} -200 260 0 0 {name=p2 lab=vb}
 C {ipin.sym} -300 -820 0 0 {name=p3 lab=det_rst}
@@ -18,6 +19,8 @@ C {ipin.sym} -300 -720 0 0 {name=p8 lab=vbc}
 C {opin.sym} 640 -540 0 0 {name=p9 lab=cmp}
 C {iopin.sym} -300 -700 0 1 {name=p10 lab=vdd}
 C {iopin.sym} -300 -680 0 1 {name=p11 lab=vss}
+C {ipin.sym} -300 -640 0 0 {name=p12 lab=thr}
+C {ipin.sym} -300 -620 0 0 {name=p13 lab=thr_b}
 
 T {I0 6.7 uA (typical): four 48/2 in series, 48/8 against
 the 20/2 vbp diode at 10 uA; long stack for
@@ -49,9 +52,9 @@ hold moves with the amplitude} 70 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MI2 l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=vbc}
 C {lab_pin.sym} 20 -300 0 1 {name=l15 lab=vdd}
-N 20 -270 20 -250 {lab=th}
-N 20 -250 20 -230 {lab=th}
-C {lab_pin.sym} 20 -250 0 1 {name=l16 lab=th}
+N 20 -270 20 -250 {lab=ths}
+C {lab_pin.sym} 20 -250 0 1 {name=l16 lab=ths}
+C {lab_pin.sym} 20 -230 0 1 {name=l97 lab=th}
 
 T {threshold: I0 R = 95.8 mV (typical), the reading at
 0.54 Vpp less the comparator's 2 mV; four 0.5/6.8 rppd
@@ -72,9 +75,9 @@ T {followers 40/1: weak inversion at I0, so hold
 tracks the lower side; 40 um2 each for matching;
 bodies on hold, no body effect} -330 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=MF1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 20 190 0 1 {name=l20 lab=fd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 160 0 0 {name=MF2 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 190 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 170 190 0 1 {name=l21 lab=fd}
 N -200 160 -100 160 {lab=va}
 N -100 160 -20 160 {lab=va}
 N -200 260 -60 260 {lab=vb}
@@ -156,7 +159,7 @@ C {lab_pin.sym} 1020 -240 0 1 {name=l46 lab=tail}
 T {pair 40/4: 160 um2 each for offset,
 gm/Id 13 at 2 uA (typical)} 1200 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 890 -150 0 0 {name=MP1 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 870 -150 0 0 {name=l47 lab=th}
+C {lab_pin.sym} 870 -150 0 0 {name=l47 lab=tc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -150 0 1 {name=MP2 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 -150 0 1 {name=l48 lab=rep}
 N 1020 -220 940 -220 {lab=tail}
@@ -261,10 +264,10 @@ N 1470 100 1470 130 {lab=rep}
 C {lab_pin.sym} 1470 -250 0 1 {name=l83 lab=rep}
 
 T {replica follower 40/1 with its gate at the tank's DC level;
-C2 as C1, never reset, so rep stays settled} 1520 220 0 0 0.2 0.2 {}
+C2 as C1; held at vdd in sleep as hold is} 1520 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1450 160 0 0 {name=MF3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1430 160 0 0 {name=l84 lab=vss}
-C {lab_pin.sym} 1470 190 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 1470 190 0 1 {name=l85 lab=rd}
 N 1470 160 1500 160 {lab=rep}
 N 1500 160 1500 100 {lab=rep}
 N 1470 100 1500 100 {lab=rep}
@@ -290,3 +293,49 @@ C {lab_pin.sym} 690 -360 0 0 {name=l94 lab=s2}
 C {lab_pin.sym} 690 -300 0 1 {name=l95 lab=vss}
 C {capa.sym} 500 -510 0 0 {name=Cw_cmp m=1 value=10f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 500 -480 0 1 {name=l96 lab=vss}
+
+T {search threshold (R4-1): R0, five string units in parallel
+(5% of the string), above R1 to R4; the comparator reads the
+top (thr high, the search's trials) or R1's top (thr low, the
+monitor that amp_ok and the restore read). nMOS 1/0.45 taps:
+the nodes sit near 1 V, their gates at 3.3 V, and the tap
+drives only MP1's gate} 760 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 560 0 0 {name=R0 w=0.5u l=6.8u model=rppd body=vss spiceprefix=X b=0 m=5}
+C {lab_pin.sym} 800 530 0 1 {name=l98 lab=ths}
+C {lab_pin.sym} 800 590 0 1 {name=l99 lab=th}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 560 0 0 {name=MCs l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 530 0 1 {name=l100 lab=ths}
+C {lab_pin.sym} 980 560 0 0 {name=l101 lab=thr}
+C {lab_pin.sym} 1020 590 0 1 {name=l102 lab=tc}
+C {lab_pin.sym} 1020 560 0 1 {name=l103 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 560 0 0 {name=MCm l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 530 0 1 {name=l104 lab=th}
+C {lab_pin.sym} 1180 560 0 0 {name=l105 lab=thr_b}
+C {lab_pin.sym} 1220 590 0 1 {name=l106 lab=tc}
+C {lab_pin.sym} 1220 560 0 1 {name=l107 lab=vss}
+
+T {sleep (R4-7, R4-9): with en low the followers' drains open
+and hold and rep are held at vdd, the reset's direction, so
+that after any sleep the first reading starts from zero;
+4/0.45 drain switches drop a few mV at the reset's 60 uA;
+1/1 holders against junction leakage only} -200 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=MH1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 560 0 0 {name=l108 lab=en}
+C {lab_pin.sym} 20 530 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 20 560 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 20 590 0 1 {name=l111 lab=hold}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 560 0 0 {name=MH2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 560 0 0 {name=l112 lab=en}
+C {lab_pin.sym} 220 530 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 220 560 0 1 {name=l114 lab=vdd}
+C {lab_pin.sym} 220 590 0 1 {name=l115 lab=rep}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 560 0 0 {name=MD1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 530 0 1 {name=l116 lab=fd}
+C {lab_pin.sym} 380 560 0 0 {name=l117 lab=en}
+C {lab_pin.sym} 420 590 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 420 560 0 1 {name=l119 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 560 0 0 {name=MD2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 530 0 1 {name=l120 lab=rd}
+C {lab_pin.sym} 580 560 0 0 {name=l121 lab=en}
+C {lab_pin.sym} 620 590 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 620 560 0 1 {name=l123 lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -90 80 -90 {}
-L 4 -80 90 80 90 {}
-L 4 -80 -90 -80 90 {}
-L 4 80 -90 80 90 {}
+L 4 -80 130 80 130 {}
+L 4 -80 -90 -80 130 {}
+L 4 80 -90 80 130 {}
 L 4 -100 -70 -80 -70 {}
 T {va} -75 -76 0 0 0.15 0.15 {}
 B 5 -102.5 -72.5 -97.5 -67.5 {name=va dir=in}
@@ -35,6 +35,12 @@ B 5 -102.5 47.5 -97.5 52.5 {name=vbp dir=in}
 L 4 -100 70 -80 70 {}
 T {vbc} -75 64 0 0 0.15 0.15 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=vbc dir=in}
+L 4 -100 90 -80 90 {}
+T {thr} -75 84 0 0 0.15 0.15 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=thr dir=in}
+L 4 -100 110 -80 110 {}
+T {thr_b} -75 104 0 0 0.15 0.15 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=thr_b dir=in}
 L 4 80 -70 100 -70 {}
 T {cmp} 75 -76 0 1 0.15 0.15 {}
 B 5 97.5 -72.5 102.5 -67.5 {name=cmp dir=out}
@@ -45,4 +51,4 @@ L 4 80 -30 100 -30 {}
 T {vss} 75 -36 0 1 0.15 0.15 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=vss dir=inout}
 T {@symname} -40 -110 0 0 0.2 0.2 {}
-T {@name} -40 95 0 0 0.2 0.2 {}
+T {@name} -40 135 0 0 0.2 0.2 {}

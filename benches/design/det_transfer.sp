@@ -36,7 +36,12 @@ renb enb0 en_b 1k
 
 * band 0: band2 and band3 low
 xbias iref en en_b vss vss vss vbp vbc vbt vdd vss cumlo_bias
-xdut va vb det_rst det_rst_b en en_b vbp vbc cmp vdd vss cumlo_det
+* the monitor threshold (thr low), which amp_ok and the restore read
+vthr thr0 0 0
+vthrb thrb0 0 {vdd}
+rthr thr0 thr 1k
+rthrb thrb0 thr_b 1k
+xdut va vb det_rst det_rst_b en en_b vbp vbc thr thr_b cmp vdd vss cumlo_det
 ccmp cmp 0 5f
 
 .control

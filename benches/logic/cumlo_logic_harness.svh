@@ -17,7 +17,7 @@
   // the search on vddl_sw, as it drives its outputs
   logic [4:0] search_seg;
   logic [3:0] target;
-  logic search_ready, search_amp_ok, det_rst, prech, store;
+  logic search_ready, search_amp_ok, det_rst, prech, thr, store;
 
   // cumlo_keep on vddl
   logic srst_n, kept_valid;
@@ -63,6 +63,7 @@
     .det_rst    (det_rst),
     .prech      (prech),
     .amp_ok     (search_amp_ok),
+    .thr        (thr),
     .store      (store),
     .target     (target)
   );
@@ -128,10 +129,10 @@
 
   // every output of both blocks; the search's as it drives them, whatever vddl_sw does
   task automatic count_unknowns(input string where);
-    logic [31:0] outputs;
+    logic [32:0] outputs;
     int n = 0;
     outputs = {seg, ready, amp_ok, srst_n, kept_code, kept_tag, kept_valid,
-               search_seg, search_ready, search_amp_ok, det_rst, prech, store, target};
+               search_seg, search_ready, search_amp_ok, det_rst, prech, thr, store, target};
     foreach (outputs[i]) if ($isunknown(outputs[i])) n++;
     if (n != 0) $display("UNKNOWN %s: %0d output bits", where, n);
     reset_unknowns += n;
@@ -146,6 +147,7 @@
     check(seg === 5'd0, "seg pins not clamped after en fell");
     check(search_seg === 5'd31, "search's seg not 31 after en fell");
     check(det_rst === 1'b0, "det_rst held after en fell");
+    check(thr === 1'b0, "thr held after en fell");
     check(srst_n === 1'b0, "search's reset not asserted after en fell");
     freeze();
     #1 supply = OFF;

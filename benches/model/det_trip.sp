@@ -1,8 +1,8 @@
-* cumlo model: the detector's trip and reading time, with its bias from cumlo_bias. A 40 MHz tank
-* sine through 100 ohm a side after a reset; the trip by bisection of the comparator's state 11 clocks
-* (1.375 us) after the reset ends, where a trial of the search reads it, then a sine 10% above the trip
-* gives the reading's time
-.param vpp=0.54 fr=40e6
+* cumlo model: the detector's trips and reading time, with its bias from cumlo_bias. A 40 MHz tank
+* sine through 100 ohm a side after a reset; each trip by bisection of the comparator's state 7 clocks
+* (0.875 us) after the reset ends, where a trial of the search reads it: the search's threshold (thr
+* high) and the monitor's (thr low); then a sine 10% above the search's trip gives the reading's time
+.param vpp=0.54 fr=40e6 thr=1
 
 * supplies; iref drawn out of the pin through a 10 Mohm source
 vsup vdd 0 {vdd}
@@ -22,40 +22,51 @@ ven en 0 {vdd}
 venb en_b 0 0
 rrst rst0 det_rst 1k
 rrstb rstb0 det_rst_b 1k
+vthr thr0 0 {thr * vdd}
+vthrb thrb0 0 {(1 - thr) * vdd}
+rthr thr0 thr 1k
+rthrb thrb0 thr_b 1k
 
 * the bias as for band 0
 xbias iref en en_b 0 0 0 vbp vbc vbt vdd 0 cumlo_bias
-xdet va vb det_rst det_rst_b en en_b vbp vbc cmp vdd 0 cumlo_det
+xdet va vb det_rst det_rst_b en en_b vbp vbc thr thr_b cmp vdd 0 cumlo_det
 ccmp cmp 0 5f
 .options method=trap reltol=1e-3
 
 .control
 set num_threads=1
 save v(cmp) v(vdd)
-set lo = 0.40
-set hi = 0.70
-repeat 8
-  let a = ($lo + $hi) / 2
-  set mid = $&a
-  alterparam vpp = $mid
-  reset
-  tran 1n 1.51u
-  meas tran vc find v(cmp) at=1.506u
-  meas tran vd find v(vdd) at=1.506u
-  if vc gt vd / 2
-    set hi = $mid
-  else
-    set lo = $mid
+* the monitor's trip first, then the search's, whose reading time follows
+foreach sel 0 1
+  alterparam thr = $sel
+  set lo = 0.40
+  set hi = 0.75
+  repeat 8
+    let a = ($lo + $hi) / 2
+    set mid = $&a
+    alterparam vpp = $mid
+    reset
+    tran 1n 1.01u
+    meas tran vc find v(cmp) at=1.006u
+    meas tran vd find v(vdd) at=1.006u
+    if vc gt vd / 2
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+  end
+  let vth = ($lo + $hi) / 2
+  if $sel eq 0
+    echo "tab det 0 vthm $&vth"
   end
 end
-let vth = ($lo + $hi) / 2
-let tchar = 1.506u - 131n
 echo "tab det 0 vth $&vth"
+let tchar = 1.006u - 131n
 echo "tab det 0 tchar $&tchar"
 let a = 1.1 * vth
 alterparam vpp = $&a
 reset
-tran 1n 1.51u
+tran 1n 1.01u
 let half = v(vdd)[0] / 2
 let tc = -1
 meas tran tc when v(cmp)=$&half rise=1 from=0.14u

@@ -4,14 +4,15 @@ module cumlo_logic_tb;
 
   localparam int NEVER = 32;
   localparam realtime FAST = 200.0;
-  // the latest rise a trial still reads: det_rst falls one clock in, the read is 11 clocks later
-  localparam realtime SLOW = 1300.0;
+  // the latest rise a trial still reads: det_rst falls RST clocks in, the read is 7 clocks later
+  localparam realtime SLOW = 800.0;
   // a restore's start slower than a trial's window, still inside the restore's time-out; off the clock edges
   localparam realtime LATE = 2050.0;
 
   // the sequence's counts, in clocks, as cumlo_search.sv sets them
   localparam int BOOST = 4;
   localparam int TRIAL = 14;
+  localparam int RST = 5;
   localparam int LAND = 2;
   localparam int HOLD = 14;
   localparam int RESTORE = 26;
@@ -59,14 +60,19 @@ module cumlo_logic_tb;
   realtime t_start = -1.0;
   always @(posedge prech) t_start = $realtime;
 
-  // trial log: each trial's code where det_rst falls
+  // trial log: each trial's code and threshold where det_rst falls
   int trial_code[$];
+  bit trial_thr[$];
   realtime trial_time[$];
 
   always @(negedge det_rst) begin
     trial_code.push_back(seg);
+    trial_thr.push_back(thr);
     trial_time.push_back($realtime);
   end
+
+  // ready and amp_ok read the monitor's threshold
+  always @(posedge ready) #1 check(thr === 1'b0, "ready with the search's threshold selected");
 
   // code log: every change of seg
   int seg_value[$];
@@ -107,6 +113,7 @@ module cumlo_logic_tb;
 
   task automatic clear_log;
     trial_code.delete();
+    trial_thr.delete();
     trial_time.delete();
     seg_value.delete();
     seg_time.delete();
@@ -128,14 +135,19 @@ module cumlo_logic_tb;
     #300 req = 1'b0;
   endtask
 
-  // after the trigger: five SAR trials; a last trial that read high gives ready at once, one that read
-  // low code 31 for two clocks, then the result with a detector reset, and ready once amp_ok is high
+  // after the trigger: five SAR trials against the search's threshold; a last trial that read high
+  // gives ready at once, one that read low code 31 for two clocks, then the result with a detector
+  // reset against the monitor's threshold (the search's where no trial read high), and ready once
+  // amp_ok is high. Only a code read high is stored.
   task automatic finish_search(input int limit, input string what, input realtime t_from = -1.0,
                                input realtime budget = 0.0);
     int r = 0;
     int probe;
     bit last_low;
     realtime t_end, t_ready;
+    logic [4:0] code_before_search = kept_code;
+    logic [3:0] tag_before_search = kept_tag;
+    logic valid_before_search = kept_valid;
 
     timeout_expected = limit > 31;
     wait_ready(1'b1, 15000.0, what);
@@ -150,14 +162,15 @@ module cumlo_logic_tb;
         probe = r | (1 << k);
         check(trial_code[4 - k] == probe,
               $sformatf("%s: trial %0d code %0d, not %0d", what, 4 - k, trial_code[4 - k], probe));
+        check(trial_thr[4 - k] === 1'b1, $sformatf("%s: trial %0d on the monitor's threshold", what, 4 - k));
         if (probe < limit) r = probe;
       end
       for (int k = 1; k < 5; k++)
         check(trial_time[k] - trial_time[k - 1] == TRIAL * PERIOD,
               $sformatf("%s: trial %0d lasts %0.1f ns", what, k - 1, trial_time[k] - trial_time[k - 1]));
 
-      // the last trial's code came a clock before its det_rst fell; it is read TRIAL clocks later
-      t_end = trial_time[4] + (TRIAL - 1) * PERIOD;
+      // the last trial's code came RST clocks before its det_rst fell; it is read at the trial's end
+      t_end = trial_time[4] + (TRIAL - RST) * PERIOD;
       last_low = trial_code[4] < limit;
 
       if (!last_low) begin
@@ -177,6 +190,8 @@ module cumlo_logic_tb;
         check(trial_code.size() == 6 && trial_code[5] == expected_code(limit) &&
               trial_time[5] == t_end + (LAND + 1) * PERIOD,
               $sformatf("%s: no detector reset ending one clock into the result", what));
+        if (trial_thr.size() == 6)
+          check(trial_thr[5] === (limit > 31), $sformatf("%s: the landing on the wrong threshold", what));
         if (limit > 31)
           check(t_ready == t_end + (LAND + HOLD) * PERIOD,
                 $sformatf("%s: time-out %0.1f ns after the result", what, t_ready - t_end - LAND * PERIOD));
@@ -186,15 +201,21 @@ module cumlo_logic_tb;
       end
     end
 
-    #1 check(kept_valid === 1'b1 && kept_code === seg && kept_tag === band,
-             $sformatf("%s: kept code %0d tag %0d valid %b", what, kept_code, kept_tag, kept_valid));
+    if (limit <= 31)
+      #1 check(kept_valid === 1'b1 && kept_code === seg && kept_tag === band,
+               $sformatf("%s: kept code %0d tag %0d valid %b", what, kept_code, kept_tag, kept_valid));
+    else
+      #1 check(kept_valid === valid_before_search && kept_code === code_before_search &&
+               kept_tag === tag_before_search,
+               $sformatf("%s: a code never read high was stored: code %0d tag %0d valid %b", what,
+                         kept_code, kept_tag, kept_valid));
 
     $display("%s: code %0d, lock %0.0f clocks from the search's start", what, seg, (t_ready - t_start) / PERIOD);
     if (t_from >= 0.0) begin
       $display("%s: lock %0.3f us from the release", what, (t_ready - t_from) / 1000.0);
       check(t_ready - t_from <= budget, $sformatf("%s: lock took %0.1f ns", what, t_ready - t_from));
-      check(trial_time.size() > 0 && trial_time[0] - t_from == (BOOST + 3) * PERIOD,
-            $sformatf("%s: first trial not 4 + 3 clocks after the release", what));
+      check(trial_time.size() > 0 && trial_time[0] - t_from == (BOOST + 2 + RST) * PERIOD,
+            $sformatf("%s: first trial's reset not ending 4 + 2 + RST clocks after the release", what));
     end
   endtask
 
@@ -218,6 +239,7 @@ module cumlo_logic_tb;
 
     check(trial_code.size() == 1 && trial_code[0] == code && trial_time[0] == t_code + PERIOD,
           $sformatf("%s: detector reset not ending one clock into the kept code", what));
+    check(trial_thr.size() == 1 && trial_thr[0] === 1'b0, $sformatf("%s: restore not on the monitor's threshold", what));
     if (never) begin
       check(t_ready == t_code + RESTORE * PERIOD,
             $sformatf("%s: time-out %0.1f ns after the kept code", what, t_ready - t_code));
