@@ -224,13 +224,6 @@ N 750 -420 750 -60 {lab=s2}
 N 750 -60 750 -10 {lab=s2}
 C {lab_pin.sym} 750 -300 0 0 {name=l64 lab=s2}
 
-T {s2 low when off} 560 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 20 0 0 {name=MN4 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 20 0 0 {name=l65 lab=en_b}
-C {lab_pin.sym} 640 50 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 640 20 0 1 {name=l67 lab=vss}
-N 640 -10 640 -60 {lab=s2}
-N 640 -60 750 -60 {lab=s2}
 
 T {replica I0: the hold leg's source,
 so the reading is free of I0's drift} 1520 -760 0 0 0.2 0.2 {}
@@ -339,3 +332,19 @@ C {lab_pin.sym} 620 530 0 1 {name=l120 lab=rd}
 C {lab_pin.sym} 580 560 0 0 {name=l121 lab=en}
 C {lab_pin.sym} 620 590 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 620 560 0 1 {name=l123 lab=vss}
+
+T {sleep: s2 and the pair's tail held at vdd while en is low, so
+that the comparator wakes reading zero (cmp low) and the tail
+does not follow the falling inputs below ground (it reached
+-1.4 V from 0 V at a wake, and took 1.3 us to recover on the
+4 uA tail); 1/1 holders, off when en is high} 1350 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 560 0 0 {name=MP4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 560 0 0 {name=l65 lab=en}
+C {lab_pin.sym} 1420 530 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 1420 560 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 1420 590 0 1 {name=l124 lab=s2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 560 0 0 {name=MH3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 560 0 0 {name=l125 lab=en}
+C {lab_pin.sym} 1620 530 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} 1620 560 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 1620 590 0 1 {name=l128 lab=tail}
