@@ -10,6 +10,7 @@ module cumlo (
   input  logic [4:0] seg,
   input  logic       en,
   input  logic       det_rst,
+  input  logic       thr,          // the detector's threshold: high, the search's; low, the monitor's
   input  real        vtune,
   output logic       cmp,
   output real        freq,         // Hz
@@ -139,7 +140,7 @@ module cumlo (
       // the hold follows the amplitude from a reset; an amplitude at the trip reads it t_char later
       if (en !== 1'b1 || det_rst !== 1'b0) reading = 0.0;
       else reading += (2.0 * amplitude - reading) * STEP * 1.0e-9 / tau_det;
-      cmp    = en === 1'b1 && det_rst === 1'b0 && reading >= vth * (1.0 - $exp(-t_char / tau_det));
+      cmp    = en === 1'b1 && det_rst === 1'b0 && reading >= (thr === 1'b1 ? vth : vthm) * (1.0 - $exp(-t_char / tau_det));
       vpp    = 2.0 * amplitude;
       i_core = i_tail;
     end

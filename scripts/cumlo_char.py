@@ -168,17 +168,20 @@ def core_tables(tables, model):
 
 
 def detector_tables(tables, model):
-    """The trip as read t_char after a reset, and the reading's time constant.
+    """The trips as read t_char after a reset, and the reading's time constant.
 
     The reading x(t) = vpp (1 - exp(-t / tau)) is held against vth (1 - exp(-t_char / tau)), so an
     amplitude at vth trips exactly at t_char, as in the bisection, and one 10% above it at t_read.
+    vth is the search's threshold, vthm the monitor's, read the same way.
     """
     model["vth"] = need(tables, "det", 0, "vth", 1)[0]
+    model["vthm"] = need(tables, "det", 0, "vthm", 1)[0]
     model["t_char"] = need(tables, "det", 0, "tchar", 1)[0]
     t_read = need(tables, "det", 0, "tread", 1)[0]
-    # det_trip.sp bisects between 0.40 and 0.70 Vpp to 1.2 mV: a trip at either end was not found
-    if not 0.402 < model["vth"] < 0.698 or not 0 < t_read < model["t_char"]:
-        raise CharError("detector: trip %g Vpp or reading time %g s out of range" % (model["vth"], t_read))
+    # det_trip.sp bisects between 0.40 and 0.75 Vpp to 1.4 mV; the search's trip lies above the monitor's
+    if not 0.402 < model["vthm"] < model["vth"] < 0.748 or not 0 < t_read < model["t_char"]:
+        raise CharError("detector: trips %g and %g Vpp or reading time %g s out of range"
+                        % (model["vth"], model["vthm"], t_read))
     low, high = t_read / 50, t_read
     for _ in range(60):
         tau = (low + high) / 2
@@ -252,6 +255,7 @@ def write_tables(model, path, source):
     small = [g * VPP_SMALL / 2 / (2 / math.pi) for g in model["gm_unit"]]
     array("k_sw", [[[0.0, s] + list(row) for row in ends] for s, ends in zip(small, model["k_sw"])])
     scalar("vth", model["vth"])
+    scalar("vthm", model["vthm"])
     scalar("t_char", model["t_char"])
     scalar("tau_det", model["tau_det"])
     with open(path, "w") as out:

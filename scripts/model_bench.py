@@ -64,6 +64,8 @@ def main():
         return 1
     print("\n".join(lines))
     print("vth_vpp = %.4f" % model["vth"])
+    print("vthm_vpp = %.4f" % model["vthm"])
+    print("monitor_margin_min_pct = %.2f" % (100 * (figures["vpp_min"] / model["vthm"] - 1)))
     for name, value in figures.items():
         print("%s = %s" % (name, "%.4f" % value if isinstance(value, float) else value))
     return 0

@@ -49,7 +49,7 @@ def test_coil_fit_returns_its_inductance_and_capacitance():
         cumlo_char.fit_coil(FREQ, w * 0.5e-12 + 1 / (w * 726e-9))
 
 
-def synthetic_tables(c_bank=2e-12, g_coil=1e-4, k_sw=1.2, i16=20e-6, vth=0.55, t_read=0.6e-6):
+def synthetic_tables(c_bank=2e-12, g_coil=1e-4, k_sw=1.2, i16=20e-6, vth=0.55, t_read=0.6e-6, vthm=None):
     """Block results with known answers: one capacitance, one loss, a flat switching factor."""
     w = 2 * math.pi * FREQ
     lines = [tables_line("freq", 0, "f", FREQ),
@@ -68,7 +68,9 @@ def synthetic_tables(c_bank=2e-12, g_coil=1e-4, k_sw=1.2, i16=20e-6, vth=0.55, t
                 # what the core delivers: (2/pi) I k_sw from the pair, less the off core's loss
                 i1 = 2 / math.pi * i16 * k_sw - 1e-6 * vpp / 2
                 lines.append(tables_line("df", "%d,%d,%s" % (b, e, vpp), "i1", [i1]))
-    lines += [tables_line("det", 0, "vth", [vth]), tables_line("det", 0, "tread", [t_read]),
+    vthm = vth / 1.05 if vthm is None else vthm
+    lines += [tables_line("det", 0, "vth", [vth]), tables_line("det", 0, "vthm", [vthm]),
+              tables_line("det", 0, "tread", [t_read]),
               tables_line("det", 0, "tchar", [1.27e-6])]
     return cumlo_char.parse("\n".join(lines))
 
@@ -94,10 +96,15 @@ def test_core_tables_fail_without_negative_conductance():
         synthetic_model(k_sw=-0.5)
 
 
-@pytest.mark.parametrize("vth", [0.40, 0.70])
+@pytest.mark.parametrize("vth", [0.40, 0.75])
 def test_detector_fails_at_the_ends_of_its_bisection(vth):
     with pytest.raises(cumlo_char.CharError):
         synthetic_model(vth=vth)
+
+
+def test_detector_fails_where_the_search_trip_is_not_above_the_monitor_trip():
+    with pytest.raises(cumlo_char.CharError):
+        synthetic_model(vth=0.55, vthm=0.56)
 
 
 def run_model(tmp_path, model, band, code, vtune):

@@ -11,7 +11,7 @@ module model_freq_tb;
   real freq, vpp, i_core;
 
   cumlo vco (
-    .band(band), .seg(seg), .en(en), .det_rst(1'b1), .vtune(vtune), .cmp(cmp), .freq(freq),
+    .band(band), .seg(seg), .en(en), .det_rst(1'b1), .thr(1'b0), .vtune(vtune), .cmp(cmp), .freq(freq),
     .vpp(vpp), .i_core(i_core)
   );
 

@@ -17,7 +17,7 @@ module model_search_tb;
 
   logic [4:0] sseg, seg, kept_code;
   logic [3:0] target, kept_tag;
-  logic srst_n, kept_valid, store, sready, samp_ok, det_rst, prech, ready, amp_ok, cmp;
+  logic srst_n, kept_valid, store, sready, samp_ok, det_rst, prech, thr, ready, amp_ok, cmp;
   real freq, vpp, i_core;
 
   always #(PERIOD / 2) clk = ~clk;
@@ -25,7 +25,7 @@ module model_search_tb;
   cumlo_search search (
     .clk(clk), .rst_n(srst_n), .req(req), .band(band), .cmp(cmp), .kept_code(kept_code),
     .kept_tag(kept_tag), .kept_valid(kept_valid), .seg(sseg), .ready(sready), .det_rst(det_rst),
-    .prech(prech), .amp_ok(samp_ok), .store(store), .target(target)
+    .prech(prech), .amp_ok(samp_ok), .thr(thr), .store(store), .target(target)
   );
 
   cumlo_keep keep (
@@ -35,7 +35,7 @@ module model_search_tb;
   );
 
   cumlo vco (
-    .band(band), .seg(sseg), .en(en), .det_rst(det_rst), .vtune(vtune), .cmp(cmp), .freq(freq),
+    .band(band), .seg(sseg), .en(en), .det_rst(det_rst), .thr(thr), .vtune(vtune), .cmp(cmp), .freq(freq),
     .vpp(vpp), .i_core(i_core)
   );
 

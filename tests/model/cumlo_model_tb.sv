@@ -14,7 +14,7 @@ module cumlo_model_tb;
   real hold_us;
 
   cumlo vco (
-    .band(band), .seg(seg), .en(en), .det_rst(det_rst), .vtune(vtune), .cmp(cmp), .freq(freq),
+    .band(band), .seg(seg), .en(en), .det_rst(det_rst), .thr(1'b1), .vtune(vtune), .cmp(cmp), .freq(freq),
     .vpp(vpp), .i_core(i_core)
   );
 
