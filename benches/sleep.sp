@@ -1,8 +1,11 @@
-* cumlo sleep: enable low, clock stopped, both logic netlists as kit cells; band 0 and band 15.
-* A plain start: no node is forced. Every supply stands at the operating point, with rst_n low so that
-* cumlo_keep's flops have one state; every level shifter takes its state from its input, the seven
-* from the switched supply clamped low by en; the search stays unpowered behind the header. rst_n
-* rises at 0.3 us. The currents are read apart for vdd, vddc and vddl.
+* cumlo sleep: enable low, the clock running at 8 MHz (R4-3), both logic netlists as kit cells; band 0
+* and band 15. A plain start: no node is forced. Every supply stands at the operating point, with rst_n
+* low so that cumlo_keep's flops have one state; every level shifter takes its state from its input,
+* the seven from the switched supply clamped low by en; the search stays unpowered behind the header.
+* rst_n rises at 0.3 us. The currents are read apart for vdd, vddc and vddl, and cumlo_keep's share
+* of vddl's through its own branch in the logic's wrapper, each as the mean over four whole clock
+* cycles, 0.5 to 1 us (in a 2.5 us run at fast, every cycle's mean from 0.4 us on was within 0.1% of
+* the last ones).
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
 .include build/logic/cumlo_search_cells.spice
@@ -23,8 +26,8 @@ riref iref 0 10meg
 vtune vtune_s 0 1.2
 rtune vtune_s vtune 1k
 
-* reset pulse, then everything static
-vclk nclk 0 0
+* the clock, as the other benches drive it, from the start; a reset pulse; everything else static
+vclk nclk 0 pulse(0 {vddl} 10n 2n 2n 60.5n 125n)
 vrst nrst 0 pwl(0 0 0.3u 0 0.302u {vddl})
 ven nen 0 0
 vband nband 0 {bandv*vddl}
@@ -47,11 +50,12 @@ cloadn outn 0 1p
 * at most 0.36 pA a node, about 1 nA in all. Without it the slow corner had no operating point
 * (a singular matrix at a bank gate resistor)
 .options klu rshunt=1e13 method=gear reltol=1e-3
-.save i(vdd) i(vddc) i(vddl) v(xchip.vddl_sw)
+.save i(vdd) i(vddc) i(vddl) i(v.xchip.xlogic.vkeep) v(xchip.vddl_sw)
 
 .control
 set num_threads=1
 let worst = 0
+let worst_keep = 0
 let fail = 0
 foreach b 0 15
   if $b = 0
@@ -60,34 +64,42 @@ foreach b 0 15
     alterparam bandv = 1
   end
   reset
-  tran 2n 1.2u
+  tran 2n 1u
   let ih = 1
   let ic = 1
   let il = 1
+  let ik = 1
   let vs = 1
-  meas tran ih avg i(vdd) from=0.9u to=1.2u
-  meas tran ic avg i(vddc) from=0.9u to=1.2u
-  meas tran il avg i(vddl) from=0.9u to=1.2u
-  meas tran vs find v(xchip.vddl_sw) at=1.2u
-  if ih = 1 or ic = 1 or il = 1
+  meas tran ih avg i(vdd) from=0.5u to=1u
+  meas tran ic avg i(vddc) from=0.5u to=1u
+  meas tran il avg i(vddl) from=0.5u to=1u
+  meas tran ik avg i(v.xchip.xlogic.vkeep) from=0.5u to=1u
+  meas tran vs find v(xchip.vddl_sw) at=1u
+  if ih = 1 or ic = 1 or il = 1 or ik = 1 or vs = 1
     let fail = 1
   else
     let ihu = -ih * 1e6
     let icu = -ic * 1e6
     let ilu = -il * 1e6
+    let iku = ik * 1e6
     let itu = ihu + icu + ilu
     echo "i_vdd_ua_band$b = $&ihu"
     echo "i_vddc_ua_band$b = $&icu"
     echo "i_vddl_ua_band$b = $&ilu"
+    echo "i_keep_ua_band$b = $&iku"
     echo "i_total_ua_band$b = $&itu"
     echo "vddl_sw_band$b = $&vs"
     if itu > worst
       let worst = itu
     end
+    if iku > worst_keep
+      let worst_keep = iku
+    end
   end
 end
 if fail = 0
   echo "i_total_ua = $&worst"
+  echo "i_keep_ua = $&worst_keep"
 end
 * ngspice's own counts, for the bench table in the design notes: the deck's total time, timepoints
 * and iterations of its last transient

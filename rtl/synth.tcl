@@ -27,6 +27,34 @@ yosys rename -enumerate
 yosys rename ${top}_pins $top
 yosys tee -o build/logic/${top}_cells.stat stat -liberty $liberty
 
+# cumlo_keep's clock is gated by en (R4-3): one kit AND of clk and en, and every flop's clock on its
+# output and nothing else there, so that with en low no flop switches; not the kit's clock-gating cell,
+# whose clock inverters toggle whatever the enable (R4-10)
+proc selected {pattern} {
+  set names {}
+  foreach object [regexp -all -inline {\S+} [yosys tee -q -s result.string select -list {*}$pattern]] {
+    lappend names [lindex [split $object /] end]
+  }
+  return [lsort $names]
+}
+if {$top eq "cumlo_keep"} {
+  yosys cd $top
+  set gate [selected {w:keep.gclk %x1:+[X] w:keep.gclk %d}]
+  if {[llength $gate] != 1} { error "cumlo_keep: the gated clock keep.gclk has [llength $gate] drivers" }
+  set type [selected [list t:sg13g2_and2_* n:[lindex $gate 0] %i]]
+  set inputs [selected [list n:[lindex $gate 0] %x1:+\[A,B\] n:[lindex $gate 0] %d]]
+  if {$type ne $gate || $inputs ne {clk en}} {
+    error "cumlo_keep: the gated clock is not a kit AND of clk and en (cell $gate, inputs $inputs)"
+  }
+  set flops [selected {t:sg13g2_df*}]
+  set loads [selected {w:keep.gclk %x1 w:keep.gclk %d}]
+  set clocked [selected {w:keep.gclk %x1:+[CLK] t:sg13g2_df* %i}]
+  if {[llength $flops] == 0 || $clocked ne $flops || [lsort [concat $flops $gate]] ne $loads} {
+    error "cumlo_keep: [llength $clocked] of [llength $flops] flops on the gated clock, [llength $loads] cells on it"
+  }
+  yosys cd ..
+}
+
 # write_spice orders pins as the cell's module does: take the kit netlist's order, supplies included
 set ports {}
 set fh [open $kit/spice/sg13g2_stdcell.spice]

@@ -37,7 +37,7 @@
   logic [3:0] tag_before;
   logic valid_before;
 
-  logic search_rst_n, out_store, out_ready, out_amp_ok, out_det_rst;
+  logic search_rst_n, out_store, out_ready, out_amp_ok, out_det_rst, out_thr;
   logic [4:0] out_seg;
   logic [3:0] out_target;
 
@@ -48,6 +48,7 @@
   assign out_ready    = supply == ON ? search_ready : supply == OFF ? 1'bx : 1'b1;
   assign out_amp_ok   = supply == ON ? search_amp_ok : supply == OFF ? 1'bx : 1'b1;
   assign out_det_rst  = supply == ON ? det_rst : supply == OFF ? 1'bx : 1'b1;
+  assign out_thr      = supply == ON ? thr : supply == OFF ? 1'bx : 1'b1;
 
   cumlo_search search (
     .clk        (clk),
@@ -153,11 +154,14 @@
     #1 supply = OFF;
   endtask
 
-  // raise en en_phase after a falling edge, or with the clock stopped for `stopped` and started
-  // then; vddl_sw stays off, or ramping, until the release on the second edge after en. t_en is when
-  // the logic can first see en, t_release that second edge.
+  // raise en en_phase after a falling edge (while clk is high where en_phase exceeds half a period),
+  // or with the clock stopped for `stopped` and started then; vddl_sw stays off, or ramping, until the
+  // release. keep's clock is clk AND en, so en rising while clk is high makes a first edge at once,
+  // which may be a runt: the release is on the third full edge after en, or on the second where that
+  // first edge counted, never earlier. t_en is when the logic can first see en, t_release the release.
   task automatic wake_edges(output realtime t_en, output realtime t_release, input bit clock_late,
                             input bit ramp, input realtime en_phase, input realtime stopped);
+    bit runt;
     if (ramp) supply = RAMP;
     if (clock_late) begin
       #10 en = 1'b1;
@@ -170,14 +174,24 @@
       #(en_phase) en = 1'b1;
     end
     t_en = $realtime;
+    runt = clk === 1'b1;
     @(posedge clk);
-    #1 check(srst_n === 1'b0, "search out of reset on the first edge after en");
-    // vddl_sw comes up after every flop has sampled the second edge (#0) and before the release
-    // takes effect, so the ramp's values reach keep at both edges
+    #1 check(srst_n === 1'b0, "search out of reset on the first full edge after en");
+    // vddl_sw comes up after every flop has sampled the edge before the release (#0) and before the
+    // release takes effect, so the ramp's values reach keep at every edge before it; after a runt
+    // first edge the ramp is over by the second full edge
     @(posedge clk);
-    t_release = $realtime;
-    #0 supply = ON;
-    #1 check(srst_n === 1'b1, "search still in reset after the second edge after en");
+    if (runt) #0 supply = ON;
+    #1 if (srst_n === 1'b1) begin
+      check(runt, "search out of reset on the second full edge after en, with no runt first edge");
+      supply = ON;
+    end else begin
+      check(srst_n === 1'b0, "search's reset unknown after the second full edge after en");
+      @(posedge clk);
+      #0 supply = ON;
+      #1 check(srst_n === 1'b1, "search still in reset after the third full edge after en");
+    end
+    t_release = $realtime - 1.0;
     check(kept_code === code_before && kept_tag === tag_before && kept_valid === valid_before &&
           (^{kept_code, kept_tag, kept_valid}) !== 1'bx,
           $sformatf("kept bits changed over sleep and wake: code %0d tag %0d valid %b, were %0d %0d %b",

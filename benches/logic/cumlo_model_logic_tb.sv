@@ -13,11 +13,15 @@ module cumlo_model_logic_tb;
   localparam realtime SLEEP = 3000.0;
   localparam real PI = 3.141592653589793;
 
+  // the least margin of a kept code's settled amplitude over the monitor's trip
+  real margin_min = 1.0;
+
   cumlo dut (
     .band    (band),
     .seg     (out_seg),
     .en      (en),
     .det_rst (out_det_rst),
+    .thr     (out_thr),
     .vtune   (vtune),
     .cmp     (cmp),
     .freq    (freq),
@@ -43,7 +47,7 @@ module cumlo_model_logic_tb;
     return 2.0 * low;
   endfunction
 
-  // the smallest code whose settled amplitude reaches the trip; 32 where none does
+  // the smallest code whose settled amplitude reaches the search's trip; 32 where none does
   function automatic int expected_code(input logic [3:0] b, input real v);
     for (int k = 0; k < 32; k++) if (settled_vpp(b, k, v) >= dut.vth) return k;
     return 32;
@@ -129,8 +133,10 @@ module cumlo_model_logic_tb;
     check(ready === 1'b1 && amp_ok === 1'b1 && seg === found, $sformatf("%s: lock not held", what));
     check(vpp > 0.99 * settled && vpp < 1.01 * settled,
           $sformatf("%s: model at %0.4f Vpp, its equation at %0.4f", what, vpp, settled));
-    $display("%s: code %0d at %0.4f Vpp (%0.4f a code below, trip %0.4f), ready after %0.3f us",
-             what, seg, vpp, below, dut.vth, t_ready / 1000.0);
+    // the kept code's margin over the monitor's trip, which amp_ok and a restore read (R4-1)
+    margin_min = settled / dut.vthm - 1.0 < margin_min ? settled / dut.vthm - 1.0 : margin_min;
+    $display("%s: code %0d at %0.4f Vpp (%0.4f a code below, search trip %0.4f, %+0.1f%% over the monitor trip %0.4f), ready after %0.3f us",
+             what, seg, vpp, below, dut.vth, 100.0 * (settled / dut.vthm - 1.0), dut.vthm, t_ready / 1000.0);
   endtask
 
   // a search after a band change, req or wake: the smallest code that its trials read high. Where
@@ -233,6 +239,7 @@ module cumlo_model_logic_tb;
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
     $display("code_misses = %0d", code_misses);
+    $display("monitor_margin_min_pct = %0.2f", 100.0 * margin_min);
     $finish;
   end
 

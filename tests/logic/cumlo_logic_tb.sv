@@ -122,11 +122,14 @@ module cumlo_logic_tb;
   endtask
 
   // raise en between edges, or with the clock stopped and the clock started later (the harness's
-  // wake_edges). Returns the edge where the search leaves reset, the second after en rises.
+  // wake_edges). Returns the edge where the search leaves reset: the third full edge after en rises,
+  // or the second where en rose while clk was high and that runt first edge counted.
+  realtime t_en, t_release_seen;
+
   task automatic wake(output realtime t_release, input bit clock_late = 1'b0, input bit ramp = 1'b0,
                       input realtime en_phase = 10.0);
-    realtime t_en;
     wake_edges(t_en, t_release, clock_late, ramp, en_phase, 4 * PERIOD + 20.0);
+    t_release_seen = t_release;
   endtask
 
   task automatic pulse_req;
@@ -357,6 +360,15 @@ module cumlo_logic_tb;
     rise_delay = FAST;
     sleep_now(1'b1);
     #2000 check_restore(17, "restore, clock running in sleep", 1'b0, 1'b0, 0.5 * PERIOD - 2.5);
+
+    // en rises while clk is high, 2.5 ns before it falls, with vddl_sw ramping: keep's gated clock
+    // makes a runt first edge at once. The release comes on the second full edge after en at the
+    // earliest, and nothing is stored before it (R4-10)
+    sleep_now(1'b1);
+    #2000 check_restore(17, "restore, en rising 2.5 ns before clk falls, vddl_sw ramping", 1'b0, 1'b1,
+                        PERIOD - 2.5);
+    $display("en rising 2.5 ns before clk falls: the release on full edge %0d after en",
+             $rtoi((t_release_seen - t_en) / PERIOD) + 1);
 
     // en rises with the clock stopped and vddl_sw ramping; the clock starts later
     sleep_now();
