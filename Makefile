@@ -11,9 +11,42 @@ TEMP ?= 27
 BAND ?= 0
 VTUNE ?= 1.2
 EN_EDGE ?= 2ns
+SLEEP ?= 2u
 
-.PHONY: all tools netlist logic tb sweep record-sweep startup cal test check lock pnr
+.PHONY: all help tools netlist logic tb sweep record-sweep startup cal test check lock pnr
 all: tools netlist logic layout extract
+
+# every target, what it does and about how long it takes on this 8-core machine (the times of runs of
+# each target here); the default target stays all
+help:
+	@echo "make [TARGET] [CORNER=typical|slow|fast]; without a target: make all"
+	@echo "  all                tools, netlist, logic, layout and extract: what every bench needs (10 s from clean)"
+	@echo "  help               this list"
+	@echo "  tools              checks that ngspice, xschem, iverilog, vvp, yosys, signoff and magic are there (instant)"
+	@echo "  netlist            the blocks' netlists from their xschem schematics into build/spice (1 s)"
+	@echo "  logic              the search and keep: Icarus co-simulations and yosys gate netlists into build/logic (1 s)"
+	@echo "  layout             the core's layout from layout/cumlo_core.tcl by Magic, with its DRC count (3 s)"
+	@echo "  extract            the core's Magic extraction, matched to its schematic, fingers merged (6 s)"
+	@echo "  layout-png         the core's layout picture into build/plots; needs PYTHON_EXE with klayout (2 s)"
+	@echo "  record-layout-png  layout-png, copied to doc/ (2 s)"
+	@echo "  kit-rules          the kit's LU.b and spaces beside wide lines, measured on the drawn core (1 s)"
+	@echo "  tb                 the whole circuit at one CORNER, TEMP, BAND and VTUNE (142 s)"
+	@echo "  sweep              frequency, amplitude, vddc current and the detector's decision for every band, code and"
+	@echo "                     SWEEP_VTUNE at CORNER, JOBS runs at once; table and summary into build/ (about 45 min)"
+	@echo "  record-sweep       sweep at typical, slow and fast, the tables copied to results/ (about 2.5 h)"
+	@echo "  startup            the wake bench at CORNER, EN_EDGE and SLEEP: en, tank, ready and amp_ok plotted into"
+	@echo "                     build/plots (193 s with EN_EDGE=1ns, SLEEP=2u; a longer sleep takes longer)"
+	@echo "  cal                the search bench at CORNER: the codes found in the lowest and highest bands (226 s at typical)"
+	@echo "  model              the model's tables at three corners from the blocks' simulations into build/model (about 10 min)"
+	@echo "  record-model       model, the tables copied to model/ (about 10 min)"
+	@echo "  pnr                the search logic through the kit's stock OpenROAD flow into build/flow (84 s)"
+	@echo "  test               the Python unit tests and the logic's Icarus test (45 s)"
+	@echo "  logic-test         the logic's Icarus test alone (1 s)"
+	@echo "  logic-bench        the search and keep around the model, as signoff's logic row runs it (12 s)"
+	@echo "  lock               compares the locked files with the shared lock (1 s)"
+	@echo "  check              all, test and signoff run on every configuration, then the pending list (about 28 min)"
+	@echo "  plots              the datasheet's plots at CORNER into build/plots: model curves and amplitude, phase noise (2 min)"
+	@echo "  record-plots       plots and startup, copied to doc/ (about 5 min)"
 
 # the machine's EDA tools must be there
 tools:
@@ -61,33 +94,56 @@ record-layout-png: layout-png
 
 include rtl/logic.mk
 
-logic: build/logic/cumlo_logic.vvp build/logic/cumlo_search_cells.spice build/logic/cumlo_keep_cells.spice
+logic: build/logic/cumlo_logic.vvp build/logic/cumlo_logic_kept.vvp build/logic/cumlo_search_cells.spice \
+  build/logic/cumlo_keep_cells.spice
+
+# the logic's co-simulation with a kept code already in cumlo_keep, for the wake from the state that a
+# long sleep leaves (benches/wake_long.sp)
+build/logic/cumlo_logic_kept.vvp: benches/logic/cumlo_logic_kept.sv rtl/cumlo_logic_cosim.sv $(LOGIC_RTL)
+	@mkdir -p build/logic
+	iverilog -g2012 -s cumlo_logic_kept -o $@ $^
 
 # the whole circuit at one band and tuning voltage
 tb: all
 	signoff sim benches/design.toml tb --corner $(CORNER) --at temp=$(TEMP) --at band=$(BAND) --at vtune=$(VTUNE)
 
-# the code found at both tuning ends, Kvco over vtune and the amplitude at iref +-10%, in the bands at
-# the tail unit's steps (R3-3), at one corner, into build/; record-sweep copies the table to results/
-SWEEP_BANDS ?= 0,1,2,3,4,7,8,15
+# frequency, amplitude (Vpp diff), current from vddc and the detector's decision (cmp with thr high,
+# read 0.875 us after a 0.625 us reset, as a trial of the search) for every band, every segment code
+# and the tuning voltages SWEEP_VTUNE at one corner: benches/design/sweep.sp, one 1.5 us ngspice run a
+# point started near its amplitude, JOBS at once, through scripts/sweep.py, which prints progress and
+# the code that the detector picks in each band and vtune. The table and a summary go to build/ (about
+# 45 min at typical on 8 cores); record-sweep runs the three corners and copies the tables to results/.
+# SWEEP_VTUNE: the ends and mid-tuning; the varactor's swing lies between 1.2 and 1.5 V at all three
+# corners, and a fourth voltage would take the sweep past an hour
+JOBS ?= 8
+SWEEP_VTUNE ?= 0.3,1.35,3.0
+SWEEP_CORNERS = typical slow fast
 sweep: all
-	signoff sim benches/design.toml sweep --corner $(CORNER) --samples 0 --at band=$(SWEEP_BANDS) \
-	  --out build/sweep_$(CORNER); status=$$?; \
-	  { echo "# generated by make sweep (benches/design/sweep.sp at $(CORNER), bands $(SWEEP_BANDS)), extracted core"; \
-	    cat build/sweep_$(CORNER)/spec/sweep/*/sweep.csv | awk 'NR == 1 || !/^band/'; } > build/sweep_$(CORNER).csv; exit $$status
-record-sweep: sweep
+	python3 scripts/sweep.py --corner $(CORNER) --jobs $(JOBS) --vtune $(SWEEP_VTUNE) --out build/sweep_$(CORNER) \
+	  --table build/sweep_$(CORNER).csv --summary build/sweep_$(CORNER)_summary.txt
+record-sweep: all
+	for c in $(SWEEP_CORNERS); do $(MAKE) --no-print-directory sweep CORNER=$$c || exit 1; done
 	mkdir -p results
-	cp build/sweep_$(CORNER).csv results/
+	cp $(SWEEP_CORNERS:%=build/sweep_%.csv) results/
 
+# the wake bench (benches/wake.sp) at one corner with en edges of EN_EDGE and a power-down of SLEEP:
+# en, the tank's differential voltage, ready and amp_ok through the power-down and the wake, plotted
+# into build/plots/wake_$(CORNER).png (extracted core, the other blocks from their schematics)
 startup: all
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
-	signoff sim signoff/cumlo.toml wake --corner $(CORNER) --samples 0 --at en_edge=$(EN_EDGE) --at tsleep=2u --out build/startup_$(CORNER)
+	signoff sim signoff/cumlo.toml wake --corner $(CORNER) --samples 0 --at en_edge=$(EN_EDGE) --at tsleep=$(SLEEP) \
+	  --out build/startup_$(CORNER)
 	@mkdir -p build/plots
 	run=$$(ls -d build/startup_$(CORNER)/spec/wake/*/ | head -1); \
-	  python3 scripts/plot.py wake $$run/wake.dat build/plots/wake_$(CORNER).png \
-	  "Wake with the kept code after a 2 us sleep, en edge $(EN_EDGE); extracted core, wake bench at $(CORNER), make startup" $$(cat $$run/t_wake.txt)
+	  python3 scripts/plot.py startup $$run build/plots/wake_$(CORNER).png \
+	  "Power-down and wake with the kept code, sleep $(SLEEP)s, en edges $(EN_EDGE); extracted core, other blocks from their schematics, wake bench at $(CORNER), make startup"
 
+# the search bench at one corner (benches/search.sp): the lowest band's code found from enable at vtune
+# 3.0 V, then the highest band's at 0.3 V; on the extracted core (Magic extraction of
+# layout/cumlo_core.tcl) with the other blocks from their schematics, which is what signoff's word
+# "schematic" in its last line counts
 cal: all
+	@echo "make cal: the search bench at $(CORNER); extracted core; bank, bias, detector, buffer, shifters and supply switch from their schematics"
 	signoff sim signoff/cumlo.toml search --corner $(CORNER)
 
 # the model's tables at three corners from the model bench's block simulations, into build/model;

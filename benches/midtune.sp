@@ -21,22 +21,15 @@
 .include spice/cumlo_vco.spice
 .include spice/cumlo_logic_cosim.spice
 .include benches/board.inc
+.include benches/chip.inc
 
 .param vtmid=1.36
 * the varactors on the kit's non-quasi-static model; it follows the core's netlist, whose header sets 0
 .param varactor_rf=1
 
-* supplies, reference and tuning voltage through their source impedance; the core on its own pin
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.2
-vddc vddc_s 0 {vdd}
-rddc vddc_s vddc 0.2
-vddl vddl_s 0 {vddl}
-rddl vddl_s vddl 0.2
+* the reference and the tuning voltage (their source impedances and the supplies: chip.inc)
 iref iref 0 pwl(0 0 0.5u 0 0.51u 10u)
-riref iref 0 10meg
 vtune vtune_s 0 {vtmid}
-rtune vtune_s vtune 1k
 
 * the receiver's controller: a ramp of 1 V/us on 1 pF runs while the circuit is locked (ready and
 * amp_ok high) and falls back when it is not; the run stops once band 0 has been locked for 1 us
@@ -45,31 +38,18 @@ b1 0 nr1 i = (v(ready) > {vddl/2}) * (v(amp_ok) > {vddl/2}) * (v(nr1) < 1.2) * 1
 c1 nr1 0 1p
 
 * 1.2 V controls with 2 ns edges through 1 kohm; band 0
-vclk nclk 0 pulse(0 {vddl} 10n 2n 2n 60.5n 125n)
 vrst nrst 0 pwl(0 0 0.3u 0 0.302u {vddl})
 ven nen 0 pwl(0 0 0.5u 0 0.502u {vddl})
-vband nband 0 0
+vband nb0 0 0
+eb1 nb1 0 nb0 0 1
+eb2 nb2 0 nb0 0 1
+eb3 nb3 0 nb0 0 1
 vreq nreq 0 0
-r1 nclk clk 1k
-r2 nrst rst_n 1k
-r3 nen en 1k
-r4 nband band0 1k
-r5 nband band1 1k
-r6 nband band2 1k
-r7 nband band3 1k
-r8 nreq req 1k
 
 * 1 mV differential imbalance at the enable edge: 0.5 mV on about 8 pF a side is 4 fC, 3.64 uA over the
 * pulse's 1.1 ns (1 ns flat and two 0.1 ns edges)
 ikick vb va pulse(0 3.64u 0.5u 0.1n 0.1n 1n 1)
 
-xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
-+ seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddc vddl 0 cumlo
-cloadp outp 0 1p
-cloadn outn 0 1p
-
-* trap at 0.4 ns (row tank_q_whole), KLU and rshunt as in the search bench
-.options klu rshunt=1e10 method=trap reltol=1e-3
 .save v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(nr1) v(vddc_s) i(vddc) v(xchip.det_rst)
 .save v(seg0) v(seg1) v(seg2) v(seg3) v(seg4)
 
@@ -91,19 +71,25 @@ let tl = -1
 meas tran tr when v(ready)=half rise=1 from=0.5u
 meas tran tl when lock=0.5 rise=1 from=0.5u
 
-* each trial: its code where the detector reset ends, the comparator and the amplitude as it closes
+* each trial: its code where the detector reset ends, and the reading that the search takes (the
+* synchronised comparator on amp_ok's pin in the trial's last clock, 8.5 clocks after the reset ends)
+* with the amplitude before it; each value cleared before its meas
 let k = 1
 while k < 8
   let tt = -1
   meas tran tt when v(xchip.det_rst)=half fall=$&k
   if tt > 0
     let ts = tt + 20n
+    let c_at = -1
     meas tran c_at find code at=$&ts
-    let tc = tt + 1.6u
+    let tc = tt + 1.0625u
     if tc < tend
+      let a_at = -1
       meas tran a_at find v(amp_ok) at=$&tc
       let a = a_at gt half
       let wa = tc - 0.2u
+      let va_at = -1
+      let vb_at = 1
       meas tran va_at max vd from=$&wa to=$&tc
       meas tran vb_at min vd from=$&wa to=$&tc
       let vpp_at = va_at - vb_at

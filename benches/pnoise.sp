@@ -10,13 +10,13 @@
 * An estimate from .noise, not a periodic noise analysis: no noise folding, no tail noise at 2 f0.
 .include benches/board.inc
 
-* code 13: the code the search bench found in band 0 at vtune 0.3 V at typical (search, schematic, the
-* tail unit stepped by every band bit); slow also found 13 and fast 12. pnoise prints the amplitude at
-* this code, which must lie in the 0.45 to 0.75 Vpp window. osc = 1 applies the code, osc = 0 turns every segment off (code 0)
+* code: the code that the search finds in band 0 at vtune 0.3 V at this corner (R4-5). The deck finds
+* it first as the search does: five trials MSB first against the detector's search threshold (thr = 1),
+* each from an amplitude near its own (the kick below), the detector reset for 0.625 us (sar = 1) and read
+* 0.875 us later, the smallest code read high kept. pnoise prints the amplitude at this code, which must
+* lie in the 0.45 to 0.75 Vpp window. osc = 1 applies the code, osc = 0 turns every segment off (code 0)
 * for the small-signal runs. vt: the tuning voltage of the present point; dvt, dvc: the steps for Kvco
-.param code=13 osc=1 vt=0.3 dvt=0 dvc=0
-* the code as a vector for the control section's messages
-.csparam code={code}
+.param code=16 osc=1 vt=0.3 dvt=0 dvc=0 sar=0 thr=0
 
 * supplies, reference and tuning voltage through their source impedance; the core on its own pin
 vdd vdd_s 0 {vdd}
@@ -52,8 +52,10 @@ vsegb3 nsb3 0 {vdd*(1-floor(code*osc/8)%2)}
 vsegb4 nsb4 0 {vdd*(1-floor(code*osc/16)%2)}
 ven nen 0 {vdd}
 ven_b nenb 0 0
-vrst nrst 0 0
-vrst_b nrstb 0 {vdd}
+vrst nrst 0 pwl(0 {vdd*sar} 625n {vdd*sar} 627n 0)
+vrst_b nrstb 0 pwl(0 {vdd*(1-sar)} 625n {vdd*(1-sar)} 627n {vdd})
+vthr nthr 0 {vdd*thr}
+vthr_b nthrb 0 {vdd*(1-thr)}
 vpre_b npreb 0 {vdd}
 r1 nb0 b0 200
 r2 nb1 b1 200
@@ -78,6 +80,8 @@ r20 nenb en_b 200
 r21 nrst rst 200
 r22 nrstb rst_b 200
 r23 npreb prech_b 200
+r24 nthr thr 200
+r25 nthrb thr_b 200
 
 * the simulation's temperature, for kT
 btemp ntemp 0 v=temper
@@ -90,8 +94,8 @@ ikick vb va pulse(0 0.5m 20n 0.1n 0.1n 2n 1)
 
 xcore va vb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vddc 0 cumlo_core
 xbank va vb b0 b1 b2 b3 b0_b b1_b b2_b b3_b prech_b vdd 0 cumlo_bank
-xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd 0 cumlo_bias
-xdet va vb rst rst_b en en_b vbp vbc 0 vdd cmp vdd 0 cumlo_det
+xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd vddc 0 cumlo_bias
+xdet va vb rst rst_b en en_b vbp vbc thr thr_b cmp vdd 0 cumlo_det
 xbuf va vb outp outn vbp vbc vdd 0 cumlo_buf
 * the top level's wire estimates (spice/cumlo_vco.spice) and the buffer's loads
 cw_va va 0 250f
@@ -109,7 +113,7 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-save v(va) v(vb) v(vtune) v(ntemp)
+save v(va) v(vb) v(vtune) v(ntemp) v(cmp) v(en)
 * figures carried from one analysis to the next live in the constants plot, made here before any run;
 * each meas writes its own name in the analysis' plot, set to -1 first (a failed meas keeps its old value)
 let fend1 = -1
@@ -137,7 +141,42 @@ let vn = 0
 let kf = vector(4)
 let kt = 0
 let kc = 0
-echo "pnoise.txt: benches/pnoise.sp, band 0, code $&code; read by scripts/leeson.py" > pnoise.txt
+
+* the search's code at vtune 0.3 V: five trials, MSB first
+alterparam vt = 0.3
+alterparam sar = 1
+alterparam thr = 1
+let code = 0
+let bit = 16
+let found = 31
+while bit >= 1
+  let trial = code + bit
+  alterparam code = $&trial
+  reset
+  tran 0.25n 1.51u 0 0.25n
+  let m_c = -100
+  let m_d = -100
+  meas tran m_c find v(cmp) at=1.5u
+  meas tran m_d find v(en) at=1.5u
+  if m_c < -50 or m_d < -50
+    echo "pnoise: no detector reading at code $&trial"
+    quit 1
+  end
+  if m_c gt m_d / 2
+    let found = trial
+  else
+    let code = trial
+  end
+  echo "search_trial code $&trial comparator $&m_c"
+  destroy all
+  let bit = floor(bit / 2)
+end
+let code = found
+echo "code_searched = $&code"
+alterparam code = $&code
+alterparam sar = 0
+alterparam thr = 0
+echo "pnoise.txt: benches/pnoise.sp, band 0, code $&code (the search's, found by the deck); read by scripts/leeson.py" > pnoise.txt
 
 * the ends of band 0's tuning range, small-signal resonance with code 0 (osc = 0), for the mid-tuning point
 alterparam osc = 0

@@ -4,16 +4,10 @@
 .include spice/cumlo_vco.spice
 .include spice/cumlo_logic_cosim.spice
 .include benches/board.inc
+.include benches/chip.inc
 
-* supplies, reference and tuning voltage through their source impedance; the core on its own pin
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.2
-vddc vddc_s 0 {vdd}
-rddc vddc_s vddc 0.2
-vddl vddl_s 0 {vddl}
-rddl vddl_s vddl 0.2
+* the reference and the tuning voltage (their source impedances and the supplies: chip.inc)
 iref iref 0 pwl(0 0 0.5u 0 0.51u 10u)
-riref iref 0 10meg
 
 * the receiver's loop, as ramps of 1 V/us on 1 pF. Ramp 1 runs while the circuit is locked (ready and
 * amp_ok high) and falls back when it is not, until it passes 1 V: 1 us after the first lock. Then it
@@ -27,37 +21,20 @@ b2 0 nr2 i = (v(ready) > {vddl/2}) * (v(amp_ok) > {vddl/2}) * (v(nr1) > 2.3) * (
 + - (1 - (v(ready) > {vddl/2}) * (v(amp_ok) > {vddl/2})) * v(nr2) / 10k
 c2 nr2 0 1p
 btune vtune_s 0 v = 0.3 + 2.7 * 0.5 * (1 - tanh((v(nr1) - 1) / 0.003))
-rtune vtune_s vtune 1k
 breq nreq 0 v = {vddl} * 0.25 * (1 + tanh((v(nr1) - 1.5) / 0.003)) * (1 - tanh((v(nr1) - 1.8) / 0.003))
 
 * 1.2 V controls with 2 ns edges through 1 kohm; band 0
-vclk nclk 0 pulse(0 {vddl} 10n 2n 2n 60.5n 125n)
 vrst nrst 0 pwl(0 0 0.3u 0 0.302u {vddl})
 ven nen 0 pwl(0 0 0.5u 0 0.502u {vddl})
-vband nband 0 0
-r1 nclk clk 1k
-r2 nrst rst_n 1k
-r3 nen en 1k
-r4 nband band0 1k
-r5 nband band1 1k
-r6 nband band2 1k
-r7 nband band3 1k
-r8 nreq req 1k
+vband nb0 0 0
+eb1 nb1 0 nb0 0 1
+eb2 nb2 0 nb0 0 1
+eb3 nb3 0 nb0 0 1
 
 * 1 mV differential imbalance at the enable edge: 0.5 mV on about 8 pF a side is 4 fC, 3.64 uA over the
 * pulse's 1.1 ns (1 ns flat and two 0.1 ns edges)
 ikick vb va pulse(0 3.64u 0.5u 0.1n 0.1n 1n 1)
 
-xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
-+ seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddc vddl 0 cumlo
-cloadp outp 0 1p
-cloadn outn 0 1p
-
-* trap at 0.4 ns (row tank_q_whole), KLU as in the search bench
-* rshunt: 10 Gohm from every node to ground; without it KLU found no operating point (gmin and source
-* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical, and with 1 Tohm not in the
-* midtune bench at slow. 0.33 nA a node at most
-.options klu rshunt=1e10 method=trap reltol=1e-3
 .save v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(req) v(vtune) v(nr1) v(nr2)
 .save v(seg0) v(seg1) v(seg2) v(seg3) v(seg4)
 

@@ -4,18 +4,11 @@
 .include spice/cumlo_vco.spice
 .include spice/cumlo_logic_cosim.spice
 .include benches/board.inc
+.include benches/chip.inc
 
-* supplies, reference and tuning voltage through their source impedance; the core on its own pin
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.2
-vddc vddc_s 0 {vdd}
-rddc vddc_s vddc 0.2
-vddl vddl_s 0 {vddl}
-rddl vddl_s vddl 0.2
+* the reference and the tuning voltage (their source impedances and the supplies: chip.inc)
 iref iref 0 pwl(0 0 0.5u 0 0.51u 10u)
-riref iref 0 10meg
 btune vtune_s 0 v = {0.3 + 2.7} * 0.5 * (1 - tanh((v(nr1) - 1) / 0.003))
-rtune vtune_s vtune 1k
 
 * the receiver's controller: a ramp of 1 V/us on 1 pF runs while the circuit is locked (ready and
 * amp_ok high) and falls back when it is not. The band changes once the lowest band has been locked
@@ -29,35 +22,18 @@ b2 0 nr2 i = (v(ready) > {vddl/2}) * (v(amp_ok) > {vddl/2}) * (v(nr1) > 1) * (v(
 c2 nr2 0 1p
 
 * 1.2 V controls with 2 ns edges through 1 kohm
-vclk nclk 0 pulse(0 {vddl} 10n 2n 2n 60.5n 125n)
 vrst nrst 0 pwl(0 0 0.3u 0 0.302u {vddl})
 ven nen 0 pwl(0 0 0.5u 0 0.502u {vddl})
-bband nband 0 v = {vddl} * 0.5 * (1 - tanh((v(nr1) - 1) / 0.003))
+bband nb0 0 v = {vddl} * 0.5 * (1 - tanh((v(nr1) - 1) / 0.003))
+eb1 nb1 0 nb0 0 1
+eb2 nb2 0 nb0 0 1
+eb3 nb3 0 nb0 0 1
 vreq nreq 0 0
-r1 nclk clk 1k
-r2 nrst rst_n 1k
-r3 nen en 1k
-r4 nband band0 1k
-r5 nband band1 1k
-r6 nband band2 1k
-r7 nband band3 1k
-r8 nreq req 1k
 
 * 1 mV differential imbalance at the enable edge: 0.5 mV on about 24 pF a side is 12 fC, 10.9 uA over
 * the pulse's 1.1 ns (1 ns flat and two 0.1 ns edges), in the lowest band
 ikick vb va pulse(0 10.9u 0.5u 0.1n 0.1n 1n 1)
 
-xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
-+ seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddc vddl 0 cumlo
-cloadp outp 0 1p
-cloadn outn 0 1p
-
-* trap at 0.4 ns: the tank bench's row tank_q_whole holds Q within 3% under these settings;
-* KLU: the third review ran this deck with it at slow in 466 CPU s against about 2,100, every figure unchanged
-* rshunt: 10 Gohm from every node to ground; without it KLU found no operating point (gmin and source
-* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical, and with 1 Tohm not in the
-* midtune bench at slow. 0.33 nA a node at most
-.options klu rshunt=1e10 method=trap reltol=1e-3
 .save v(vdd_s) v(vddc_s) v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(xchip.det_rst) v(band0)
 .save v(seg0) v(seg1) v(seg2) v(seg3) v(seg4) v(nr1) v(nr2)
 .save i(vdd) i(vddc) i(vddl) v(xchip.xvco.xbank.da3)
@@ -78,20 +54,26 @@ let ptot = -(v(vdd_s) * i(vdd) + v(vddc_s) * i(vddc) + v(vddl_s) * i(vddl))
 let tend_us = tend * 1e6
 echo "t_end_us = $&tend_us"
 
-* each trial: its code where the detector reset ends, and the synchronised comparator as it closes
+* each trial: its code where the detector reset ends, and the reading that the search takes, the
+* synchronised comparator on amp_ok's pin in the trial's last clock (8.5 clocks after the reset ends);
+* each value cleared before its meas, so that a failed meas prints -1, not the previous trial's
 let k = 1
 while k < 13
   let tr = -1
   meas tran tr when v(xchip.det_rst)=half fall=$&k
   if tr > 0
     let ts = tr + 20n
+    let c_at = -1
     meas tran c_at find code at=$&ts
-    let tc = tr + 1.6u
-    let a_at = 0
+    let tc = tr + 1.0625u
+    let a_at = -1
     if tc < tend
       meas tran a_at find v(amp_ok) at=$&tc
     end
     let a = a_at gt half
+    if a_at < 0
+      let a = -1
+    end
     echo "trial_$&k = $&c_at at $&tr s, comparator $&a"
   end
   let k = k + 1

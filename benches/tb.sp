@@ -3,22 +3,14 @@
 .include spice/cumlo_vco.spice
 .include spice/cumlo_logic_cosim.spice
 .include benches/board.inc
+.include benches/chip.inc
 .param band=0 vtune=1.2
 
-* supplies, reference and tuning voltage through their source impedance
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.2
-vddc vddc_s 0 {vdd}
-rddc vddc_s vddc 0.2
-vddl vddl_s 0 {vddl}
-rddl vddl_s vddl 0.2
+* the reference and the tuning voltage (their source impedances and the supplies: chip.inc)
 iref iref 0 pwl(0 0 0.5u 0 0.51u 10u)
-riref iref 0 10meg
 vtune vtune_s 0 {vtune}
-rtune vtune_s vtune 1k
 
 * 1.2 V controls with 2 ns edges through 1 kohm
-vclk nclk 0 pulse(0 {vddl} 10n 2n 2n 60.5n 125n)
 vrst nrst 0 pwl(0 0 0.3u 0 0.302u {vddl})
 ven nen 0 pwl(0 0 0.5u 0 0.502u {vddl})
 vband0 nb0 0 {vddl*(floor(band/1)%2)}
@@ -26,29 +18,11 @@ vband1 nb1 0 {vddl*(floor(band/2)%2)}
 vband2 nb2 0 {vddl*(floor(band/4)%2)}
 vband3 nb3 0 {vddl*(floor(band/8)%2)}
 vreq nreq 0 0
-r1 nclk clk 1k
-r2 nrst rst_n 1k
-r3 nen en 1k
-r4 nb0 band0 1k
-r5 nb1 band1 1k
-r6 nb2 band2 1k
-r7 nb3 band3 1k
-r8 nreq req 1k
 
 * the specification's 1 mV differential imbalance at the enable edge: 10.9 uA over the pulse's 1.1 ns
 * is 12 fC, 0.5 mV on the lowest band's 24 pF a side (1 mV differential) and 3 mV on the highest band's 8 pF
 ikick vb va pulse(0 10.9u 0.5u 0.1n 0.1n 1n 1)
 
-xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
-+ seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddc vddl 0 cumlo
-cloadp outp 0 1p
-cloadn outn 0 1p
-
-* trap at 0.4 ns (row tank_q_whole), KLU as in the search bench
-* rshunt: 10 Gohm from every node to ground; without it KLU found no operating point (gmin and source
-* stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical, and with 1 Tohm not in the
-* midtune bench at slow. 0.33 nA a node at most
-.options klu rshunt=1e10 method=trap reltol=1e-3
 .save v(vddl_s) v(va) v(vb) v(ready) v(amp_ok) v(seg0) v(seg1) v(seg2) v(seg3) v(seg4) i(vdd) i(vddc) i(vddl)
 
 .control

@@ -7,49 +7,29 @@
 .include spice/cumlo_vco.spice
 .include benches/logic_kept.inc
 .include benches/board.inc
+.include benches/chip.inc
 * the kept code: one that the search finds in the lowest band at vtune 3.0 V (search bench: 21 at
 * typical); any code whose amplitude reaches the monitor threshold shows the same reading
 .param kcode=21
 
-* supplies, reference and tuning voltage through their source impedance; the core on its own pin
-vdd vdd_s 0 {vdd}
-rdd vdd_s vdd 0.2
-vddc vddc_s 0 {vdd}
-rddc vddc_s vddc 0.2
-vddl vddl_s 0 {vddl}
-rddl vddl_s vddl 0.2
+* the reference and the tuning voltage (their source impedances and the supplies: chip.inc)
 * the chip's bias generator shares en
 iref iref 0 pwl(0 0 0.5u 0 0.51u 10u)
-riref iref 0 10meg
 vtune vtune_s 0 3.0
-rtune vtune_s vtune 1k
 
 * 1.2 V controls with 2 ns edges through 1 kohm; the clock runs through the sleep, rst_n stays high
-vclk nclk 0 pulse(0 {vddl} 10n 2n 2n 60.5n 125n)
 vrst nrst 0 {vddl}
 ven nen 0 pwl(0 0 0.5u 0 0.502u {vddl})
-vband nband 0 {vddl}
+vband nb0 0 {vddl}
+eb1 nb1 0 nb0 0 1
+eb2 nb2 0 nb0 0 1
+eb3 nb3 0 nb0 0 1
 vreq nreq 0 0
-r1 nclk clk 1k
-r2 nrst rst_n 1k
-r3 nen en 1k
-r4 nband band0 1k
-r5 nband band1 1k
-r6 nband band2 1k
-r7 nband band3 1k
-r8 nreq req 1k
 
 * 1 mV differential imbalance at the enable edge: 0.5 mV on about 24 pF a side is 12 fC, 10.9 uA over
 * the pulse's 1.1 ns (1 ns flat and two 0.1 ns edges)
 ikick vb va pulse(0 10.9u 0.5u 0.1n 0.1n 1n 1)
 
-xchip va vb vtune iref outp outn en band0 band1 band2 band3 clk rst_n req
-+ seg0 seg1 seg2 seg3 seg4 ready amp_ok vdd vddc vddl 0 cumlo
-cloadp outp 0 1p
-cloadn outn 0 1p
-
-* trap at 0.4 ns (row tank_q_whole), KLU with rshunt as in the other whole-circuit benches
-.options klu rshunt=1e10 method=trap reltol=1e-3
 .save v(va) v(vb) v(ready) v(amp_ok) v(vddl_s) v(en) v(seg0) v(seg1) v(seg2) v(seg3) v(seg4)
 .save v(xchip.xvco.xdet.hold) v(xchip.xvco.xdet.rep)
 

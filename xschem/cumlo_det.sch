@@ -333,11 +333,13 @@ C {lab_pin.sym} 580 560 0 0 {name=l121 lab=en}
 C {lab_pin.sym} 620 590 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 620 560 0 1 {name=l123 lab=vss}
 
-T {sleep: s2 and the pair's tail held at vdd while en is low, so
-that the comparator wakes reading zero (cmp low) and the tail
-does not follow the falling inputs below ground (it reached
--1.4 V from 0 V at a wake, and took 1.3 us to recover on the
-4 uA tail); 1/1 holders, off when en is high} 1350 650 0 0 0.2 0.2 {}
+T {sleep: s2, the pair's tail and MP1's gate tc held at vdd while
+en is low, so that the comparator wakes reading zero (cmp low):
+the tail does not follow the falling inputs below ground (it
+reached -1.4 V from 0 V at a wake and took 1.3 us to recover on
+the 4 uA tail), and MP1 stays off (the nMOS tap leaves tc a
+threshold below vdd, where MP1 charged d1 in sleep at slow);
+1/1 holders, off when en is high} 1350 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 560 0 0 {name=MP4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 560 0 0 {name=l65 lab=en}
 C {lab_pin.sym} 1420 530 0 1 {name=l66 lab=vdd}
@@ -348,3 +350,8 @@ C {lab_pin.sym} 1580 560 0 0 {name=l125 lab=en}
 C {lab_pin.sym} 1620 530 0 1 {name=l126 lab=vdd}
 C {lab_pin.sym} 1620 560 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 1620 590 0 1 {name=l128 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 560 0 0 {name=MH4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 560 0 0 {name=l129 lab=en}
+C {lab_pin.sym} 1820 530 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 1820 560 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 1820 590 0 1 {name=l132 lab=tc}
