@@ -39,7 +39,7 @@ r15 noff s4_b 200
 ikick vb va pulse(0 {0.5m*cside/1n} {tkick} 0.1n 0.1n 0.9n 1)
 
 xcore va vb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vddc 0 cumlo_core
-xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd 0 cumlo_bias
+xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd vddc 0 cumlo_bias
 
 * trap at 0.25 ns, the tune bench's setting (rows tank_q_tune and tank_f_tune)
 * rshunt: 10 Gohm from every node to ground, which gives KLU the operating point, as in the tune bench

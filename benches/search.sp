@@ -7,7 +7,9 @@
 .include benches/chip.inc
 
 * the reference and the tuning voltage (their source impedances and the supplies: chip.inc)
-iref iref 0 pwl(0 0 0.5u 0 0.51u 10u)
+* iscale: the reference's scale for the design runs at its tolerance's ends (R4-2); 1 in the rows
+.param iscale=1
+iref iref 0 pwl(0 0 0.5u 0 0.51u {10u * iscale})
 btune vtune_s 0 v = {0.3 + 2.7} * 0.5 * (1 - tanh((v(nr1) - 1) / 0.003))
 
 * the receiver's controller: a ramp of 1 V/us on 1 pF runs while the circuit is locked (ready and

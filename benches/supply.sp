@@ -1,15 +1,19 @@
-* cumlo supply order: each supply first, en low through the ramps, then en; one order a run (the rows
-* take order = 0, 1 and 2). The logic is its RTL in
+* cumlo supply order: the six orders of vdd, vddc and vddl, en low through the ramps, then en; one order
+* a run (order = 0 to 5). The logic is its RTL in
 * co-simulation behind kit buffers on its own supply (vddl_sw for the search, vddl for keep), as in
 * the search bench: with the kit-cell netlists the run stopped at the enable edge ("timestep too
 * small", design notes) and took eight minutes an order; the kit cells' own currents are the sleep
-* bench's. Order 0: vdd, vddc, vddl; order 1: vddc, vddl, vdd; order 2: vddl, vdd, vddc. Each ramp
+* bench's. Order 0: vdd, vddc, vddl; order 1: vddc, vddl, vdd; order 2: vddl, vdd, vddc (each supply
+* first); order 3: vdd, vddl, vddc; order 4: vddc, vdd, vddl; order 5: vddl, vddc, vdd. Each ramp
 * takes 0.5 us, 0.5 us apart; band 15 on the pins, which follow vddl as the receiver's 1.2 V domain
 * does; rst_n low until all three are up; the clock, stopped through the ramps, starts at 3.2 us; en
 * rises at 3.5 us and the run ends 0.8 us later.
 * Figures: the peak of the three supplies' current, with the charging during each ramp (its mean
 * over the ramp: the bank's and the decoupling capacitors' C dV/dt) apart, and the header's inrush at
-* en apart; and the count of shifter outputs off a rail after each supply has come up.
+* en apart; and the count of shifter outputs off a rail after each supply has come up. Then each
+* supply on its own, sign included, over the whole run (R4-4, R4-8): its peak, its least (negative: it
+* sinks current) and when, and the most that any one of them sinks; and each supply's settled current
+* after each supply has come up, where a path between domains would hold.
 .include spice/cumlo.spice
 .include spice/cumlo_vco.spice
 .include spice/cumlo_logic_cosim.spice
@@ -17,9 +21,9 @@
 .param order=0
 .param t1=0.1u t2=1.1u t3=2.1u tr=0.5u ten=3.5u
 * when each supply starts its ramp
-.param tvdd={order == 0 ? t1 : order == 1 ? t3 : t2}
-.param tvddc={order == 0 ? t2 : order == 1 ? t1 : t3}
-.param tvddl={order == 0 ? t3 : order == 1 ? t2 : t1}
+.param tvdd={order == 0 ? t1 : order == 1 ? t3 : order == 2 ? t2 : order == 3 ? t1 : order == 4 ? t2 : t3}
+.param tvddc={order == 0 ? t2 : order == 1 ? t1 : order == 2 ? t3 : order == 3 ? t3 : order == 4 ? t1 : t2}
+.param tvddl={order == 0 ? t3 : order == 1 ? t2 : order == 2 ? t1 : order == 3 ? t2 : order == 4 ? t3 : t1}
 
 vdd vdd_s 0 pwl(0 0 {tvdd} 0 {tvdd + tr} {vdd})
 rdd vdd_s vdd 0.2
@@ -136,6 +140,113 @@ foreach tc 1.05u 2.05u 3.05u
 end
 echo "rail_checks = $&nodes"
 echo "off_rail = $&offr"
+
+* each supply on its own over the whole run, sign included: peak, least and the time of the least (the
+* last sample at the vector's own minimum: meas rounds its value to 7 digits); a value still at its
+* reset after its meas failed, and then none of these prints
+let nfail = 0
+let pk_vdd = -1e30
+let lo_vdd = 1e30
+let tlo_vdd = -1
+meas tran pk_vdd max idd from=0 to=4.3u
+meas tran lo_vdd min idd from=0 to=4.3u
+let tw = time * (idd le vecmin(idd))
+meas tran tlo_vdd max tw from=0 to=4.3u
+if pk_vdd < -1e29 or lo_vdd > 1e29 or tlo_vdd < 0
+  let nfail = nfail + 1
+  echo "failed meas: the peak or least current of vdd"
+end
+let pk_vddc = -1e30
+let lo_vddc = 1e30
+let tlo_vddc = -1
+meas tran pk_vddc max idc from=0 to=4.3u
+meas tran lo_vddc min idc from=0 to=4.3u
+let tw = time * (idc le vecmin(idc))
+meas tran tlo_vddc max tw from=0 to=4.3u
+if pk_vddc < -1e29 or lo_vddc > 1e29 or tlo_vddc < 0
+  let nfail = nfail + 1
+  echo "failed meas: the peak or least current of vddc"
+end
+let pk_vddl = -1e30
+let lo_vddl = 1e30
+let tlo_vddl = -1
+meas tran pk_vddl max idl from=0 to=4.3u
+meas tran lo_vddl min idl from=0 to=4.3u
+let tw = time * (idl le vecmin(idl))
+meas tran tlo_vddl max tw from=0 to=4.3u
+if pk_vddl < -1e29 or lo_vddl > 1e29 or tlo_vddl < 0
+  let nfail = nfail + 1
+  echo "failed meas: the peak or least current of vddl"
+end
+if nfail = 0
+  let i_vdd_peak_ma = pk_vdd * 1e3
+  let i_vdd_least_ua = lo_vdd * 1e6
+  let t_vdd_least_us = tlo_vdd * 1e6
+  let i_vddc_peak_ma = pk_vddc * 1e3
+  let i_vddc_least_ua = lo_vddc * 1e6
+  let t_vddc_least_us = tlo_vddc * 1e6
+  let i_vddl_peak_ma = pk_vddl * 1e3
+  let i_vddl_least_ua = lo_vddl * 1e6
+  let t_vddl_least_us = tlo_vddl * 1e6
+  let i_sink_ua = 0
+  if -i_vdd_least_ua > i_sink_ua
+    let i_sink_ua = -i_vdd_least_ua
+  end
+  if -i_vddc_least_ua > i_sink_ua
+    let i_sink_ua = -i_vddc_least_ua
+  end
+  if -i_vddl_least_ua > i_sink_ua
+    let i_sink_ua = -i_vddl_least_ua
+  end
+  echo "i_vdd_peak_ma = $&i_vdd_peak_ma"
+  echo "i_vdd_least_ua = $&i_vdd_least_ua"
+  echo "t_vdd_least_us = $&t_vdd_least_us"
+  echo "i_vddc_peak_ma = $&i_vddc_peak_ma"
+  echo "i_vddc_least_ua = $&i_vddc_least_ua"
+  echo "t_vddc_least_us = $&t_vddc_least_us"
+  echo "i_vddl_peak_ma = $&i_vddl_peak_ma"
+  echo "i_vddl_least_ua = $&i_vddl_least_ua"
+  echo "t_vddl_least_us = $&t_vddl_least_us"
+  echo "i_sink_ua = $&i_sink_ua"
+end
+* each supply's settled current after the first, the second and the third supply is up (the mean over
+* 0.8-1.05, 1.8-2.05 and 2.8-3.05 us, en low): a path between domains shows here as a supply that sinks
+* current held, where a capacitor's charge at another supply's ramp does not
+let nfail = 0
+let i_sink_held_ua = 0
+foreach k 1 2 3
+  let ta = 0.8u + ($k - 1) * 1u
+  let tb = ta + 0.25u
+  let hd = 1e30
+  let hc = 1e30
+  let hl = 1e30
+  meas tran hd avg idd from=$&ta to=$&tb
+  meas tran hc avg idc from=$&ta to=$&tb
+  meas tran hl avg idl from=$&ta to=$&tb
+  if hd > 1e29 or hc > 1e29 or hl > 1e29
+    let nfail = nfail + 1
+    echo "failed meas: the settled currents after supply $k"
+  else
+    let hd_ua = hd * 1e6
+    let hc_ua = hc * 1e6
+    let hl_ua = hl * 1e6
+    echo "i_vdd_after{$k}_ua = $&hd_ua"
+    echo "i_vddc_after{$k}_ua = $&hc_ua"
+    echo "i_vddl_after{$k}_ua = $&hl_ua"
+    if -hd_ua > i_sink_held_ua
+      let i_sink_held_ua = -hd_ua
+    end
+    if -hc_ua > i_sink_held_ua
+      let i_sink_held_ua = -hc_ua
+    end
+    if -hl_ua > i_sink_held_ua
+      let i_sink_held_ua = -hl_ua
+    end
+  end
+end
+if nfail = 0
+  echo "i_sink_held_ua = $&i_sink_held_ua"
+end
 * ngspice's own counts, for the bench table in the design notes
 rusage totalcputime tranpoints traniter
 .endc

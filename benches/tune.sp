@@ -60,7 +60,7 @@ ikick vb va pulse(0 {0.15*cside/1n} 20n 0.1n 0.1n 1n 1)
 
 xcore va vb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vddc 0 cumlo_core
 xbank va vb b0 b1 b2 b3 b0_b b1_b b2_b b3_b rst_b vdd 0 cumlo_bank
-xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd 0 cumlo_bias
+xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd vddc 0 cumlo_bias
 xdet va vb rst rst_b en en_b vbp vbc 0 vdd cmp vdd 0 cumlo_det
 xbuf va vb outp outn vbp vbc vdd 0 cumlo_buf
 * the top level's wire estimates on the tank

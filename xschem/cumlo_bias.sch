@@ -6,7 +6,9 @@ S {}
 E {}
 T {cumlo_bias: 10 uA from iref, mirrored by an nMOS reference vn into the cascode gate vbc,
 the detector and buffer gate vbp and the core's tail gate vbt, whose unit steps by band.
-en low opens iref and pulls every gate to its rail.} -300 -520 0 0 0.3 0.3 {}
+en low opens iref and pulls every gate to its rail. The tail reference leg (Mtd, Pt, Ct) is on
+vddc, the core's supply, beside the tails it mirrors into: only nMOS drains and gates join it to
+vdd, so neither supply feeds the other with one of them off (R4-4, R4-8).} -300 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -280 80 0 1 {name=p1 lab=iref}
 C {ipin.sym} -280 -400 0 0 {name=p2 lab=en}
 C {ipin.sym} -280 -380 0 0 {name=p3 lab=en_b}
@@ -17,6 +19,7 @@ C {opin.sym} 980 0 0 0 {name=p6 lab=vbp}
 C {opin.sym} 680 0 0 0 {name=p7 lab=vbc}
 C {opin.sym} 2350 10 0 0 {name=p8 lab=vbt}
 C {iopin.sym} -280 -300 0 1 {name=p9 lab=vdd}
+C {iopin.sym} -280 -290 0 1 {name=p12 lab=vddc}
 C {iopin.sym} -280 -280 0 1 {name=p10 lab=vss}
 N -280 80 20 80 {lab=iref}
 
@@ -145,10 +148,13 @@ N 860 100 860 180 {lab=vn}
 
 T {tail reference: eight 4/2 units,
 the core's tail unit; it carries
-8 tail units of current} 1180 -330 0 0 0.2 0.2 {}
+8 tail units of current. On vddc
+as the tails' sources: on vdd, its
+off pull-up fed vddc through Sa's
+source junction with vddc off (R4-8)} 1180 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=Mtd l=2u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1220 -200 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 1220 -230 0 1 {name=l29 lab=vddc}
+C {lab_pin.sym} 1220 -200 0 1 {name=l30 lab=vddc}
 N 1180 -200 1160 -200 {lab=vbtr}
 N 1160 -200 1160 -120 {lab=vbtr}
 N 1160 -120 1220 -120 {lab=vbtr}
@@ -161,10 +167,12 @@ N 1520 -80 1820 -80 {lab=vbtr}
 N 1820 -80 1970 -80 {lab=vbtr}
 N 1970 -80 2100 -80 {lab=vbtr}
 
+T {power-down: vbtr to vddc, the tails
+off; its gate from en, a gate alone} 1330 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -200 0 0 {name=Pt l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1330 -200 0 0 {name=l31 lab=en}
-C {lab_pin.sym} 1370 -230 0 1 {name=l32 lab=vdd}
-C {lab_pin.sym} 1370 -200 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 1370 -230 0 1 {name=l32 lab=vddc}
+C {lab_pin.sym} 1370 -200 0 1 {name=l33 lab=vddc}
 N 1370 -170 1370 -120 {lab=vbtr}
 
 T {28/2: 14 uA, a 1.75 uA unit in
@@ -235,11 +243,13 @@ N 2100 -20 2100 10 {lab=vbt}
 N 2100 10 2250 10 {lab=vbt}
 N 2250 10 2350 10 {lab=vbt}
 
-T {2 x 60x60 um2 to vdd: a segment
+T {2 x 60x60 um2 to vddc, the tails'
+sources, so that vddc's ripple moves
+the tail gate with it; a segment
 switching on takes its gate charge
 from here} 2280 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2250 40 0 0 {name=Ct model=cap_cmim w=60.0e-6 l=60.0e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 2250 70 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 2250 70 0 1 {name=l46 lab=vddc}
 
 C {lab_pin.sym} 160 -120 0 1 {name=l47 lab=vr}
 C {lab_pin.sym} 160 40 0 1 {name=l48 lab=vn}

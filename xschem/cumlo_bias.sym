@@ -41,8 +41,11 @@ T {vbt} 75 34 0 1 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=vdd dir=inout}
 L 4 100 60 80 60 {}
 T {vdd} 75 54 0 1 0.2 0.2 {}
-B 5 97.5 77.5 102.5 82.5 {name=vss dir=inout}
+B 5 97.5 77.5 102.5 82.5 {name=vddc dir=inout}
 L 4 100 80 80 80 {}
-T {vss} 75 74 0 1 0.2 0.2 {}
+T {vddc} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=vss dir=inout}
+L 4 100 100 80 100 {}
+T {vss} 75 94 0 1 0.2 0.2 {}
 T {@symname} -60 -135 0 0 0.25 0.25 {}
 T {@name} -60 115 0 0 0.25 0.25 {}

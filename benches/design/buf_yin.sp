@@ -10,7 +10,7 @@ vbias vddb 0 {vdd}
 vgnd vss 0 0
 ven en 0 {vdd}
 iref iref 0 10u
-xbias iref en vss vss vss vss vbp vbc vbt vddb vss cumlo_bias
+xbias iref en vss vss vss vss vbp vbc vbt vddb vddb vss cumlo_bias
 
 * tank sides through 100 ohm, about 0 V
 vsa sa 0 dc 0 ac 0.5 sin(0 {vpp/4} {fr})

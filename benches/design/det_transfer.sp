@@ -35,7 +35,7 @@ ren en0 en 1k
 renb enb0 en_b 1k
 
 * band 0: band2 and band3 low
-xbias iref en en_b vss vss vss vbp vbc vbt vdd vss cumlo_bias
+xbias iref en en_b vss vss vss vbp vbc vbt vdd vdd vss cumlo_bias
 * the monitor threshold (thr low), which amp_ok and the restore read
 vthr thr0 0 0
 vthrb thrb0 0 {vdd}

@@ -6,7 +6,7 @@
 
 vca ca 0 dc 0 ac 0.5
 vcb cb 0 dc 0 ac 0.5 180
-xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd 0 cumlo_bias
+xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd vddc 0 cumlo_bias
 xcore ca cb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vddc 0 cumlo_core
 
 .control

@@ -9,7 +9,7 @@
 bca ca 0 v = (time < 4 / fd ? 0.2 : time < 8 / fd ? 0.4 : time < 12 / fd ? 0.55 : time < 16 / fd ? 0.7 : 0.9)
 + / 4 * sin(2 * pi * fd * time)
 bcb cb 0 v = -v(ca)
-xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd 0 cumlo_bias
+xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd vddc 0 cumlo_bias
 xcore ca cb vtune s0 s1 s2 s3 s4 s0_b s1_b s2_b s3_b s4_b vbt vbc vddc 0 cumlo_core
 .options rshunt=1e10 method=trap reltol=1e-3
 

@@ -28,7 +28,7 @@ rthr thr0 thr 1k
 rthrb thrb0 thr_b 1k
 
 * the bias as for band 0
-xbias iref en en_b 0 0 0 vbp vbc vbt vdd 0 cumlo_bias
+xbias iref en en_b 0 0 0 vbp vbc vbt vdd vdd 0 cumlo_bias
 xdet va vb det_rst det_rst_b en en_b vbp vbc thr thr_b cmp vdd 0 cumlo_det
 ccmp cmp 0 5f
 .options method=trap reltol=1e-3

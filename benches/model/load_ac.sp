@@ -11,7 +11,7 @@ xcoil ka kb coil
 * detector and buffer, biased from cumlo_bias
 vla la 0 dc 0 ac 0.5
 vlb lb 0 dc 0 ac 0.5 180
-xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd 0 cumlo_bias
+xbias iref en en_b b1 b2 b3 vbp vbc vbt vdd vddc 0 cumlo_bias
 xdet la lb rst rst_b en en_b vbp vbc 0 vdd cmp vdd 0 cumlo_det
 xbuf la lb outp outn vbp vbc vdd 0 cumlo_buf
 cloadp outp 0 1p
