@@ -56,19 +56,21 @@ N 20 -270 20 -250 {lab=ths}
 C {lab_pin.sym} 20 -250 0 1 {name=l16 lab=ths}
 C {lab_pin.sym} 20 -230 0 1 {name=l97 lab=th}
 
-T {threshold: I0 R = 95.8 mV (typical), the reading at
-0.54 Vpp less the comparator's 2 mV; four 0.5/6.8 rppd
-in series, 14.4 kohm; I0 R follows the rppd corner} 70 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -200 0 0 {name=R1 w=0.5u l=6.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {monitor threshold: four 0.5/6.55 rppd in series, I0 R
+trips at 0.541 Vpp read 0.875 us after a reset (typical,
+det_budget), 0.572 slow, 0.495 fast: centred in the window
+budget (R4-2), 3.6% under the 0.5/6.8 first drawn; I0 R
+follows the rppd corner unless iref is made V/R on rppd} 70 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -200 0 0 {name=R1 w=0.5u l=6.55u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 -170 20 -150 {lab=r1}
 C {lab_pin.sym} 20 -160 0 1 {name=l17 lab=r1}
-C {sg13g2_pr/rppd.sym} 20 -120 0 0 {name=R2 w=0.5u l=6.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -120 0 0 {name=R2 w=0.5u l=6.55u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 -90 20 -70 {lab=r2}
 C {lab_pin.sym} 20 -80 0 1 {name=l18 lab=r2}
-C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=R3 w=0.5u l=6.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -40 0 0 {name=R3 w=0.5u l=6.55u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 -10 20 10 {lab=r3}
 C {lab_pin.sym} 20 0 0 1 {name=l19 lab=r3}
-C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=R4 w=0.5u l=6.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 40 0 0 {name=R4 w=0.5u l=6.55u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 20 70 20 100 {lab=hold}
 
 T {followers 40/1: weak inversion at I0, so hold
@@ -288,12 +290,13 @@ C {capa.sym} 500 -510 0 0 {name=Cw_cmp m=1 value=10f footprint=1206 device="wire
 C {lab_pin.sym} 500 -480 0 1 {name=l96 lab=vss}
 
 T {search threshold (R4-1): R0, five string units in parallel
-(5% of the string), above R1 to R4; the comparator reads the
+(5% of the string), above R1 to R4, 4.6 to 5.9% over the
+monitor's trip at the corners (det_budget); the comparator reads the
 top (thr high, the search's trials) or R1's top (thr low, the
 monitor that amp_ok and the restore read). nMOS 1/0.45 taps:
 the nodes sit near 1 V, their gates at 3.3 V, and the tap
 drives only MP1's gate} 760 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 560 0 0 {name=R0 w=0.5u l=6.8u model=rppd body=vss spiceprefix=X b=0 m=5}
+C {sg13g2_pr/rppd.sym} 800 560 0 0 {name=R0 w=0.5u l=6.55u model=rppd body=vss spiceprefix=X b=0 m=5}
 C {lab_pin.sym} 800 530 0 1 {name=l98 lab=ths}
 C {lab_pin.sym} 800 590 0 1 {name=l99 lab=th}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 560 0 0 {name=MCs l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
