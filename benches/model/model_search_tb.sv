@@ -9,8 +9,12 @@ module model_search_tb;
   localparam realtime SETTLE = 2000.0;
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic en = 1'b0;
+  // reset and en driven low after time 0, so that the flops' asynchronous resets see their edges:
+  // keep's clock is gated by en, so no clock edge applies them while en is low
+  logic rst_n;
+  initial #1 rst_n = 1'b0;
+  logic en;
+  initial #1 en = 1'b0;
   logic req = 1'b0;
   logic [3:0] band = '0;
   real vtune = 3.0;
