@@ -5,8 +5,10 @@
 .include benches/board.inc
 .include benches/chip.inc
 
-* sleep from 13 us for tsleep (50 us, the startup row; 2 us for the row wake_short_sleep); the wake edge tw
-.param en_edge=2n tsleep=50u
+* sleep from 13 us for tsleep (10 us, the startup row; 2 us for the row wake_short_sleep); the wake edge tw.
+* A sleep of any length longer than these is the wake_long bench's, which starts from the operating
+* point with en low; a 50 us sleep here took 180,000 timepoints at the 0.4 ns ceiling against 80,000
+.param en_edge=2n tsleep=10u
 .param sleep_len={tsleep}
 .param tw={13u + sleep_len}
 * the same times for the control section: 6 us after the wake edge for the settling and the final window

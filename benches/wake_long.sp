@@ -35,7 +35,7 @@ ikick vb va pulse(0 10.9u 0.5u 0.1n 0.1n 1n 1)
 
 .control
 set num_threads=1
-tran 0.4n 5.5u 0 0.4n
+tran 0.4n 6.5u 0 0.4n
 let vd = v(va) - v(vb)
 let half = mean(v(vddl_s)) / 2
 let code = (v(seg0) gt half) + 2 * (v(seg1) gt half) + 4 * (v(seg2) gt half) + 8 * (v(seg3) gt half) + 16 * (v(seg4) gt half)
@@ -44,7 +44,8 @@ let hold0 = v(xchip.xvco.xdet.hold)[0]
 let rep0 = v(xchip.xvco.xdet.rep)[0]
 echo "hold_in_sleep = $&hold0"
 echo "rep_in_sleep = $&rep0"
-* ready's time; amp_ok 5 ns after it and its least value from then to the end (1: high all along)
+* ready's time; amp_ok 5 ns after it and its least value from then to the end, 6 us after en (1: high
+* all along)
 let tr = -1
 meas tran tr when v(ready)=half rise=1 from=0.5u
 if tr > 0
@@ -53,7 +54,7 @@ if tr > 0
   let ao = -1
   meas tran ao find v(amp_ok) at=$&t5
   let amin = -1
-  meas tran amin min v(amp_ok) from=$&t5 to=5.5u
+  meas tran amin min v(amp_ok) from=$&t5 to=6.5u
   let a = ao gt half
   let held = (ao gt half) * (amin gt half)
   * the tank over the 0.25 us before ready and over the last 0.25 us
@@ -65,11 +66,11 @@ if tr > 0
   let vpp_ready = vmx - vmn
   let fmx = -1
   let fmn = 1
-  meas tran fmx max vd from=5.25u to=5.5u
-  meas tran fmn min vd from=5.25u to=5.5u
+  meas tran fmx max vd from=6.25u to=6.5u
+  meas tran fmn min vd from=6.25u to=6.5u
   let vpp_end = fmx - fmn
   let c_end = -1
-  meas tran c_end find code at=5.5u
+  meas tran c_end find code at=6.5u
   echo "t_ready_us = $&trus"
   echo "amp_ok_at_ready = $&a"
   echo "amp_ok_held = $&held"
@@ -77,6 +78,8 @@ if tr > 0
   echo "vpp_end = $&vpp_end"
   echo "code_end = $&c_end"
 end
+* the differential record for the settling time from en (scripts/settle.py, as in the wake bench)
+wrdata wake_long.dat vd
 * ngspice's own counts, for the bench table in the design notes
 rusage totalcputime tranpoints traniter
 .endc

@@ -182,16 +182,13 @@ doubled the run time of band 0 (a 10 us run at vtune 0.3 V: 150 s against more t
 whole search bench on it ran past 25 CPU minutes, so the core's netlist selects the model with a
 parameter, varactor_rf, 0 in its header, and only the midtune bench sets 1.
 
-## Restore reads the trip edge (open)
+## Restore reads the trip edge (fixed by the search's margin, R4-1)
 After a wake with the kept code, ready came at the 26-clock time-out with amp_ok low at fast (wake,
-fast): the tank settles in 2.46 us at 0.497 Vpp, on the trip (0.496 Vpp in det_transfer, fast). At
-typical and slow ready follows the comparator, 3.14 and 2.89 us after en, against settling in 2.10
-and 1.95 us (wake). The kept code came from a search that ended after a landing: the result was read
-while the peak detector still held the amplitude decaying from code 31, so its own steady amplitude
-can sit at the trip rather than above it. The sequence is as specified (ready with amp_ok low, so that
-the receiver pulses req), but at fast a restore then asks for a new search. Not fixed here: a reading
-of the result after its amplitude has settled, and one code up if it reads low, needs clocks that the
-12 us search does not have at slow.
+fast, before R4-1): the tank settled in 2.46 us at 0.497 Vpp, on the trip (0.496 Vpp in det_transfer,
+fast). The kept code came from a search that ended after a landing: the result was read while the peak
+detector still held the amplitude decaying from code 31, so its own steady amplitude could sit at the
+trip rather than above it. The fix is the search's own threshold above the monitor's and a reading
+taken only once the tank has settled; see "Amplitude control with margin".
 
 ## Level shifters without a state of their own (R3-4)
 At the first landing's sleep bench all twelve up-shifters sat with both latch nodes near 3.35 V and
@@ -440,6 +437,133 @@ logic_smallest_code), which stays pending until a code is read only once the tan
 A trial cut from 14 to 10 clocks shows only in code_misses (13 against 1), so the logic's fault in the
 sign-off is the result one code low (search_result_off_by_one: 61 failures). With the slow and fast
 tables (the same bench compiled against them, outside CI) every code is the smallest settled crossing.
+
+## Amplitude control with margin (R4-1)
+The search kept the smallest code read high against the same comparator level that amp_ok and a
+restore read, and read a code while the amplitude still fell from the one before. The kept code's
+steady amplitude then lay anywhere from the trip to one code step above it: +0.9 to +3.3% at slow and
++1.0 to +3.0% at fast (second review, extracted core), and a wake at fast settled on the trip. The
+logic bench around the model counted one such search (band 13 at vtune 3.0 V, code 20, 0.2% under
+the trip).
+Fix, in three parts:
+- Two thresholds from one rppd string. R0, five string units in parallel above the four units of
+  the monitor's string, adds 5%; the comparator's input is the top (thr high, the search's trials) or
+  R1's top (thr low, amp_ok and the restore), through two 1/0.45 um nMOS taps that drive only MP1's
+  gate. thr comes from the search through one more up-shifter, clamped low in sleep. The search's
+  trip stands 4.6 to 5.9% over the monitor's at the corners and crossings (det_budget, schematic
+  detector and bias).
+- A trial is 14 clocks as before, but the detector stays in reset for its first five (0.625 us, three
+  envelope time constants at the lowest band, whose 2RC is about 0.19 us) while the tank settles on
+  the new code, and the reading is the synchronised comparator at the trial's end, seven clocks of
+  hold after the reset. The first version of the reset (one clock) let a code read high on the decay
+  from the code before.
+- Only a code read high is stored: the last trial's code where it read high, or the result after a
+  last trial that read low, which an earlier trial read high. The landing's own reading, against the
+  monitor's threshold, only raises ready. Where no trial read high (code 31 never tried), the landing
+  reads 31 against the search's threshold and stores it only if it reads high.
+Figures: the logic bench around the model (typical tables) now finds the smallest code whose settled
+amplitude reaches the search's trip in every one of its 34 searches (code_misses = 0, the row
+logic_smallest_code), and every kept code settles 5.3 to 12.8% over the monitor's trip. The
+search bench (extracted core) locks in 9.64 us at typical and 10.50 us at slow against 12 us, with
+amp_ok high at ready in both bands; the kept codes settle at 0.616 and 0.592 Vpp at typical (monitor
+trip then 0.561 Vpp) and 0.645 and 0.655 Vpp at slow (0.591), before the string was shortened for the
+window budget below. The model's reading follows: det_trip bisects both trips at the new reading time
+(0.875 us after the reset), and the model takes thr.
+
+## The detector in sleep (R4-7, R4-9)
+After a long sleep, ready could rise at the restore's first reading with the tank far below the
+threshold. The wake_long bench starts the whole circuit from its operating point with en low and a
+code already in cumlo_keep, the state that any long sleep leaves; it showed the fault in three layers,
+each found in its own run (wake_long, typical and slow, extracted core):
+- With nothing defined in sleep, hold and the replica sank toward ground. The first fix held both at
+  vdd with en low (pMOS holders on en) and opened the followers' drains (nMOS switches on en), so that
+  no current flows. ready still rose 1.01 us after en with the tank at 7 mV (typical): at the wake
+  hold and rep fell from vdd by 2.6 V in about 0.1 us, and the pair's gates coupled its tail node to
+  -1.4 V; the 4 uA tail took 1.3 us to bring it back, and s2, which the first detector held low in
+  sleep, kept cmp high until then.
+- s2 and the pair's tail were then held at vdd in sleep, so that the comparator wakes reading zero.
+  At slow, ready still rose at 1.01 us with amp_ok low a clock later: MP1's gate tc, behind an nMOS
+  tap, sat a threshold below vdd (2.1 V at slow), so MP1 conducted from the held tail in sleep and
+  charged d1, whose mirror pulled s2 low the moment en rose. The same path drew 1.16 uA from vdd in
+  sleep at fast, which took power_down to 1.61 uA against its 1 uA (sleep bench, fast).
+- tc is now held at vdd as well. From the long-sleep state ready rises 2.76 us (typical), 2.51 us
+  (fast) and 3.51 us (slow) after en with the tank at 0.61, 0.65 and 0.58 Vpp, and amp_ok stays high
+  to the run's end; power_down reads 0.456 uA at fast with the clock running (sleep bench).
+The restore's first reading already follows a reset with the bias up: det_rst is high through the
+boost, by which time vbp has settled (about 1 us after en at slow).
+
+## Amplitude window budget (R4-2)
+The kept code's amplitude lies between the search's trip and one code step above it, moved by the
+detector's offset; it must stay inside the specification's 0.45 to 0.75 Vpp. Each part from a run
+(det_budget: the detector and the bias from their schematics, both trips bisected at the search's
+reading time, 0.875 us after a 125 ns reset, on a 40 MHz tank sine; iref ideal at 10 uA, or a current
+V/R, 1.2 V across a 0.5/236 um rppd of the detector's resistor type, 10.0 uA at typical):
+
+| part | figure | run |
+|---|---|---|
+| monitor trip, locked corners, iref ideal | 0.541 (typical), 0.572 (slow), 0.495 Vpp (fast) | det_budget, three corners |
+| monitor trip, corners and the six crossings, iref ideal | 0.471 (ss_bcs) to 0.622 Vpp (ff_wcs), ±14% | det_budget, nine corners |
+| the same with iref V/R on rppd | 0.522 (ff_hot_lo) to 0.570 Vpp (ff_wcs), ±4.4% | det_budget, ivr = 1 |
+| of which rppd's corner through I0·R | about ±10%, gone with iref V/R; the rest is temperature and process of the followers and mirrors | the two rows above |
+| detector offset, 3 sigma of the trip, 30 samples | 0.045 Vpp at fast, 0.045 at ff_hot_lo, 0.044 at ss_bcs (about 8% of the trip) | det_budget, --samples 30 |
+| one code step at the lowest code found | 9.8% at code 13 to 14 | logic bench around the model, typical tables |
+| search margin, search trip over monitor trip | 4.6 to 5.9% | det_budget, nine corners |
+
+The monitor trip was centred with the string's units shortened from 0.5/6.8 to 0.5/6.55 um (3.6%).
+At the locked corners, the lowest kept amplitude, the lowest search trip less the offset, is
+0.524 − 0.045 = 0.479 Vpp (fast), and the highest, the highest search trip times one step plus the
+offset, 0.598 · 1.10 + 0.045 = 0.703 Vpp (slow): 6.5% above 0.45 and 6.7% under 0.75. At the
+crossings with iref ideal the window does not hold (0.451 at ss_bcs, 0.763 Vpp at ff_wcs); with iref
+made V/R on rppd it does: 0.504 to 0.704 Vpp. The datasheet asks for that reference and gives it ±5%,
+which takes the range to 0.479 to 0.734 Vpp; the search bench at slow with iref +5% and at fast with
+iref −5% is in the review table (R4-2). Referred to the threshold voltage I0·R, the offset is
+about 8% of it: R0's 5% of I0·R moves the trip by 0.027 Vpp (typical), so 0.045 Vpp at 3 sigma is
+some 8% of I0·R, about 7 mV, over the plan's 3 mV. The window holds with it; the miss is listed in
+the pending list (det_offset_budget), and a detector with three times the follower and pair area is
+the fix left for the detector's layout.
+
+## A clock that runs in sleep (R4-3, R4-10)
+keep's flops took clk directly, so an 8 MHz clock with en low drew 6.45 uA from vddl at fast (second
+review). The kit's clock-gating cell would still switch its own two clock inverters at every edge,
+0.25 to 0.41 uA at 8 MHz by its Liberty. Fix: keep's clock is clk AND en, one kit sg13g2_and2_1,
+which holds low with en low; the release flops and the kept bits run on it. en rising while clk is
+high makes a first edge that may be a runt, so a third release flop makes the release come on the
+third gated edge after en, never before the second full edge; isolation holds until the release.
+Synthesis fails unless the AND is the gated clock's only driver and every flop of keep sits on it, and
+the flow's constraints take en as asynchronous at the AND (en is a pin, and its runt is designed for);
+every other path from en keeps its input delay.
+Figures: sleep bench at fast, 85 C, 8 MHz clock, en low, averaged over four whole cycles: keep draws
+0.436 uA in both bands, 0.434 uA with the clock stopped, so the running clock costs 2 nA where it cost
+6.45 uA ungated; power_down 0.456 uA in all (limit 1 uA). Logic test: a wake with en rising 2.5 ns
+before clk falls releases on the second full edge with the kept bits unchanged; a two-flop version
+failed it (kept bits overwritten). Flow: 0 violations, setup 73.27 ns, hold 0.109 ns at slow and fast
+with a 5% derate.
+The model bench's own testbench had set reset and en low by their declarations, at time 0, which no
+always block sees as an edge; with keep's clock gated by en no clock edge applied the reset either,
+and every search read unknown. Fix: both driven low at 1 ns.
+
+## Supplies apart (R4-4, R4-8)
+The tail reference leg in cumlo_bias (the Mtd diode, its power-down pull-up Pt and the tail-gate
+capacitor Ct) and the five segment shifters sat on vdd, while the tails they control sit on vddc.
+With vddc up and vdd absent, each segment shifter's outputs sat at 0 V, so both tail-gate switches
+conducted and vbt was pulled against the bias's junctions on vdd: 321 uA from vddc into vdd. With vdd
+up and vddc absent, Pt took vbt to vdd and, through Rt, forward-biased the on switch's source junction
+in the core's well: 224 uA into vddc (DC operating point, typical, extracted core, en low). The supply
+rows summed the three currents, so both loops cancelled there.
+Fix: Mtd, Pt and Ct sit on vddc and the segment shifters are fed from vddc, so that vdd and vddc meet
+only at nMOS drains and gates. The same operating points read 0.6 nA and 1.7 nA, nothing flowing into
+the other supply. The supply bench runs all six orders of the three supplies and prints each supply's
+peak, least and settled current; every settled current lies within 0.024 uA of zero in every order
+at typical (before: 224 to 318 uA sunk), and the summed peak is unchanged (1.215 mA at typical).
+current_scaling reads 26.75% at typical with the reference leg in i(vddc) (search).
+Two brief negative currents remain in every order, and the row supply_order_sink judges the settled
+current, not them: about 54 uA from vddc for some 10 ns at the end of its own ramp (vtune's 1 kohm
+source lags vddc by 16 ns into the varactors' well capacitance, 0.73 pC, with a 480 MHz common-mode
+ring of the coil; with vtune driven ideally it falls to 6.3 uA), and 26 uA (typical) to 57 uA (slow)
+from vddl at the search's first trial edge, where prech and thr drive the gates of two shifters'
+input pMOS whose source and well are on vddl (about 1.4 fC). Neither is a path between domains; both
+were there before the fix, under the 300 uA loops (supply bench, typical; order 1 at slow and fast).
+A regulator with a few nF at the pin takes them.
 
 ## CI time with the model, the logic bench and the flow
 The whole .ci/run on a clean clone (25 December 2026, commit 7de62e1, 8 cores) took 1,657 s (27.6
