@@ -151,3 +151,53 @@ run by ``signoff`` at the typical, slow and fast corners.
      - medium
      - The well straight on vddc; pnoise adds an FM term from the noise on vtune and vddc times each node's Kvco, at vtune 0.3 V and at mid-tuning in the highest band.
      - pnoise, typical: at vtune 0.3 V Kvco is −0.02 MHz/V and both FM terms lie below −184 dBc/Hz; at mid-tuning (1.336 V) Kvco is −186 MHz/V, the vtune term −105.4 dBc/Hz from the bench's 1 kohm source (4.07 nV/√Hz), the vddc term −154.1 dBc/Hz, −105.0 dBc/Hz in all (l100k_mid_dbc, printed beside the row's figure).
+   * - R4-1
+     - The search keeps the smallest code read high against the same level that amp_ok and a restore read, read while the amplitude still falls: the kept code settles from the trip to one step above it (+0.9 to +3.3% at slow, +1.0 to +3.0% at fast), and a wake at fast came at the time-out with amp_ok low.
+     - high
+     - Two thresholds from one rppd string, the search's 5% above the monitor's, chosen by thr through its own shifter; each trial resets the detector for five clocks while the tank settles and reads at its end; only a code read high is stored; ready and amp_ok read the monitor's.
+     - det_budget: the search's trip 4.6 to 5.9% over the monitor's at the corners and crossings. Logic bench around the model (typical tables): code_misses 0 (row logic_smallest_code), every kept code 5.5 to 12.2% over the monitor trip; model bench: the least searched amplitude 5.5% (typical), 4.8% (slow) and 5.7% (fast) over the monitor trip. search and wake (extracted core): amp_ok high at ready after every search and wake (rows search_amp_ok_low, _high, wake_amp_ok, wake_amp_ok_short_sleep); function 9.76 us (typical) and 10.50 us (slow) against 12 us. With the slow and fast tables, outside CI, one search each keeps a code settling 0.02% and 0.1% under the search's trip (still 4.8% and 5.7% over the monitor's).
+   * - R4-2
+     - The trip is I0·R with I0 from an ideal 10 uA: ±13% over the crossings, a 3-sigma offset from five samples only, no bench varying iref and no tolerance stated.
+     - high
+     - The window budget in the design notes, each part from a run; the monitor trip centred (string units 0.5/6.55 um); the datasheet asks for iref as a current V/R on rppd, ±5%; det_budget prints both trips with iref ideal or V/R.
+     - det_budget (schematic detector and bias): monitor trip 0.541, 0.572, 0.495 Vpp at typical, slow, fast; over the nine corners 0.471 to 0.622 Vpp with iref ideal, 0.522 to 0.570 with iref V/R; offset 3 sigma 0.045 Vpp from 30 samples at fast and ff_hot_lo, 0.044 at ss_bcs (over the plan's 3 mV: listed as det_offset_budget). search at slow with iref +5% and at fast with iref −5%: see the closing figures below.
+   * - R4-3
+     - The sleep bench held clk at 0; with an 8 MHz clock keep drew 6.45 uA from vddl at fast.
+     - high
+     - keep's clock is clk AND en; the sleep bench runs the clock at 8 MHz and prints keep's share.
+     - sleep (fast, 85 C, 8 MHz): power_down 0.456 uA, keep 0.436 uA (0.434 uA with the clock stopped).
+   * - R4-4
+     - vddc up with vdd absent fed 0.32 mA into vdd through both tail-gate switches; the supply rows summed the currents.
+     - high
+     - The segment shifters on vddc; each supply's current judged on its own.
+     - DC operating point (typical, extracted core, vddc alone, en low): 321 uA from vddc into vdd before, 0.6 nA after. supply, six orders: every settled current within 0.024 uA of zero (typical); row supply_order_sink.
+   * - R4-5
+     - Benches measured something else than they said: the sweep's codes from a fixed 0.54 Vpp, pnoise at code 13 at every corner, trial readings not cleared, labels saying schematic where the extracted core ran.
+     - medium
+     - The sweep reads the detector's own decision; pnoise finds the search's code itself; every looped value cleared before its meas and each trial read where the search reads it; labels name the extracted core; the whole-circuit decks share one board include (benches/chip.inc).
+     - pnoise (typical): code 14 found by its five trials (the search bench finds 13 there); make sweep: the codes that the detector picks in every band and vtune (results/sweep_*.csv).
+   * - R4-6
+     - make sweep covered 8 bands and the found codes only, printed nothing for 18 minutes and overwrote a committed result; make startup had no power-down phase; no make help.
+     - medium
+     - make sweep: every band, every code, three tuning voltages at one corner, with progress and JOBS, into build/; record-sweep for the three corners into results/; make startup plots en, the tank, ready and amp_ok with SLEEP a setting; make help.
+     - make sweep at typical on 8 cores: see the closing figures below.
+   * - R4-7
+     - After a long sleep ready rose at the restore's first reading with the tank far below the threshold.
+     - high
+     - The detector defined in sleep (R4-9); a new bench starts the whole circuit from its operating point with en low and a kept code, the state any long sleep leaves.
+     - wake_long (extracted core): ready 2.76, 3.01 and 2.51 us after en at typical, slow and fast with the tank at 0.61, 0.58 and 0.65 Vpp, amp_ok high to the run's end (row wake_long_ready; five mismatch samples at fast), settling 2.10, 1.99 and 2.03 us (row startup_long_sleep). Before the fix: ready at 1.01 us with the tank at 7 to 9 mV (typical, slow).
+   * - R4-8
+     - vdd up with vddc absent fed about 0.2 mA into vddc through the bias's off pull-up and Sa's source junction.
+     - high
+     - The tail reference leg (its diode, off pull-up and capacitor) on vddc with the switch drivers.
+     - DC operating point (typical, vdd alone, en low): 224 uA into vddc before, 1.7 nA after; current_scaling 26.75% (typical) with the leg in i(vddc).
+   * - R4-9
+     - Nothing defined the detector in sleep.
+     - high
+     - hold, the replica, the comparator's tail, s2 and MP1's gate held at vdd and the followers' drains opened while en is low, so that the comparator wakes reading zero; the restore's first reading follows a reset with the bias up.
+     - As R4-7; the design notes give the three layers found on the way (the tail coupled to −1.4 V; MP1 on in sleep through an nMOS tap, 1.16 uA at fast).
+   * - R4-10
+     - The kit's clock-gating cell still toggles its clock inverters: 0.25 to 0.41 uA at 8 MHz.
+     - medium
+     - An AND of clk and en, checked in synthesis; a third release flop against a runt first edge.
+     - Logic test: a runt wake releases on the second full edge, kept bits unchanged; a two-flop version fails it. Flow: 0 violations, setup 73.27 ns, hold 0.109 ns.

@@ -463,7 +463,7 @@ Fix, in three parts:
   reads 31 against the search's threshold and stores it only if it reads high.
 Figures: the logic bench around the model (typical tables) now finds the smallest code whose settled
 amplitude reaches the search's trip in every one of its 34 searches (code_misses = 0, the row
-logic_smallest_code), and every kept code settles 5.3 to 12.8% over the monitor's trip. The
+logic_smallest_code), and every kept code settles 5.5 to 12.2% over the monitor's trip (tables re-recorded after the string was shortened). The
 search bench (extracted core) locks in 9.64 us at typical and 10.50 us at slow against 12 us, with
 amp_ok high at ready in both bands; the kept codes settle at 0.616 and 0.592 Vpp at typical (monitor
 trip then 0.561 Vpp) and 0.645 and 0.655 Vpp at slow (0.591), before the string was shortened for the
