@@ -32,8 +32,8 @@ help:
 	@echo "  kit-rules          the kit's LU.b and spaces beside wide lines, measured on the drawn core (1 s)"
 	@echo "  tb                 the whole circuit at one CORNER, TEMP, BAND and VTUNE (142 s)"
 	@echo "  sweep              frequency, amplitude, vddc current and the detector's decision for every band, code and"
-	@echo "                     SWEEP_VTUNE at CORNER, JOBS runs at once; table and summary into build/ (about 45 min)"
-	@echo "  record-sweep       sweep at typical, slow and fast, the tables copied to results/ (about 2.5 h)"
+	@echo "                     SWEEP_VTUNE at CORNER, JOBS runs at once; table and summary into build/ (45 min on 8 free cores)"
+	@echo "  record-sweep       sweep at typical, slow and fast, the tables copied to results/ (about 2.5 h on 8 free cores)"
 	@echo "  startup            the wake bench at CORNER, EN_EDGE and SLEEP: en, tank, ready and amp_ok plotted into"
 	@echo "                     build/plots (193 s with EN_EDGE=1ns, SLEEP=2u; a longer sleep takes longer)"
 	@echo "  cal                the search bench at CORNER: the codes found in the lowest and highest bands (226 s at typical)"
@@ -111,10 +111,11 @@ tb: all
 # read 0.875 us after a 0.625 us reset, as a trial of the search) for every band, every segment code
 # and the tuning voltages SWEEP_VTUNE at one corner: benches/design/sweep.sp, one 1.5 us ngspice run a
 # point started near its amplitude, JOBS at once, through scripts/sweep.py, which prints progress and
-# the code that the detector picks in each band and vtune. The table and a summary go to build/ (about
-# 45 min at typical on 8 cores); record-sweep runs the three corners and copies the tables to results/.
-# SWEEP_VTUNE: the ends and mid-tuning; the varactor's swing lies between 1.2 and 1.5 V at all three
-# corners, and a fourth voltage would take the sweep past an hour
+# the code that the detector picks in each band and vtune. The table and a summary go to build/: 1,536
+# runs, 348 CPU min at typical, about 45 min on 8 free cores (79 min beside other simulations);
+# record-sweep runs the three corners and copies the tables to results/. SWEEP_VTUNE: the ends and
+# mid-tuning; the varactor's swing lies between 1.2 and 1.5 V at all three corners, and a fourth
+# voltage would take the sweep to an hour
 JOBS ?= 8
 SWEEP_VTUNE ?= 0.3,1.35,3.0
 SWEEP_CORNERS = typical slow fast
@@ -128,7 +129,9 @@ record-sweep: all
 
 # the wake bench (benches/wake.sp) at one corner with en edges of EN_EDGE and a power-down of SLEEP:
 # en, the tank's differential voltage, ready and amp_ok through the power-down and the wake, plotted
-# into build/plots/wake_$(CORNER).png (extracted core, the other blocks from their schematics)
+# into build/plots/wake_$(CORNER).png (extracted core, the other blocks from their schematics, the
+# search and keep as RTL in an Icarus co-simulation). The bench simulates the whole sleep at its 0.4 ns
+# ceiling: SLEEP=50u took 180,000 timepoints
 startup: all
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
 	signoff sim signoff/cumlo.toml wake --corner $(CORNER) --samples 0 --at en_edge=$(EN_EDGE) --at tsleep=$(SLEEP) \
@@ -136,14 +139,14 @@ startup: all
 	@mkdir -p build/plots
 	run=$$(ls -d build/startup_$(CORNER)/spec/wake/*/ | head -1); \
 	  python3 scripts/plot.py startup $$run build/plots/wake_$(CORNER).png \
-	  "Power-down and wake with the kept code, sleep $(SLEEP)s, en edges $(EN_EDGE); extracted core, other blocks from their schematics, wake bench at $(CORNER), make startup"
+	  "Power-down and wake with the kept code, sleep $(SLEEP)s, en edges $(EN_EDGE); extracted core, other blocks from their schematics, logic as RTL in Icarus, wake bench at $(CORNER), make startup"
 
 # the search bench at one corner (benches/search.sp): the lowest band's code found from enable at vtune
 # 3.0 V, then the highest band's at 0.3 V; on the extracted core (Magic extraction of
 # layout/cumlo_core.tcl) with the other blocks from their schematics, which is what signoff's word
-# "schematic" in its last line counts
+# "schematic" in its last line counts, and the search and keep as RTL in an Icarus co-simulation
 cal: all
-	@echo "make cal: the search bench at $(CORNER); extracted core; bank, bias, detector, buffer, shifters and supply switch from their schematics"
+	@echo "make cal: the search bench at $(CORNER); extracted core; bank, bias, detector, buffer, shifters and supply switch from their schematics; search and keep as RTL in Icarus"
 	signoff sim signoff/cumlo.toml search --corner $(CORNER)
 
 # the model's tables at three corners from the model bench's block simulations, into build/model;
@@ -201,6 +204,6 @@ plots: all
 	  "Amplitude at the searched code, both tuning ends; model, its search in every band (model bench at $(CORNER))"
 	signoff sim signoff/cumlo.toml pnoise --corner $(CORNER) --samples 0 --out build/plots/pnoise
 	python3 scripts/plot.py pnoise build/plots/pnoise/spec/pnoise/$(CORNER)/pnoise.txt build/plots/pnoise_$(CORNER).png \
-	  "Phase noise of band 0 (highest), pnoise bench at $(CORNER); estimate: Leeson from .noise, not a periodic noise analysis, extracted core"
+	  "Phase noise of band 0 (highest), pnoise bench at $(CORNER); estimate: Leeson from .noise, not a periodic noise analysis; extracted core, other blocks from their schematics"
 record-plots: plots startup
 	cp $(PLOTS:%=build/plots/%_$(CORNER).png) build/plots/wake_$(CORNER).png doc/

@@ -33,7 +33,7 @@ vreq nreq 0 0
 ikick1 vb va pulse(0 10.9u 0.5u 0.1n 0.1n 1n 1)
 ikick2 vb va pulse(0 10.9u {tw} 0.1n 0.1n 1n 1)
 
-.save v(va) v(vb) v(ready) v(amp_ok) v(vddl_s)
+.save v(va) v(vb) v(en) v(ready) v(amp_ok) v(vddl_s)
 
 .control
 set num_threads=1
@@ -57,6 +57,8 @@ end
 echo "$&tw" > t_wake.txt
 * the simulator's own time points, as the search bench writes them
 wrdata wake.dat vd
+* en, ready and amp_ok for make startup's plot
+wrdata wake_logic.dat v(en) v(ready) v(amp_ok)
 * ngspice's own counts, for the bench table in the design notes: the deck's total time, timepoints
 * and iterations of its last transient
 rusage totalcputime tranpoints traniter

@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+import textwrap
 
 import numpy
 import matplotlib
@@ -10,15 +11,82 @@ import matplotlib.pyplot as plt
 import leeson
 
 
-def wake(axes, data, t0):
-    record = numpy.loadtxt(data)
-    if record.ndim != 2 or record.shape[1] != 2:
-        sys.exit("plot: %s is not two columns of time and vd" % data)
-    time, vd = record[:, 0], record[:, 1]
-    keep = time >= t0 - 0.5e-6
-    axes.plot((time[keep] - t0) * 1e6, vd[keep], linewidth=0.4)
-    axes.set_xlabel("time from enable (us)")
-    axes.set_ylabel("va - vb (V)")
+def read_columns(path, names):
+    """ngspice's wrdata: a time column before each vector (or one, with wr_singlescale), an optional
+    header line; returns time and one array for each name, all on the same time points."""
+    try:
+        lines = open(path).read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        sys.exit("plot: cannot read %s: %s" % (path, error))
+    rows = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            if number == 1 and not rows:
+                continue
+            sys.exit("plot: %s:%d: not numbers: %r" % (path, number, line))
+        if len(values) not in (len(names) + 1, 2 * len(names)) or not all(map(math.isfinite, values)):
+            sys.exit("plot: %s:%d: not %d finite columns (time and %s): %r" % (path, number, 2 * len(names), " ".join(names), line))
+        if len(values) == 2 * len(names) and len(names) > 1:
+            if any(values[i] != values[0] for i in range(2, len(values), 2)):
+                sys.exit("plot: %s:%d: the vectors' time columns differ" % (path, number))
+            values = [values[0]] + values[1::2]
+        rows.append(values)
+    if len(rows) < 2 or (rows and len(rows[0]) != len(names) + 1):
+        sys.exit("plot: %s holds no record of %s" % (path, " ".join(names)))
+    record = numpy.array(rows)
+    if numpy.any(numpy.diff(record[:, 0]) < 0):
+        sys.exit("plot: %s: time goes backwards" % path)
+    return record[:, 0], [record[:, i] for i in range(1, len(names) + 1)]
+
+
+def edges(time, value, level):
+    """Times at which value crosses level, falling and rising, interpolated."""
+    above = value >= level
+    falls, rises = [], []
+    for i in numpy.nonzero(above[1:] != above[:-1])[0]:
+        t = time[i] + (time[i + 1] - time[i]) * (level - value[i]) / (value[i + 1] - value[i])
+        (rises if above[i + 1] else falls).append(t)
+    return falls, rises
+
+
+def startup(run, png, title):
+    """The wake bench's run folder: wake.dat (time, va - vb) and wake_logic.dat (en, ready, amp_ok):
+    four panels from 1 us before the power-down to the end, the sleep shaded."""
+    folder = run.rstrip("/")
+    time_vd, (vd,) = read_columns(folder + "/wake.dat", ["vd"])
+    time, (en, ready, amp_ok) = read_columns(folder + "/wake_logic.dat", ["en", "ready", "amp_ok"])
+    high = numpy.max(en)
+    falls, rises = edges(time, en, high / 2)
+    if high < 0.5 or len(falls) != 1 or len(rises) < 2 or not falls[0] < rises[-1]:
+        sys.exit("plot: %s: en does not rise, fall once and rise again (a power-down and a wake)" % folder)
+    sleep, wake = falls[0], rises[-1]
+    start = sleep - 1e-6
+    figure, panels = plt.subplots(4, 1, sharex=True, figsize=(6, 6.4), dpi=100,
+                                  gridspec_kw={"height_ratios": [1, 2.2, 1, 1]})
+    keep = time_vd >= start
+    panels[1].plot(time_vd[keep] * 1e6, vd[keep], linewidth=0.3)
+    panels[1].set_ylabel("va - vb (V)")
+    keep = time >= start
+    for axes, value, name in ((panels[0], en, "en"), (panels[2], ready, "ready"), (panels[3], amp_ok, "amp_ok")):
+        axes.plot(time[keep] * 1e6, value[keep], linewidth=0.8)
+        axes.set_ylabel("%s (V)" % name)
+        axes.set_ylim(-0.15 * high, 1.15 * high)
+    for axes in panels:
+        axes.axvspan(sleep * 1e6, wake * 1e6, color="grey", alpha=0.15, linewidth=0)
+        axes.grid(alpha=0.3)
+    panels[0].text((sleep + wake) / 2 * 1e6, 0.5 * high, "sleep %.3g us" % ((wake - sleep) * 1e6),
+                   ha="center", va="center", fontsize=8)
+    panels[-1].set_xlabel("time (us); en falls at %.3g us and rises at %.3g us" % (sleep * 1e6, wake * 1e6))
+    panels[0].set_xlim(start * 1e6, max(time[-1], time_vd[-1]) * 1e6)
+    panels[0].set_title("\n".join(textwrap.fill(part, 80) for part in title.split("; ")), fontsize=9)
+    figure.align_ylabels(panels)
+    figure.tight_layout()
+    figure.savefig(png)
 
 
 def read_curves(path):
@@ -141,10 +209,11 @@ def pnoise(axes, path):
 
 
 def main(kind, source, png, title, *rest):
+    if kind == "startup":
+        startup(source, png, title)
+        return
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    if kind == "wake":
-        wake(axes, source, float(rest[0]))
-    elif kind == "curves":
+    if kind == "curves":
         curves(figure, axes, source)
     elif kind == "kvco":
         kvco(figure, axes, source)

@@ -1,8 +1,21 @@
-* cumlo sweep: one band; the code found at both tuning ends, Kvco over vtune, amplitude at iref +-10%
+* cumlo sweep: one band, segment code and tuning voltage; frequency, amplitude, current from vddc and the detector's decision
 .include spice/cumlo_vco.spice
 .include benches/board.inc
-.param band=0 code=16 vt=0.3 iu=10u trip=0.54
-.param cside={6.5p + band * 2.35p + 6.7p * (vt > 1.5)}
+.param band=0 code=16 vt=0.3 iu=10u
+* the tank's capacitance a side (bank, varactor, loads), estimated for the start and the step only (the
+* frequency is measured): the varactor's 6.7 pF swing lies between 1.2 and 1.5 V at all three corners
+.param cside={6.5p + band * 2.35p + 6.7p * min(1, max(0, (vt - 1.2) / 0.3))}
+* started near the code's own amplitude: 45 mVpp a code unit in band 0, falling as the fourth root of
+* cside over the bands (the tail unit's current rises with the band while the tank's resistance falls),
+* fitted to this bench's runs of bands 0 and 15 at both tuning ends at typical (within 15% from code 12
+* up); at least 0.1 Vpp, so that a code that holds an oscillation has one to hold
+.param a0={max(0.1, 45m * code * pwr(6.5p / cside, 0.25))}
+* the transient's ceiling: 38 points a period of the estimated frequency (see the control section)
+.csparam tmax={0.25n * sqrt(cside / 6.5p)}
+* the point, for the record
+.csparam pband={band}
+.csparam pcode={code}
+.csparam pvt={vt}
 
 * supplies and reference through their source impedance
 vdd vdd_s 0 {vdd}
@@ -16,7 +29,8 @@ riref iref 0 10meg
 vtune vtune_s 0 {vt}
 rtune vtune_s vtune 1k
 
-* 1.2 V controls through 1 kohm; the detector reset for the first 125 ns, as in a trial
+* 1.2 V controls through 1 kohm; the code from the start, the detector reset for its first 0.625 us and
+* the search's threshold (thr high), as in a trial of the search
 vband0 nb0 0 {vddl*(floor(band/1)%2)}
 vband1 nb1 0 {vddl*(floor(band/2)%2)}
 vband2 nb2 0 {vddl*(floor(band/4)%2)}
@@ -27,8 +41,9 @@ vseg2 ns2 0 {vddl*(floor(code/4)%2)}
 vseg3 ns3 0 {vddl*(floor(code/8)%2)}
 vseg4 ns4 0 {vddl*(floor(code/16)%2)}
 ven nen 0 {vddl}
-vrst nrst 0 pwl(0 {vddl} 125n {vddl} 127n 0)
+vrst nrst 0 pwl(0 {vddl} 625n {vddl} 627n 0)
 vpre npre 0 0
+vthr nthr 0 {vddl}
 r1 nb0 band0 1k
 r2 nb1 band1 1k
 r3 nb2 band2 1k
@@ -41,14 +56,12 @@ r9 ns4 seg4 1k
 r10 nen en 1k
 r11 nrst det_rst 1k
 r12 npre prech 1k
+r13 nthr thr 1k
 
-* started at the detector's trip amplitude, so the envelope moves straight to its own level
-* the band number, for the record
-vbn nband 0 {band}
+* the start: a charge of a0/4 x cside a side over 2 ns at 20 ns, a0 peak to peak across the tank
+ikick vb va pulse(0 {0.25*a0*cside/2n} 20n 0.1n 0.1n 2n 1)
 
-ikick vb va pulse(0 {0.5*trip*cside/2n} 20n 0.1n 0.1n 2n 1)
-
-xvco va vb vtune iref outp outn en band0 band1 band2 band3 seg0 seg1 seg2 seg3 seg4 det_rst prech cmp
+xvco va vb vtune iref outp outn en band0 band1 band2 band3 seg0 seg1 seg2 seg3 seg4 det_rst prech thr cmp
 + vdd vddc vddl vddl_sw 0 cumlo_vco
 cloadp outp 0 1p
 cloadn outn 0 1p
@@ -56,125 +69,67 @@ cloadn outn 0 1p
 * rshunt: 10 Gohm from every node to ground; without it KLU found no operating point (gmin and source
 * stepping failed) in the sweep at band 0, code 16, vtune 0.3 V, typical, and with 1 Tohm not in the
 * midtune bench at slow. 0.33 nA a node at most
-.options klu rshunt=1e10
-.save v(va) v(vb) i(vdd) i(vddc) v(cmp) v(nband)
+.options klu rshunt=1e10 method=trap reltol=1e-3
+.save v(va) v(vb) i(vdd) i(vddc) v(cmp) v(vddl_s)
 
 .control
-let trip = 0.54
-let half = 0.5
-echo "band,vtune,code,iref_ua,f_mhz,vpp,cmp,i_vddc_ua,i_vdd_ua" > sweep.csv
-
-* the smallest code whose amplitude reaches the trip at each tuning end, as the search finds it
-let found = vector(2)
-let e = 0
-foreach v 0.3 3.0
-  alterparam vt = $v
-  let lo = 0
-  let hi = 32
-  while hi - lo > 1
-    let mid = floor((lo + hi) / 2)
-    alterparam code = $&mid
-    reset
-    tran 0.4n 1.2u 0 0.4n
-    let vd = v(va) - v(vb)
-    let vmx = -1
-    let vmn = 1
-    meas tran vmx max vd from=1.0u to=1.2u
-    meas tran vmn min vd from=1.0u to=1.2u
-    if vmx - vmn ge trip
-      let hi = mid
-    else
-      let lo = mid
-    end
-  end
-  let found[e] = hi
-  if e = 0
-    echo "code_found_low = $&hi"
-  else
-    echo "code_found_high = $&hi"
-  end
-  let e = e + 1
+set num_threads=1
+* trap at 38 points a period: 0.25 ns in band 0 at 0.3 V (105 MHz), as the tune bench, whose rows
+* tank_q_tune and tank_f_tune hold Q within 3% and the frequency within 0.3% there; trap's error
+* goes with the step over the period, so the ceiling follows the period. 1.5 us: the detector's
+* reading 0.875 us after its reset
+tran 0.25n 1.5u 0 $&tmax
+echo "point = $&pband $&pcode $&pvt"
+let vd = v(va) - v(vb)
+let half = mean(v(vddl_s)) / 2
+* every measured value cleared first (a failed meas keeps the old one) to a value that no run gives; a
+* figure whose measure failed is not printed, and scripts/sweep.py fails the point
+let a1 = -1e3
+let b1 = 1e3
+let a2 = -1e3
+let b2 = 1e3
+let vc = -1e3
+let ic = 1e3
+let id = 1e3
+meas tran a1 max vd from=1.0u to=1.25u
+meas tran b1 min vd from=1.0u to=1.25u
+meas tran a2 max vd from=1.25u to=1.5u
+meas tran b2 min vd from=1.25u to=1.5u
+meas tran vc find v(cmp) at=1.5u
+if a1 > -1e3 and b1 < 1e3
+  let vpp1 = a1 - b1
+  echo "vpp_early = $&vpp1"
 end
-
-* frequency, amplitude, comparator and currents at the found code, iref nominal and +-10%
-let e = 0
-foreach v 0.3 3.0
-  alterparam vt = $v
-  let c = found[e]
-  alterparam code = $&c
-  foreach i 10 9 11
-    alterparam iu = {$i}u
-    reset
-    tran 0.4n 1.2u 0 0.4n
-    let vd = v(va) - v(vb)
-    let vmx = -1
-    let vmn = 1
-    let t1 = -1
-    let t2 = -1
-    let ic = 1
-    let id = 1
-    let vc = -1
-    meas tran vmx max vd from=1.0u to=1.2u
-    meas tran vmn min vd from=1.0u to=1.2u
-    meas tran t1 when vd=0 rise=1 from=0.9u
-    meas tran t2 when vd=0 rise=6 from=0.9u
-    meas tran ic avg i(vddc) from=1.0u to=1.2u
-    meas tran id avg i(vdd) from=1.0u to=1.2u
-    meas tran vc find v(cmp) at=1.2u
-    let vpp = vmx - vmn
-    let f = 0
-    if t1 > 0 and t2 > t1
-      let f = 5 / (t2 - t1) / 1e6
-    end
-    let state = vc gt half
-    let icu = -ic * 1e6
-    let idu = -id * 1e6
-    meas tran bn find v(nband) at=1u
-    echo "$&bn,$v,$&c,$i,$&f,$&vpp,$&state,$&icu,$&idu" >> sweep.csv
-    if e = 0
-      echo "vpp_low_iref{$i} = $&vpp"
-      echo "cmp_low_iref{$i} = $&state"
-    else
-      echo "vpp_high_iref{$i} = $&vpp"
-      echo "cmp_high_iref{$i} = $&state"
-    end
-  end
-  let e = e + 1
+if a2 > -1e3 and b2 < 1e3
+  let vpp2 = a2 - b2
+  echo "vpp = $&vpp2"
 end
-
-* tuning curve at the code found at 3.0 V: frequency and Kvco between neighbouring points
-let c = found[1]
-alterparam code = $&c
-alterparam iu = 10u
-* the previous point lives in shell variables: a vector made here would belong to the last tran's
-* plot and be gone after the next tran
-set fprev = 0
-set vprev = 0
-set kmax = 0
-foreach v 0.3 0.6 0.9 1.2 1.5 1.8 2.4 3.0
-  alterparam vt = $v
-  reset
-  tran 0.4n 1.0u 0 0.4n
-  let vd = v(va) - v(vb)
-  let t1 = -1
-  let t2 = -1
-  meas tran t1 when vd=0 rise=1 from=0.8u
-  meas tran t2 when vd=0 rise=6 from=0.8u
-  let f = 0
-  if t1 > 0 and t2 > t1
-    let f = 5 / (t2 - t1) / 1e6
-  end
-  meas tran bn find v(nband) at=0.5u
-  echo "$&bn,$v,$&c,10,$&f,0,0,0,0" >> sweep.csv
-  if $vprev > 0
-    let k = ($fprev - f) / ($v - $vprev)
-    if k > $kmax
-      set kmax = "$&k"
-    end
-  end
-  set fprev = "$&f"
-  set vprev = $v
+if vc > -1e3
+  let state = vc gt half
+  echo "cmp = $&state"
 end
-echo "kvco_max_mhz_per_v = $kmax"
+* the frequency over eight periods from 1.25 us (0.21 us at 38 MHz), the currents over the same periods;
+* without them (no oscillation) the currents over the last 0.25 us
+let t1 = -1
+let t2 = -1
+meas tran t1 when vd=0 rise=1 from=1.25u
+meas tran t2 when vd=0 rise=9 from=1.25u
+if t1 > 0 and t2 > t1
+  let f = 8 / (t2 - t1) / 1e6
+  echo "f_mhz = $&f"
+  meas tran ic avg i(vddc) from=$&t1 to=$&t2
+  meas tran id avg i(vdd) from=$&t1 to=$&t2
+else
+  echo "periods = 0"
+  meas tran ic avg i(vddc) from=1.25u to=1.5u
+  meas tran id avg i(vdd) from=1.25u to=1.5u
+end
+if ic < 1e3 and id < 1e3
+  let icu = -ic * 1e6
+  let idu = -id * 1e6
+  echo "i_vddc_ua = $&icu"
+  echo "i_vdd_ua = $&idu"
+end
+rusage totalcputime tranpoints
 .endc
 .end
