@@ -7,8 +7,9 @@ cross-coupled cells, each with its own scaled tail that is switched off through 
 core's size follows the sixfold change of the tank capacitance (the switchable cross-coupled pair of
 Ning, Wang and Chen, "An Ultra Wideband VHF CMOS LC VCO", Chinese Journal of Semiconductors, 2006,
 section 3). A 4-bit MIM bank sets the band, a pMOS inversion-mode varactor pair tunes within it, and a
-successive-approximation search in SystemVerilog picks the smallest segment code whose amplitude
-crosses a peak detector's threshold.
+successive-approximation search in SystemVerilog picks the smallest segment code whose settled
+amplitude crosses a peak detector's search threshold, 5% above the monitor threshold that amp_ok and
+a restore read.
 
 ```
  iref ─► cumlo_bias ─ vbt (tail unit stepped by band[3:1]), vbc ─► cumlo_core: 5 pMOS cross-coupled
@@ -148,6 +149,7 @@ the search its comparator:
 | seg[4:0] | in | logic | segment code, the search's seg |
 | en | in | logic | high: the tails on; each rise starts the tank from a 1 mV imbalance |
 | det_rst | in | logic | the search's detector reset |
+| thr | in | logic | the search's threshold select: high, the search's trip (vth); low, the monitor's (vthm) |
 | vtune | in | real | tuning voltage, V |
 | cmp | out | logic | the detector's comparator, to the search's cmp |
 | freq | out | real | oscillation frequency, Hz |
@@ -163,7 +165,7 @@ It reads like its equations: f = 1/(2π sqrt(L·C)), with C the sum of the bank,
 vtune), segments, detector and buffer, and board capacitances; the amplitude A grows as dA/dt =
 (I1(A) − G·A)/2C, where I1 = (2/π)·I_tail·k_sw(Vpp, f) is the pair's fundamental, so that it settles at
 Vpp = (4/π)·I_tail·Rp·k_sw; the detector's reading follows the amplitude after each reset and trips
-at vth when a trial of the search reads it. The committed tables (model/cumlo_tables_typical.svh,
+at vth (thr high) or vthm (thr low) when a trial of the search reads it. The committed tables (model/cumlo_tables_typical.svh,
 _slow, _fast) are written by `make model` (scripts/cumlo_char.py from the decks in benches/model);
 the model and tune benches make their own at each corner and sample. benches/logic holds the logic
 bench around the model and the wiring of search and keep that both logic benches include.

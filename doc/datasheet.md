@@ -4,8 +4,9 @@ cumlo is an LC VCO hard block for 40 to 100 MHz on IHP SG13G2, with an off-chip 
 coil whose tap is grounded on the board. Five binary-weighted pMOS cross-coupled segments, each with
 its own tail switched off through its gate, set the negative resistance; a 4-bit MIM bank picks one of
 16 bands, a pMOS inversion-mode varactor pair tunes within the band, and a successive-approximation
-search (cumlo_search) picks the smallest segment code whose amplitude crosses a peak detector's
-threshold; cumlo_keep holds that code through power-down.
+search (cumlo_search) picks the smallest segment code whose settled amplitude crosses a peak
+detector's search threshold, 5% above the monitor threshold that amp_ok and a restore read;
+cumlo_keep holds that code through power-down.
 
 ## Where the figures come from
 
@@ -35,11 +36,11 @@ nominal corner and five fixed-seed mismatch samples at each corner; the worst sa
 | outp, outn | analog out | about 1.6 V common mode | buffered tank, 1 pF load each |
 | en | in, 1.2 V | | high: active; low: power-down, the kept code stays |
 | band[3:0] | in, 1.2 V | | bank code: 0 the highest band, 15 the lowest |
-| clk, rst_n | in, 1.2 V | 8 MHz | search clock (may stop while en is low); rst_n low clears the kept code |
+| clk, rst_n | in, 1.2 V | 8 MHz | search clock (may run or stop while en is low); rst_n low clears the kept code |
 | req | in, 1.2 V | at least two clock periods high | a rising edge starts a new search in the present band |
 | seg[4:0] | out, 1.2 V | | segment code in use |
 | ready | out, 1.2 V | | the code is searched, or restored after a wake |
-| amp_ok | out, 1.2 V | | the synchronised comparator: amplitude above the threshold |
+| amp_ok | out, 1.2 V | | the synchronised comparator: amplitude above the monitor threshold |
 | vdd, vddc | supply | 3.0 to 3.6 V | vddc feeds only the core and the varactors' well (joined to vdd on the board; its own pin so that the core's current can be measured) |
 | vddl, vss | supply | 1.08 to 1.32 V, 0 V | vddl: the logic (the search through an internal switch) and the level shifters' inputs |
 
@@ -48,7 +49,7 @@ nominal corner and five fixed-seed mismatch samples at each corner; the worst sa
 | mode | entered by | what runs | outputs | current (typical) |
 |---|---|---|---|---|
 | power-down | en low | cumlo_keep on vddl only; bias, core, detector, buffer off through their gates; the search's supply switched off | seg, ready, amp_ok 0; outp, outn at rest | 0.008 uA (0.425 uA at fast, 85 C) |
-| search | en rising with no valid kept code for the band, a band change, or req | code 31 for 4 clocks, 250 ns bank precharge, five trials of 14 clocks MSB first, landing on the result | ready and amp_ok high at the end, within 12 us | core 25 to 105 uA from vddc; 2.00 mW in all at the lowest band |
+| search | en rising with no valid kept code for the band, a band change, or req | code 31 for 4 clocks, 250 ns bank precharge, five trials of 14 clocks MSB first against the search threshold, landing on the result | ready and amp_ok high at the end, within 12 us | core 25 to 105 uA from vddc; 2.00 mW in all at the lowest band |
 | restore | en rising with a valid kept code for the present band and no req | code 31 for 4 clocks, then the kept code | ready when amp_ok reads high, or after 26 clocks with amp_ok low | as active |
 | active | after ready | the kept code; the detector and comparator keep reading, amp_ok follows | seg, ready, amp_ok | as search |
 | req | a rising edge of req while en is high | a new search in the present band, at the vtune of the moment | ready low until the new code is found | as search |
@@ -58,14 +59,18 @@ nominal corner and five fixed-seed mismatch samples at each corner; the worst sa
 At each rise of en the search logic applies code 31 for 4 clocks (0.5 us) with the detector held in
 reset, so the oscillator starts fast from the 1 mV left by noise. If the kept code was found in the
 present band and no request is pending, the logic restores it and raises ready once the synchronised
-comparator reads the amplitude above the threshold, or after 26 clocks with amp_ok low, so that the
-receiver can pulse req (vtune may have moved since the search). Otherwise it searches: a 250 ns
-precharge of the bank's off drains, then five trials of 14 clocks, MSB first, each starting with a
-detector reset. A last trial that reads high is the result, and ready rises at once; after a last
-trial that reads low, code 31 is applied for two clocks, then the next code up, so that the amplitude
-falls onto the result from above, and ready rises when amp_ok does or after 14 clocks. A band change
-or a rising req while en is high starts a search too. en low clears ready and the search at once, with
-no clock edge needed.
+comparator reads the amplitude above the monitor threshold, or after 26 clocks with amp_ok low, so
+that the receiver can pulse req (vtune may have moved since the search). Otherwise it searches: a 250
+ns precharge of the bank's off drains, then five trials of 14 clocks, MSB first. In each trial the
+detector stays in reset for five clocks while the tank settles on the trial's code, and the
+synchronised comparator is read at the trial's end against the search threshold, 5% above the
+monitor's. A last trial that reads high is the result, and ready rises at once; after a last trial
+that reads low, the result is the code an earlier trial read high: code 31 is applied for two clocks,
+then the result, so that the amplitude falls onto it from above, and ready rises when amp_ok does (the
+monitor threshold) or after 14 clocks. Only a code read high against the search threshold is kept, so
+the kept code's settled amplitude stands at least the 5% margin over the monitor threshold, and
+amp_ok stays high through a restore or a drift of a few percent. A band change or a rising req while en
+is high starts a search too. en low clears ready and the search at once, with no clock edge needed.
 
 The amplitude at a kept code moves with vtune (the tank's Rp grows with frequency), so the receiver
 searches at the vtune where it will run and pulses req once its loop has settled after a large move:
@@ -83,11 +88,14 @@ loses its supply vddl_sw, which an hv pMOS header switches from vddl, so its flo
 cumlo_keep stays on vddl and keeps the searched code, its band and a valid bit.
 
 1. Sleep: en falls. cumlo_keep isolates the search's outputs at once (seg, ready and amp_ok read 0)
-   and holds the search in reset; the seven level shifters fed from the search clamp their inputs
-   low; the header opens. No clock edge is needed; the clock may stop.
-2. Wake: en rises and the header closes. cumlo_keep releases the search's reset on the second clock
-   edge after en, by when vddl_sw is up, and lifts the isolation. The search boosts (code 31, 4
-   clocks), then restores the kept code or searches.
+   and holds the search in reset; the eight level shifters fed from the search clamp their inputs
+   low; the header opens. The detector's hold, replica and comparator nodes are held at vdd, so that
+   it wakes reading zero after a sleep of any length. No clock edge is needed: the clock may stop or
+   keep running (keep's clock is clk AND en, so nothing in keep switches while en is low).
+2. Wake: en rises and the header closes. cumlo_keep releases the search's reset on the third edge of
+   its gated clock after en (never before the second full clock edge, if en rose while clk was high),
+   by when vddl_sw is up, and lifts the isolation. The search boosts (code 31, 4 clocks, the detector
+   in reset), then restores the kept code or searches.
 3. The tank reaches 10% of its amplitude and 0.5% of its frequency 2.21 / 2.07 / 2.59 us after en
    (50 us sleep) and 2.24 / 2.07 / 2.56 us (2 us sleep), typical / slow / fast (wake, extracted core).
    ready follows at 3.14 us (typical) and 3.64 us (slow) with amp_ok high; at fast the restore may
@@ -121,10 +129,16 @@ threshold is I0·R, I0 copied from iref, R an rppd string. So:
   (search bench). Against 0.45 and 0.75 Vpp this leaves iref −7.2% / +17% on the model's figures and
   −9.8% / +21% on the transistors' (scaled from those runs, not simulated at those currents).
 
-iref must therefore be within ±7% of 10 uA over process and temperature, its own error included. A
-current made as V/R on the same rppd type cancels R's corner in I0·R (the trip then follows the
-reference voltage alone); a bench that shows the trip with iref following rppd is work still to do
-(the amplitude control's issue, R4-2).
+**How iref must be made.** The threshold is I0·R with R an rppd string, so an ideal 10 uA leaves the
+trip on the resistor's corner: 0.471 to 0.622 Vpp (monitor trip) over the three corners and the six
+crossings of the specification's ranges, too wide for the 0.45 to 0.75 Vpp window once the
+detector's offset and one code step are added (design notes, 'Amplitude window budget'; det_budget,
+schematic detector and bias). iref must be a current V/R made on the same rppd type (a reference
+voltage across an rppd resistor, mirrored out of the pin), which cancels R's corner: with 1.2 V across
+a 0.5/236 um rppd (10.0 uA at typical) the monitor trip lies between 0.522 and 0.570 Vpp at every
+corner and crossing (det_budget, ivr = 1). Its tolerance, V's error and the resistor's mismatch
+together, is ±5% of that V/R: the kept amplitude then stays between 0.48 and 0.74 Vpp over the
+corners, crossings and the detector's offset at 3 sigma.
 
 ## vtune
 
@@ -235,12 +249,13 @@ Notes on the tables:
 
 ## The model
 
-model/cumlo_model.sv, module `cumlo`, is the block for receiver simulations: band, seg, en and
-det_rst in, a real vtune, and cmp, freq, vpp and i_core out (ports and use in the README). Its
+model/cumlo_model.sv, module `cumlo`, is the block for receiver simulations: band, seg, en, det_rst
+and thr in, a real vtune, and cmp, freq, vpp and i_core out (ports and use in the README). Its
 frequency is 1/(2π sqrt(L·C)) with C the bank's, varactor's (over vtune), segments', detector's and
 buffer's and board capacitance; its amplitude grows as dA/dt = (I1(A) − G·A)/2C with I1 = (2/π)·I_tail·
 k_sw(Vpp, f), settling at Vpp = (4/π)·I_tail·Rp·k_sw; its detector reading follows the amplitude after
-each reset and trips at the bisected threshold when a trial reads it. Tables for the three corners
+each reset and trips at the bisected threshold, the search's or the monitor's as thr selects, when a
+trial reads it. Tables for the three corners
 are committed (model/cumlo_tables_*.svh, written by `make model`).
 
 ## The drawn core
