@@ -12,7 +12,8 @@
 
 * code: the code that the search finds in band 0 at vtune 0.3 V at this corner (R4-5). The deck finds
 * it first as the search does: five trials MSB first against the detector's search threshold (thr = 1),
-* each from an amplitude near its own (the kick below), the detector reset for 0.625 us (sar = 1) and read
+* each from an amplitude near its own (the kick below), trap at the whole-circuit benches' 0.4 ns (row
+* tank_q_whole), the detector reset for 0.625 us (sar = 1) and read
 * 0.875 us later, the smallest code read high kept. pnoise prints the amplitude at this code, which must
 * lie in the 0.45 to 0.75 Vpp window. osc = 1 applies the code, osc = 0 turns every segment off (code 0)
 * for the small-signal runs. vt: the tuning voltage of the present point; dvt, dvc: the steps for Kvco
@@ -153,7 +154,7 @@ while bit >= 1
   let trial = code + bit
   alterparam code = $&trial
   reset
-  tran 0.25n 1.51u 0 0.25n
+  tran 0.4n 1.51u 0 0.4n
   let m_c = -100
   let m_d = -100
   meas tran m_c find v(cmp) at=1.5u

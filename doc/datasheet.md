@@ -105,12 +105,18 @@ cumlo_keep stays on vddl and keeps the searched code, its band and a valid bit.
 ## Supply order
 
 vdd, vddc and vddl may come up in any order with en low: the level shifters take a state of their own
-while vddl is absent (every output low, every complement at vdd), with no current through them. Raise
-en only once all three are up. The supply bench brings each supply up first in 0.5 us ramps with en
-low, then raises en: no shifter output leaves a rail in any order, and the peak from all supplies is
-1.07 / 0.85 / 1.40 mA (typical / slow / fast, extracted core), at en, of which the header's inrush
-into vddl_sw's 9.4 pF is 0.51 / 0.21 / 0.90 mA. vtune must not exceed vddc by more than 0.3 V while
-vddc is absent or low (below).
+while vddl is absent (every output low, every complement at its supply), with no current through
+them, and vdd and vddc meet only at nMOS drains and gates (the tail reference leg and the segment
+shifters sit on vddc, the core's own supply), so that no supply feeds another. Raise en only once all
+three are up. The supply bench brings the supplies up in all six orders in 0.5 us ramps with en low,
+then raises en, and prints each supply's current apart: no shifter output leaves a rail, no supply
+sinks more than 0.024 uA once the supplies are up (row supply_order_sink), and the peak from all
+supplies is given under Characteristics. Two brief negative currents show at a supply pin with no DC
+path behind them: about 54 uA out of vddc for some 10 ns at the end of its own ramp (vtune's source
+impedance lagging into the varactors' well capacitance, 0.73 pC) and 26 to 57 uA out of vddl at the
+search's first trial edge (gate charge of two shifters' input stages, about 1.4 fC); a regulator with
+a few nF at the pin takes them. vtune must not exceed vddc by more than 0.3 V while vddc is absent or
+low (below).
 
 ## iref
 
