@@ -31,40 +31,46 @@ bank, bias, detector, buffer, level shifters and header are schematic (xschem le
 estimated wire loads, kit models), and the logic runs in Icarus. The model rows judge the
 SystemVerilog model (model/cumlo_model.sv), whose tables the model and tune benches make from block
 simulations of the same netlists at the corner being judged. Figures from the whole `.ci/run` on a
-clean clone on 25 December 2026, commit 7de62e1, 1,657 s on 8 cores (`signoff run`, benches named).
-"typ / slow / fast" are the three corners of the sign-off; rows with mismatch samples (five at each
-corner) give the nominal corner from the same bench run alone (search) or from `make model` (model)
-and the range over the samples. The specification's crossings, run once outside CI on the schematic
-core, are in doc/crossings.md. The tank rows are passive.
+clean clone on 26 December 2026 (commit 455f2a1; `signoff run`, benches named); the CI's time is in
+the design notes. "typ / slow / fast" are the three corners of the sign-off; rows with mismatch
+samples (five at each corner) give the nominal corner from the same bench run alone (search) or from
+`make model` (model) and the range over the samples. The specification's crossings, run once outside
+CI on the schematic core before the second review's fixes, are in doc/crossings.md. The tank rows are
+passive.
 
 | row | figure | limit | typ / slow / fast | worst, run |
 |---|---|---|---|---|
 | coverage_low | lowest frequency, band 15 at vtune 3.0 V | ≤ 40 MHz | 38.47 / 37.19 / 39.88 MHz | 39.88 fast, tune |
 | coverage_high | highest frequency, band 0 at vtune 0.3 V | ≥ 100 MHz | 109.12 / 108.99 / 109.10 MHz | 108.99 slow, tune |
 | band_overlap | least overlap of adjacent bands | ≥ 3% | 4.38 / 3.49 / 5.45% | 3.49 slow, tune |
-| model_agreement | the model's frequency against the transistors', 16 bands at both tuning ends | ≤ 2% | 0.60 / 0.81 / 0.48% | 0.81 slow, tune (model against extracted core) |
-| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.579 / 0.584 / 0.502 Vpp | 0.499 (fast, sample 4) to 0.614 over the samples, search |
-| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.592 / 0.599 / 0.512 Vpp | 0.504 (fast, sample 4) to 0.617 over the samples, search |
-| amplitude_model_min | model: least amplitude at the searched code, 16 bands at both tuning ends | ≥ 0.45 Vpp | 0.544 / 0.579 / 0.495 Vpp | 0.485 fast sample 3, model |
-| amplitude_model_max | model: greatest amplitude at the searched code, likewise | ≤ 0.75 Vpp | 0.587 / 0.633 / 0.545 Vpp | 0.641 slow sample 2, model |
-| function_typical, function | band change to ready with amplitude above threshold | ≤ 12 us | 10.89 / 9.64 / 11.00 us | 11.00 fast, search |
-| startup | wake with the kept code after a 50 us sleep: within 10% and 0.5% of final | ≤ 4 us | 2.21 / 2.07 / 2.59 us | 2.59 fast, wake |
-| wake_short_sleep | the same after a 2 us sleep | ≤ 4 us | 2.24 / 2.07 / 2.56 us | 2.56 fast, wake |
+| model_agreement | the model's frequency against the transistors', 16 bands at both tuning ends | ≤ 2% | 0.60 / 0.80 / 0.48% | 0.80 slow, tune (model against extracted core) |
+| amplitude_low_band | lowest band at the searched code, vtune 3.0 V | 0.45 to 0.75 Vpp | 0.579 / 0.613 / 0.541 Vpp | 0.539 (fast, sample 4) to 0.646 (slow, sample 2), search |
+| amplitude_high_band | highest band at the searched code, vtune 0.3 V | 0.45 to 0.75 Vpp | 0.592 / 0.655 / 0.578 Vpp | 0.524 (fast, sample 3) to 0.663 (slow, sample 5), search |
+| amplitude_model_min | model: least amplitude at the searched code, 16 bands at both tuning ends | ≥ 0.45 Vpp | 0.571 / 0.599 / 0.525 Vpp | 0.505 fast sample 3, model |
+| amplitude_model_max | model: greatest amplitude at the searched code, likewise | ≤ 0.75 Vpp | 0.607 / 0.633 / 0.568 Vpp | 0.664 slow sample 4, model |
+| function_typical, function | band change, or enable, to ready with amplitude above threshold | ≤ 12 us | 11.01 / 11.01 / 11.01 us | 11.01, search |
+| startup | wake with the kept code after a 10 us sleep: within 10% and 0.5% of final | ≤ 4 us | 2.08 / 1.94 / 2.23 us | 2.23 fast, wake |
+| wake_short_sleep | the same after a 2 us sleep | ≤ 4 us | 2.08 / 1.94 / 2.21 us | 2.21 fast, wake |
+| startup_long_sleep | the same from the operating point with en low (a sleep of any length) | ≤ 4 us | 2.10 / 1.99 / 2.03 us | 2.10 typical, wake_long |
 | active_power | lowest band at the searched code | ≤ 8 mW | 2.00 mW (typical only) | search |
-| power_down | vdd, vddc and vddl, enable low, bands 0 and 15 | ≤ 1 uA | 0.425 uA (fast only; 0.412 of it on vddl) | sleep |
+| power_down | vdd, vddc and vddl, enable low, bands 0 and 15, clock running at 8 MHz | ≤ 1 uA | 0.456 uA (fast only; 0.436 of it in cumlo_keep) | sleep |
 | logic_bench | self-checking Icarus bench of the search and keep around the model | 0 failures | 0 | logic |
 | logic_reset | unknown outputs after reset | 0 | 0 | logic |
+| logic_smallest_code | searches around the model whose code is not the smallest whose settled amplitude reaches the search's trip | 0 | 0 of 34 (typical tables) | logic |
 | flow_routing | routing and antenna violations, cumlo_search and cumlo_keep | 0 | 0 | flow |
-| flow_setup, flow_hold | worst slack over both blocks at the slow and fast corners, 5% derate | ≥ 0 ns | 72.71 ns setup, 0.112 ns hold | flow |
+| flow_setup, flow_hold | worst slack over both blocks at the slow and fast corners, 5% derate | ≥ 0 ns | 73.27 ns setup, 0.109 ns hold | flow |
 | flow_derate | derate in the flow's timing | ≥ 5% | 5% | flow |
-| retune_search | band 0 searched at 3.0 V, vtune moved to 0.3 V, req | 0.45 to 0.75 Vpp | 0.592 / 0.599 / 0.512 Vpp | retune |
-| midtune_amplitude | band 0 at vtune 1.36 V, varactor channel loss simulated | 0.45 to 0.75 Vpp | 0.584 / 0.632 / 0.544 Vpp | midtune |
-| supply_order_peak | peak from all supplies, each supply first, en low, then en | ≤ 5 mA | 1.07 / 0.85 / 1.40 mA | 1.40 fast, supply |
+| retune_search | band 0 searched at 3.0 V, vtune moved to 0.3 V, req | 0.45 to 0.75 Vpp | 0.592 / 0.655 / 0.578 Vpp | retune |
+| midtune_amplitude | band 0 at vtune 1.36 V, varactor channel loss simulated | 0.45 to 0.75 Vpp | 0.620 / 0.631 / 0.543 Vpp | midtune |
+| search_amp_ok_low, _high | amp_ok high at ready after each search, both bands | 1 | 1 in every corner and sample | search |
+| wake_amp_ok, wake_amp_ok_short_sleep | amp_ok high at ready after a wake, 10 and 2 us sleep | 1 | 1 / 1 / 1 (ready 2.89 / 2.76 / 2.89 us after en) | wake |
+| wake_long_ready, _mismatch | from the long-sleep state, amp_ok high at ready and after | 1 | 1 / 1 / 1, and in five samples at fast (ready 2.76 / 3.01 / 2.51 us after en) | wake_long |
+| supply_order_peak | peak from all supplies, each supply first, en low, then en | ≤ 5 mA | 1.215 / 0.951 / 1.471 mA | 1.471 fast, supply |
 | supply_order_rails | level-shifter outputs off a rail after each supply comes up | 0 | 0 / 0 / 0 in every order | supply |
+| supply_order_sink, _others | the most current any supply sinks once the supplies are up, each order | ≤ 10 uA | 0.012 / 0.008 / 0.019 uA (orders 0-2); 0.024 uA typical (orders 3-5) | supply |
 | tank_q_tune, tank_f_tune, tank_q_whole, tank_q_pnoise | the bench coil's Q and frequency under each bench's settings | ±3%, ±0.3% | Q +2.27% at most, f −0.25% at most | tank |
-| logic_smallest_code (open) | searches around the model whose code is not the smallest whose settled amplitude reaches the trip | 0 | 1 of 34 (typical tables) | logic; signoff/pending |
-| current_scaling (stretch) | core current, highest band against lowest | ≤ 40% | 24.1 / 22.9 / 26.2% | search |
-| phase_noise (stretch) | labelled Leeson estimate at 100 kHz, highest band, vtune 0.3 V | ≤ −115 dBc/Hz | −115.8 / −116.5 / −115.2 dBc/Hz | pnoise (estimate); −105.4 dBc/Hz at mid-tuning, from the bench's 1 kohm on vtune |
+| current_scaling (stretch) | core current from vddc, highest band against lowest (the tail reference leg included) | ≤ 40% | 27.7 / 27.1 / 29.9% | search |
+| phase_noise (stretch) | labelled Leeson estimate at 100 kHz, highest band, vtune 0.3 V, at the code the deck's own search finds | ≤ −115 dBc/Hz | −115.8 / −117.1 / −115.2 dBc/Hz | pnoise (estimate) |
 | core_startup (cumlo_core) | extracted core alone on the bench coil, code 31, vtune 0.3 V, from 1 mV | ≤ 4 us | 0.210 / 0.219 / 0.245 us | core (signoff/cumlo_core.toml) |
 | core DRC, LVS (cumlo_core) | the kit's KLayout deck; Magic and netgen against the schematic | 0, match | 0 errors, match | drc, lvs |
 
@@ -77,13 +83,14 @@ Metal4, no breach.
 Planted faults, each caught in the same run: pair_interleave_slip (the pair's gates AABB under ABBA
 drains) fails the core's LVS; bank_bits_swapped (bank bits 1 and 2 crossed) fails band_overlap
 (−6.55% at slow); bias_step_on_band2 (the tail reference's band[3] leg switched by band2, so bands 8
-to 11 lose their tail step) fails amplitude_model_min (0.420 Vpp at slow, 13 of 15 samples out), a
-slip that the transistor benches' two bands cannot see; search_result_off_by_one fails logic_bench
-(61 failures).
+to 11 lose their tail step) fails amplitude_model_min (0.041 Vpp at fast sample 3, all 15 samples
+out), a slip that the transistor benches' two bands cannot see; search_result_off_by_one fails
+logic_bench (17 failures).
 
-The last line of the whole circuit's run was `SIGNOFF OPEN`: its one failing row,
-logic_smallest_code, stands in signoff/pending with its reason. The core's own configuration ended
-`SIGNOFF PASS`. Only `SIGNOFF PASS` is signed off.
+The last line of the whole circuit's run was `SIGNOFF PASS`, and the core's own configuration ended
+`SIGNOFF PASS`. Only `SIGNOFF PASS` is signed off. signoff/pending still lists two items that are no
+row: the specification's crossings, run outside CI, and the detector's offset against the plan's
+budget.
 
 ## Set-up and use
 

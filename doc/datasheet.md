@@ -21,8 +21,8 @@ Each figure names its run and its source:
 - **model**: model/cumlo_model.sv, a real-number model whose tables come from block simulations of
   the netlists above (model bench, tune bench, `make model`).
 
-The sign-off figures are from the whole `.ci/run` on a clean clone on 25 December 2026 (commit
-7de62e1, 8 cores). Corners: typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, −40 C,
+The sign-off figures are from the whole `.ci/run` on a clean clone on 26 December 2026 (commit
+455f2a1, 8 cores). Corners: typical (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, −40 C,
 resistors and capacitors wcs), fast (ff, 3.6 V, 1.32 V, 85 C, bcs). Rows with mismatch run the
 nominal corner and five fixed-seed mismatch samples at each corner; the worst sample is named.
 
@@ -188,24 +188,28 @@ Conditions: the coil and board above, 1 pF on each buffer output, iref 10 uA, th
 | lowest frequency | band 15, vtune 3.0 V | 38.47 | 37.19 | 39.88 | | MHz | tune, extracted core |
 | highest frequency | band 0, vtune 0.3 V | 109.12 | 108.99 | 109.10 | | MHz | tune, extracted core |
 | least band overlap | adjacent bands | 4.38 | 3.49 | 5.45 | | % | tune, extracted core |
-| amplitude, lowest band | searched at vtune 3.0 V | 0.579 | 0.584 | 0.502 | 0.499 (fast, sample 4) to 0.614 (slow, sample 2) | Vpp diff | search, extracted core |
-| amplitude, highest band | searched at vtune 0.3 V | 0.592 | 0.599 | 0.512 | 0.504 (fast, sample 4) to 0.617 (slow, sample 1) | Vpp diff | search, extracted core |
-| code found | lowest / highest band | 20 / 13 | 21 / 13 | 17 / 12 | | | search, extracted core |
-| search time | band change to ready, amplitude above threshold | 10.89 | 9.64 | 11.00 | | us | search, extracted core |
-| amplitude at mid-tuning | band 0, vtune 1.36 V, channel loss simulated | 0.584 | 0.632 | 0.544 | | Vpp diff | midtune, extracted core |
-| amplitude after a retune | band 0, searched at 3.0 V, moved to 0.3 V, req | 0.592 | 0.599 | 0.512 | | Vpp diff | retune, extracted core |
-| wake-up | within 10% and 0.5% of final, 50 / 2 us sleep | 2.21 / 2.24 | 2.07 / 2.07 | 2.59 / 2.56 | | us | wake, extracted core |
-| ready after a wake | from en; amp_ok high at ready, 50 us sleep | 3.14, yes | 3.64, yes | 3.89 (time-out), no | | us | wake, extracted core |
-| active power | lowest band | 2.00 | 1.80 | 2.16 | | mW | search, extracted core |
-| core current | lowest / highest band, from vddc | 105 / 25.2 | 108 / 24.8 | 91 / 23.7 | | uA | search, extracted core |
-| power-down current | bands 0 and 15, all supplies | 0.0079 | 0.0006 | 0.425 | | uA | sleep (fast: extracted core; typical, slow: schematic) |
-| power-down current by supply | vdd / vddc / vddl, band 15 | 0.0003 / 0.0001 / 0.0076 | 0.0001 / 0.00003 / 0.0004 | 0.011 / 0.002 / 0.412 | | uA | sleep, as above |
-| peak supply current, any order | 0.5 us ramps, en low, then en | 1.07 | 0.85 | 1.40 | | mA | supply, extracted core |
+| amplitude, lowest band | searched at vtune 3.0 V | 0.579 | 0.613 | 0.541 | 0.539 (fast, sample 4) to 0.646 (slow, sample 2) | Vpp diff | search, extracted core |
+| amplitude, highest band | searched at vtune 0.3 V | 0.592 | 0.655 | 0.578 | 0.524 (fast, sample 3) to 0.663 (slow, sample 5) | Vpp diff | search, extracted core |
+| code found | lowest / highest band | 20 / 13 | 22 / 14 | 18 / 13 | | | search, extracted core |
+| search time | enable or band change to ready, amplitude above threshold | 11.01 | 11.01 | 11.01 | | us | search, extracted core |
+| amp_ok at ready | after every search | high | high | high | high in every sample | | search, extracted core |
+| amplitude at mid-tuning | band 0, vtune 1.36 V, channel loss simulated | 0.620 | 0.631 | 0.543 | | Vpp diff | midtune, extracted core |
+| amplitude after a retune | band 0, searched at 3.0 V, moved to 0.3 V, req | 0.592 | 0.655 | 0.578 | | Vpp diff | retune, extracted core |
+| wake-up | within 10% and 0.5% of final, 10 / 2 us sleep | 2.08 / 2.08 | 1.94 / 1.94 | 2.23 / 2.21 | | us | wake, extracted core |
+| wake-up after any sleep | from the operating point with en low | 2.10 | 1.99 | 2.03 | | us | wake_long, extracted core |
+| ready after a wake | from en, amp_ok high at ready: 10 us sleep / long sleep | 2.89 / 2.76 | 2.76 / 3.01 | 2.89 / 2.51 | long sleep: amp_ok held in five samples at fast | us | wake, wake_long, extracted core |
+| active power | lowest band | 2.00 | 1.81 | 2.18 | | mW | search, extracted core |
+| current from vddc | lowest / highest band (the tails and the tail reference leg) | 147 / 40.8 | 155 / 42.0 | 139 / 41.6 | | uA | search, extracted core |
+| power-down current | bands 0 and 15, all supplies, clock at 8 MHz | | | 0.456 | | uA | sleep, extracted core |
+| power-down current by supply | vdd / vddc / vddl (keep), band 15 | | | 0.013 / 0.004 / 0.439 (0.436) | | uA | sleep, extracted core |
+| peak supply current, any order | 0.5 us ramps, en low, then en | 1.215 | 0.951 | 1.471 | | mA | supply, extracted core |
+| least settled supply current | each supply, each order, en low | 0 to −0.024 | 0 to −0.031 | 0 to −0.028 | | uA | supply, extracted core |
 | vddl_sw droop at a clock edge | 21 edges of a search | | 17 to 54 | | | mV | header (design bench), schematic |
-| phase noise (estimate) | 100 kHz, band 0, vtune 0.3 V | −115.8 | −116.5 | −115.2 | | dBc/Hz | pnoise, extracted core |
-| phase noise (estimate) | 100 kHz, band 0, mid-tuning, 1 kohm on vtune | −105.4 | −105.4 | −105.4 | | dBc/Hz | pnoise, extracted core |
-| noise factor | band 0, vtune 0.3 V | 2.76 | 3.07 | 2.58 | | | pnoise, extracted core |
-| detector threshold | sine, 40 and 105 MHz | 0.545 | 0.579 | 0.496 | 0.533 to 0.561 (typical, 40 MHz) | Vpp diff | det_transfer, det_offset (design benches), schematic |
+| phase noise (estimate) | 100 kHz, band 0, vtune 0.3 V, at the code the deck's own search finds (13 / 14 / 13) | −115.8 | −117.1 | −115.2 | | dBc/Hz | pnoise, extracted core |
+| phase noise (estimate) | 100 kHz, band 0, mid-tuning, 1 kohm on vtune | −105.4 | −105.5 | −105.4 | | dBc/Hz | pnoise, extracted core |
+| noise factor | band 0, vtune 0.3 V | 2.76 | 3.22 | 2.58 | | | pnoise, extracted core |
+| detector monitor trip | 40 MHz sine, read 0.875 us after a reset | 0.541 | 0.572 | 0.495 | 3 sigma 0.045 (fast, 30 samples) | Vpp diff | det_budget (design bench), schematic |
+| detector search trip | likewise, thr high | 0.568 | 0.598 | 0.524 | | Vpp diff | det_budget (design bench), schematic |
 | start-up of the core alone | bench coil, code 31, vtune 0.3 V, from 1 mV | 0.210 | 0.219 | 0.245 | | us | core (signoff/cumlo_core.toml), extracted core |
 
 Model rows (the model bench runs the model with the search logic in Icarus in all 16 bands at both
@@ -215,10 +219,11 @@ model's frequency against its own transistor runs):
 | parameter | condition | typical | slow | fast | worst mismatch sample | unit | run, source |
 |---|---|---|---|---|---|---|---|
 | model agreement | frequency, 16 bands at both tuning ends, against the transistors | 0.60 | 0.81 | 0.48 | | % | tune, model against extracted core |
-| least amplitude | at the searched code, 16 bands, both ends | 0.544 | 0.579 | 0.495 | 0.485 (fast, sample 3) | Vpp diff | model |
-| greatest amplitude | likewise | 0.587 | 0.633 | 0.545 | 0.641 (slow, sample 2) | Vpp diff | model |
-| codes found | likewise | 13 to 21 | 14 to 23 | 13 to 20 | | | model (`make model`) |
-| detector trip | bisected at the search's reading time | 0.545 | 0.579 | 0.494 | | Vpp diff | model bench's detector deck, schematic |
+| least amplitude | at the searched code, 16 bands, both ends | 0.571 | 0.599 | 0.525 | 0.505 (fast, sample 3) | Vpp diff | model |
+| greatest amplitude | likewise | 0.607 | 0.633 | 0.568 | 0.664 (slow, sample 4) | Vpp diff | model |
+| codes found | likewise | 13 to 22 | 14 to 24 | 13 to 20 | | | model (`make model`) |
+| least margin over the monitor trip | the searched codes' settled amplitude | 5.5 | 4.8 | 5.7 | 4.5 (slow, sample 1) | % | model |
+| detector trips | search / monitor, bisected at the search's reading time | 0.569 / 0.542 | 0.599 / 0.572 | 0.525 / 0.496 | | Vpp diff | model bench's detector deck, schematic |
 
 The model's amplitude at the transistors' own codes (typical): band 15 at code 20, 0.555 Vpp against
 0.579 (−4.1%); band 0 at code 13, 0.572 Vpp against 0.592 (−3.4%) (model against the search bench,
@@ -230,23 +235,15 @@ Logic and flow (no corners in the logic bench; the flow at the slow and fast cor
 |---|---|---|---|
 | logic_bench | failures of the search and keep around the model: every band at both ends, band change and en mid-search, req, sleep and wake with the clock running and stopped | 0 | logic (Icarus) |
 | logic_reset | unknown outputs after reset | 0 | logic (Icarus) |
-| logic_smallest_code (open) | searches whose code is not the smallest settled crossing | 1 of 34 (typical tables) | logic; see below |
+| logic_smallest_code | searches whose code is not the smallest settled crossing of the search's trip | 0 of 34 (typical tables; one each with the slow and fast tables, 0.02% and 0.1% under the trip, outside CI) | logic |
 | flow_routing | routing and antenna violations, cumlo_search and cumlo_keep | 0 | flow (`make pnr`) |
-| flow_setup, flow_hold | worst slack, slow and fast, 5% derate | 72.71 ns, 0.112 ns | flow |
+| flow_setup, flow_hold | worst slack, slow and fast, 5% derate | 73.27 ns, 0.109 ns | flow |
 
 Notes on the tables:
 
-- Power-down: in power-down nearly all the current is on vddl, from cumlo_keep's twelve kit flops and
-  its isolation gates. The sign-off judges the row at fast, 85 C; the typical and slow figures are
-  the sleep bench run on its own with the schematic core, and at slow lie at the level of the 10 Tohm
-  shunts that the bench puts on every node (at most 0.36 pA each).
-- Ready after a wake at fast: the kept code's steady amplitude, 0.497 Vpp, sits on the trip (0.496
-  Vpp), because the search's landing reads the result from above while the peak detector still holds
-  the decaying amplitude; ready comes at the 26-clock time-out with amp_ok low (open, signoff/pending
-  wake_amp_ok; the amplitude control's issue, R4-1).
-- The logic bench's one miss is the same cause: band 13 at vtune 3.0 V keeps code 20, which settles
-  0.2% under the trip (model, typical tables); the amplitude is still inside the specification's
-  window.
+- Power-down: nearly all the current is on vddl, in cumlo_keep's thirteen kit flops, its clock AND
+  and isolation gates: 0.436 uA of the 0.456 at fast, 85 C, with the clock running at 8 MHz (0.434
+  uA with it stopped). The sign-off judges the row at fast only, as the specification does.
 - The phase noise is a Leeson estimate from .noise at a fresh DC operating point, not a periodic noise
   analysis (ngspice has none); at mid-tuning it is set by the 1 kohm source the bench puts on vtune
   through Kvco.
