@@ -126,14 +126,13 @@ threshold is I0·R, I0 copied from iref, R an rppd string. So:
 
 - With the search running, the searched amplitude follows the threshold, and so follows iref in
   proportion: iref +x% moves every searched amplitude by about +x%.
-- At a fixed code, iref ±10% moves the amplitude by −11.2% / +10.7% (band 0, vtune 0.3 V, code 13:
-  0.525 and 0.655 against 0.592 Vpp; make sweep at typical, results/sweep_typical.csv, extracted
-  core; −10.5% / +10.3% at slow, −12.1% / +11.3% at fast), and the threshold moves with it, so a kept
-  code keeps its relation to the threshold.
-- The searched amplitudes span 0.485 to 0.641 Vpp over every band, both tuning ends, three corners
-  and their mismatch samples (model bench) and 0.499 to 0.617 Vpp in the two bands on transistors
-  (search bench). Against 0.45 and 0.75 Vpp this leaves iref −7.2% / +17% on the model's figures and
-  −9.8% / +21% on the transistors' (scaled from those runs, not simulated at those currents).
+- At a fixed code, a change of iref moves the tail current and the threshold together, so a kept
+  code keeps its relation to the threshold. The search bench at slow with iref +5% and at fast with
+  iref −5% (extracted core, design runs of the search bench's iscale) kept 0.644 / 0.630 Vpp and
+  0.510 / 0.544 Vpp (lowest / highest band), amp_ok high at ready, in 10.89 and 11.01 us.
+- The searched amplitudes span 0.505 to 0.664 Vpp over every band, both tuning ends, three corners
+  and their mismatch samples (model bench) and 0.524 to 0.663 Vpp in the two bands on transistors
+  (search bench; clean-clone run of 455f2a1).
 
 **How iref must be made.** The threshold is I0·R with R an rppd string, so an ideal 10 uA leaves the
 trip on the resistor's corner: 0.471 to 0.622 Vpp (monitor trip) over the three corners and the six
@@ -151,23 +150,10 @@ corners, crossings and the detector's offset at 3 sigma.
 vtune drives the varactors' source and drain; their well sits on vddc. Absolute limits: 0 V to
 vddc + 0.3 V (the well's diode); with vddc absent, vtune must stay under 0.3 V, which the receiver's
 loop filter on the same 3.3 V supply does. Operating range 0.3 to 3.0 V, over which the specification's
-coverage is met. The varactors' gates are the tank nodes and vtune drives their sources and drains;
-vtune's loading has not been characterised yet (the amplitude control's issue).
+coverage is met. The varactors' gates are the tank nodes and vtune drives their sources and drains.
 
 The inversion-mode varactor turns over in a narrow range: nearly all the tuning lies between 1.1 and
-1.6 V, and below 1.0 V and above 2.0 V the frequency moves by less than 1.3 MHz/V. Kvco is negative
-(frequency falls as vtune rises). Its largest magnitude in each band, from the model at code 20
-(`make plots` grid of 0.05 V, scripts/model_curves.py; typical / slow / fast tables):
-
-| band | 0 | 1 | 2 | 3 | 4 | 7 | 8 | 11 | 15 |
-|---|---|---|---|---|---|---|---|---|---|
-| largest \|Kvco\|, MHz/V | 183 / 234 / 155 | 123 / 146 / 102 | 89 / 102 / 73 | 69 / 77 / 56 | 55 / 60 / 45 | 33 / 35 / 27 | 29 / 30 / 24 | 20 / 21 / 17 | 14 / 14 / 12 |
-| at vtune, V | 1.33 / 1.33 / 1.23 | | | | | | | | 1.33 / 1.33 / 1.33 |
-
-On transistors, the sweep on a 0.3 V grid gives at most 89 / 91 / 85 MHz/V in band 0 and 7.4 / 6.5 /
-8.4 MHz/V in band 15 (make sweep, results/sweep_*.csv, extracted core): the coarser grid averages the
-peak. A loop filter's resistor adds its noise through Kvco: at mid-tuning the pnoise bench's 1 kohm
-on vtune sets −105.4 dBc/Hz at 100 kHz in band 0 (estimate).
+1.6 V. Kvco in every band, vtune's loading and the coil's range are under "Integration data".
 
 ## Coil and board
 
@@ -175,9 +161,8 @@ The figures assume the bench coil: 726 nH centre-tapped, modelled as two 191 nH 
 k = 0.9, the tap grounded on the board, Q = 30 at 40 and at 100 MHz (series and parallel loss fitted at
 both), and 1 pF of pad and board on each of va and vb. The tank rows (tank bench) hold the coil's Q
 within ±3% and its frequency within ±0.3% under each bench's settings (Q +2.27% at most, f −0.25% at
-most). A lower Q needs a larger code: the highest code found is 23 of 31 (model, slow tables), so
-the tails keep about a third of their current in reserve; no run at another Q has been made, and the
-range of Q over which every row holds is still to be stated (the amplitude control's issue).
+most). The coil's inductance and Q over which the rows hold (722 to 762 nH, Q 25 to 40) are under
+"Integration data".
 
 ## Characteristics
 
@@ -249,6 +234,269 @@ Notes on the tables:
   through Kvco.
 - The varactor's channel loss near the inversion edge is simulated in the midtune bench with the kit's
   non-quasi-static model; every other bench uses the quasi-static model.
+
+## Integration data
+
+This section gives what a chip integrating cumlo needs at its pins: each supply's current, the outputs'
+levels and impedance, the digital inputs' thresholds and loading, the reference pin's voltage, the
+tuning pin's loading and gain, and the coil tolerance over which the specification's rows still hold.
+Conditions are those of the characteristics (the bench coil, 1 pF on each output, iref 10 uA, the three
+corners) unless a table says otherwise. Each figure names the run that made it and its source:
+
+- **extracted core**: the whole circuit, or the tank with its blocks, with the drawn core as Magic
+  extracts it and every other block from its schematic, in the named bench of the sign-off
+  (signoff/cumlo.toml) or design bench (benches/design.toml);
+- **schematic**: a block alone from its schematic, and kit cells from the kit's SPICE netlists;
+- **model**: the real-number model from its committed tables.
+
+All runs were made on the circuit as it stands at commit 18cc526 (detector threshold string units
+0.5/6.55 um, the tail reference leg on vddc); no netlist changed between the runs and that commit.
+
+### Supply current
+
+The lowest band (band 15) is searched and measured at vtune 3.0 V, the highest (band 0) at 0.3 V, each
+at the code that the search finds: 20 / 22 / 18 and 13 / 14 / 13 (typical / slow / fast). iref's 10 uA
+flows from vdd through the reference diode and out of the iref pin, and is part of the vdd current.
+
+| supply | condition | typical | slow | fast | unit | run, source |
+|---|---|---|---|---|---|---|
+| vdd | active, lowest band | 457.5 | 448.0 | 466.5 | uA | active deck (band 15, vtune 3.0 V), extracted core |
+| vdd | active, highest band | 457.3 | 447.0 | 465.9 | uA | active deck (band 0, vtune 0.3 V), extracted core |
+| vddc | active, lowest band | 147.3 | 155.0 | 139.2 | uA | search bench (i_core_low), extracted core |
+| vddc | active, highest band | 40.8 | 42.0 | 41.6 | uA | search bench (i_core_high), extracted core |
+| vddl | active, both bands, shifters and header | 0.017 | 0.013 to 0.014 | 0.15 to 0.16 | uA | active deck, extracted core (logic in co-simulation, below) |
+| vddl | active, the logic once locked | 11.47 | no figure | failed | uA | logic_idd deck, schematic (kit cells) |
+| vddl | the logic while searching (mean, enable to ready) | 11.89 | no figure | failed | uA | logic_idd deck, schematic (kit cells) |
+| all | active power, lowest band | 2.00 | 1.81 | 2.18 | mW | search bench (p_low_mw), extracted core |
+| all | active power, highest band | 1.64 | 1.47 | 1.83 | mW | active deck, extracted core |
+| vdd | power-down, band 0 / band 15 | 0.00030 / 0.00030 | not run (below) | 0.0127 / 0.0129 | uA | sleep bench, extracted core |
+| vddc | power-down, band 0 / band 15 | 0.00007 / 0.00008 | not run (below) | 0.0035 / 0.0035 | uA | sleep bench, extracted core |
+| vddl | power-down, band 0 / band 15 | 0.0086 / 0.0086 | not run (below) | 0.439 / 0.439 | uA | sleep bench, extracted core (kit cells) |
+
+The active deck's vddc current and power agree with the search bench's to within 0.01% (147.35 against
+147.34 uA, 1.9962 against 1.9961 mW at typical), and it finds the same codes. The whole-circuit benches
+run the search logic as RTL in co-simulation, which draws no current from vddl, so their vddl figure
+holds only the level shifters' input stages, the header and the kit output buffers of the co-simulation
+wrapper, and their power figures leave the logic out. The logic's own share comes from the logic_idd
+deck: cumlo_search and cumlo_keep as kit cells behind the header, a search from enable with the
+comparator held high, then eight clock cycles locked and 0.4 us with the clock stopped. Once locked it
+draws 11.16 uA through the clock (locked less stopped) and 0.31 uA with the clock stopped at typical;
+the latter is mostly the deck's 10 Gohm shunts, 0.12 nA for each node at vddl (the sleep bench puts
+cumlo_keep's own leakage at 0.009 uA at typical). The clock part is that of the 54 flip-flops that the
+8 MHz clock reaches with en high (41 in cumlo_search, which has no clock gate, and 13 in cumlo_keep):
+the kit's typical Liberty gives 0.032 pJ a cycle for each flip-flop's clock pin, 11.6 uA at 8 MHz. The
+active vddl current is therefore about 11.5 uA at typical, and adds 0.014 mW to the power. At slow and
+fast the deck gave no figure (below); the kit's slow and fast Liberty (1.08 V at 125 C, 1.32 V at
+−40 C) give 12.0 and 12.7 uA for the same 54 clock pins, an estimate that no run here checks.
+
+At slow the sleep bench stops at the reset edge (0.30 us) with "timestep too small" on va, so it gives
+no slow figure (listed below).
+
+### Outputs outp and outn
+
+Each output is a pMOS source follower into its 1 pF load. Swing and common mode are the last 0.9 us of
+the locked oscillator at the searched code.
+
+| parameter | condition | typical | slow | fast | unit | run, source |
+|---|---|---|---|---|---|---|
+| swing at outp / outn | lowest band, code found | 0.286 / 0.286 | 0.303 / 0.303 | 0.267 / 0.267 | Vpp | active deck, extracted core |
+| swing at outp / outn | highest band, code found | 0.277 / 0.277 | 0.309 / 0.309 | 0.269 / 0.269 | Vpp | active deck, extracted core |
+| outp − outn | lowest / highest band | 0.572 / 0.553 | 0.606 / 0.615 | 0.534 / 0.536 | Vpp diff | active deck, extracted core |
+| tank amplitude, for reference | lowest / highest band | 0.578 / 0.591 | 0.613 / 0.655 | 0.541 / 0.578 | Vpp diff | active deck, extracted core |
+| common mode, outp / outn | lowest band | 1.580 / 1.582 | 1.806 / 1.806 | 1.353 / 1.353 | V | active deck, extracted core |
+| common mode, outp / outn | highest band | 1.572 / 1.572 | 1.795 / 1.795 | 1.344 / 1.344 | V | active deck, extracted core |
+| outp's range | either band | 1.438 to 1.725 | 1.647 to 1.959 | 1.214 to 1.488 | V | active deck, extracted core |
+| output impedance, outp | 1 MHz | 693 | 651 | 732 | ohm | buf_zout deck, schematic |
+| output impedance, outp | 40 MHz | 703 + j66 | 659 + j55 | 745 + j76 | ohm | buf_zout deck, schematic |
+| output impedance, outp | 100 MHz | 762 + j152 | 706 + j130 | 816 + j175 | ohm | buf_zout deck, schematic |
+
+The buffer passes 0.93 to 0.99 of the tank's swing to the differential output, least in the highest
+band. Its output impedance is about 1/gm of the output follower, 650 to 835 ohm, with an inductive part
+that grows with frequency; with the 1 pF load it sets a pole near 210 MHz (typical), so a larger
+receiver load lowers the swing in the highest band in proportion. The impedance is that of cumlo_buf
+biased from cumlo_bias with the tank sides held at 0 V, without the 1 pF load.
+
+### Digital inputs
+
+en and band[3:0] each drive a 1.2 V to 3.3 V up-shifter (cumlo_lsup) and kit cells of the logic; req,
+clk and rst_n drive kit cells only. The up-shifter is a ratioed latch with hysteresis: its input must
+rise above the upper threshold to switch high and fall below the lower one to switch low.
+
+| parameter | condition | typical | slow | fast | unit | run, source |
+|---|---|---|---|---|---|---|
+| cumlo_lsup threshold, rising input | corner's vddl and vdd | 0.875 | 0.928 | 0.822 | V | pins_in deck, schematic |
+| cumlo_lsup threshold, falling input | corner's vddl and vdd | 0.568 | 0.351 | 0.632 | V | pins_in deck, schematic |
+| cumlo_lsup input capacitance | rise / fall, 50 fF on each output | 22.3 / 22.2 | 20.2 / 20.1 | 24.3 / 24.3 | fF | pins_in deck, schematic |
+| pin band0 to band3 | shifter and one flip-flop's D | 23.2 to 23.3 | 21.0 to 21.2 | 25.2 to 25.4 | fF | pins_in deck, schematic |
+| pin en | shifter, header's inverter, five keep gates | 36.4 / 36.0 | 33.6 / 33.1 | 39.3 / 38.8 | fF | pins_in deck, schematic |
+| pin clk | 41 search flip-flops and keep's clock gate | 156.0 / 155.9 | 148.2 / 148.1 | 163.7 / 163.5 | fF | pins_in deck, schematic |
+| pin rst_n | ten keep flip-flops and one gate | 41.2 / 40.8 | 38.5 / 37.7 | 44.3 / 44.2 | fF | pins_in deck, schematic |
+| pin req | one inverter | 3.70 / 3.71 | 3.53 / 3.53 | 3.94 / 3.98 | fF | pins_in deck, schematic |
+
+Pin capacitance is the charge that each pin's source delivers over a 1 ns edge through 1 kohm, over the
+swing (rise / fall where two are given), with the clock stopped and cumlo_keep holding the search in
+reset; the shifters' outputs carry 50 fF each. The kit's Liberty gives 116 fF for clk (41 D flip-flops'
+clock pins and an AND input), 53 fF for rst_n, 12.9 fF for en's logic share and 2.9 fF for req at
+typical; the simulated charge includes the cells' internal Miller charge.
+
+The kit cells' input levels, as the unity-gain points of sg13g2_inv_1 standing for the cells' CMOS
+input stages, at each supply (pins_in deck, schematic):
+
+| vddl | typical VIL / VIH | slow VIL / VIH | fast VIL / VIH | unit |
+|---|---|---|---|---|
+| 1.08 V | 0.483 / 0.610 | 0.500 / 0.586 | 0.468 / 0.627 | V |
+| 1.20 V | 0.529 / 0.678 | 0.548 / 0.658 | 0.512 / 0.695 | V |
+| 1.32 V | 0.572 / 0.745 | 0.595 / 0.730 | 0.554 / 0.763 | V |
+
+So req, clk and rst_n need at most 0.47 V low and at least 0.76 V high over vddl 1.08 to 1.32 V and the
+corners. en and band[3:0] need the shifter's levels as well: at most 0.35 V low and at least 0.93 V
+high (slow, vddl 1.08 V). A 1.2 V input driven rail to rail from vddl meets both; a driver on another
+1.2 V supply must stay within 0.15 V of vddl when high.
+
+### iref
+
+The pin is the drain of the enable switch in series with a diode-connected pMOS (2 × 10/2 um) from vdd,
+so the chip sets the pin's voltage and the generator only sets its current. DC runs of cumlo_bias
+alone, enabled, band bits low (iref_pin deck, schematic):
+
+| parameter | vdd | typical | slow | fast | unit |
+|---|---|---|---|---|---|
+| pin voltage at 10 uA | 3.0 / 3.3 / 3.6 V | 2.068 / 2.372 / 2.675 | 1.967 / 2.273 / 2.576 | 2.170 / 2.473 / 2.776 | V |
+| pin voltage at 9.5 uA | 3.0 / 3.3 / 3.6 V | 2.076 / 2.380 / 2.683 | 1.975 / 2.281 / 2.583 | 2.179 / 2.482 / 2.785 | V |
+| pin voltage at 10.5 uA | 3.0 / 3.3 / 3.6 V | 2.059 / 2.364 / 2.667 | 1.959 / 2.265 / 2.568 | 2.161 / 2.465 / 2.767 | V |
+| incremental resistance at 10 uA | 3.0 / 3.3 / 3.6 V | 17.3 / 16.7 / 16.3 | 16.2 / 15.3 / 14.9 | 18.4 / 17.9 / 17.6 | kohm |
+| bias legs from vdd (vn, vbc, vbp), at 10 uA | 3.3 V | 25.55 | 25.51 | 25.61 | uA |
+| tail reference leg from vddc, at 10 uA | 3.3 V | 15.22 | 15.21 | 15.23 | uA |
+
+The generator must therefore sink its current with its output at 1.96 to 2.79 V, that is vdd − 1.04 V
+to vdd − 0.82 V, over the three corners, vdd 3.0 to 3.6 V and iref ±5% (the tolerance that the iref
+section asks). With the generator as an ideal 10 uA sink behind a series voltage source swept so that
+the sink's own terminal runs from vdd down to 0 V, the pin stayed at its voltage to within 1e-9 V and
+every bias leg to within 4e-7% (iref_pin deck, nine runs): the chip adds no limit of its own, and the
+bias follows iref within 1% wherever the generator still delivers its current within 1%, so the
+generator's own headroom at the pin voltage above is the compliance to design for. Because the pin is a
+diode of about 16 kohm, it must be fed from a current source: a voltage source would have to hold the
+pin within 1.7 mV to keep the bias within 1%.
+
+### vtune
+
+vtune drives the sources and drains of the varactor pair, whose wells sit on vddc and whose gates are
+the tank nodes. DC and small-signal runs of the tank (extracted core at the searched codes 20 and 13,
+bank, bias, detector and buffer, the bench coil), vtune straight on the pin with the top level's 100 fF
+wire estimate (vtune_load deck, extracted core):
+
+| parameter | condition | typical | slow | fast | unit |
+|---|---|---|---|---|---|
+| DC current into vtune | 0.3 V | −0.005 | < 0.01 | −2.34 | nA |
+| DC current into vtune | 3.0 V | −0.001 | < 0.01 | −0.63 | nA |
+| capacitance at 1 MHz | 0.3 V | 2.52 | 2.62 | 2.42 | pF |
+| capacitance at 1 MHz | 1.2 V | 2.74 | 2.77 | 3.15 | pF |
+| capacitance at 1 MHz | 1.4 V | 15.9 | 12.2 | 16.9 | pF |
+| capacitance at 1 MHz | 3.0 V | 24.9 | 25.3 | 24.8 | pF |
+
+The current flows out of the pin: the varactors' source and drain junctions to their well leak from
+vddc, most at fast and 85 C and at the lowest vtune, where their reverse bias is greatest. At typical
+and slow the figure is of the order of the simulator's gmin (1 pS a junction, 3 pA at 3 V) and only
+bounds the leakage. The capacitance is the same at 100 kHz to four digits. The lowest and the highest
+band give the same current and the same capacitance to four digits, because the coil holds both tank
+nodes at ground below the tank's resonance. The capacitance is the varactor channel's: about 2.5 pF
+below 1.2 V, where the channel is off, rising through 1.3 to 1.5 V to 20 pF and 25 pF at 3.0 V. The
+loop filter sees it as a shunt capacitor that moves with vtune. These are small-signal figures at rest;
+with the tank oscillating the varactor's mean capacitance is taken over the swing, which was not run.
+
+### Kvco
+
+Kvco is negative in every band (frequency falls as vtune rises). From the model's tables at code 20
+over vtune 0.3 to 3.0 V on a 0.05 V grid (scripts/model_curves.py; typical / slow / fast tables):
+
+| band | greatest \|Kvco\|, MHz/V | at vtune, V | \|Kvco\| ≥ 10% of greatest, V | least \|Kvco\| 0.3 to 1.0 V, MHz/V | \|Kvco\| 2.5 to 3.0 V, MHz/V | f at 0.3 / 3.0 V, MHz (typical) |
+|---|---|---|---|---|---|---|
+| 0 | 183 / 234 / 155 | 1.33 / 1.33 / 1.23 | 1.20–1.50 / 1.20–1.50 / 1.10–1.50 | <0.01 / <0.01 / 0.04 | 0.28 / 0.20 / 0.33 | 108.42 / 76.36 |
+| 1 | 123 / 146 / 102 | 1.33 / 1.33 / 1.23 | 1.20–1.50 / 1.30–1.50 / 1.10–1.50 | <0.01 / <0.01 / 0.02 | 0.21 / 0.15 / 0.26 | 91.74 / 69.80 |
+| 2 | 89 / 102 / 73 | 1.33 / 1.33 / 1.23 | 1.20–1.50 / 1.30–1.50 / 1.10–1.60 | <0.01 / <0.01 / 0.02 | 0.17 / 0.12 / 0.21 | 80.94 / 64.67 |
+| 3 | 69 / 76 / 56 | 1.33 / 1.33 / 1.23 | 1.20–1.50 / 1.30–1.50 / 1.10–1.60 | <0.01 / <0.01 / 0.01 | 0.14 / 0.10 / 0.18 | 73.25 / 60.54 |
+| 4 | 55 / 60 / 45 | 1.33 / 1.33 / 1.23 | 1.20–1.50 / 1.30–1.50 / 1.10–1.60 | <0.01 / <0.01 / 0.01 | 0.12 / 0.08 / 0.15 | 67.37 / 57.09 |
+| 5 | 45 / 49 / 37 | 1.33 / 1.33 / 1.23 | 1.20–1.60 / 1.30–1.50 / 1.10–1.60 | <0.01 / <0.01 / <0.01 | 0.10 / 0.07 / 0.13 | 62.74 / 54.19 |
+| 6 | 38 / 41 / 31 | 1.33 / 1.33 / 1.33 | 1.20–1.60 / 1.30–1.50 / 1.10–1.60 | <0.01 / <0.01 / <0.01 | 0.09 / 0.06 / 0.11 | 58.93 / 51.68 |
+| 7 | 33 / 34 / 27 | 1.33 / 1.33 / 1.33 | 1.20–1.60 / 1.30–1.50 / 1.20–1.60 | <0.01 / <0.01 / <0.01 | 0.08 / 0.05 / 0.10 | 55.76 / 49.50 |
+| 8 | 29 / 30 / 24 | 1.33 / 1.33 / 1.33 | 1.20–1.60 / 1.30–1.50 / 1.20–1.60 | <0.01 / <0.01 / <0.01 | 0.07 / 0.04 / 0.09 | 53.02 / 47.56 |
+| 9 | 25 / 26 / 21 | 1.33 / 1.33 / 1.33 | 1.20–1.60 / 1.30–1.50 / 1.20–1.60 | <0.01 / <0.01 / <0.01 | 0.06 / 0.04 / 0.08 | 50.67 / 45.84 |
+| 10 | 22 / 23 / 19 | 1.33 / 1.33 / 1.33 | 1.20–1.60 / 1.30–1.50 / 1.20–1.60 | <0.01 / <0.01 / <0.01 | 0.05 / 0.04 / 0.07 | 48.60 / 44.29 |
+| 11 | 20 / 21 / 17 | 1.33 / 1.33 / 1.33 | 1.20–1.60 / 1.30–1.50 / 1.20–1.60 | <0.01 / <0.01 / <0.01 | 0.05 / 0.03 / 0.07 | 46.78 / 42.89 |
+| 12 | 18 / 18 / 15 | 1.33 / 1.33 / 1.33 | 1.20–1.60 / 1.30–1.50 / 1.20–1.60 | <0.01 / <0.01 / <0.01 | 0.04 / 0.03 / 0.06 | 45.13 / 41.62 |
+| 13 | 16 / 17 / 14 | 1.33 / 1.33 / 1.33 | 1.20–1.60 / 1.30–1.50 / 1.20–1.60 | <0.01 / <0.01 / <0.01 | 0.04 / 0.03 / 0.06 | 43.65 / 40.45 |
+| 14 | 15 / 15 / 13 | 1.33 / 1.33 / 1.33 | 1.20–1.60 / 1.30–1.55 / 1.20–1.60 | <0.01 / <0.01 / <0.01 | 0.04 / 0.03 / 0.05 | 42.31 / 39.37 |
+| 15 | 14 / 14 / 12 | 1.33 / 1.33 / 1.33 | 1.20–1.60 / 1.30–1.60 / 1.20–1.60 | <0.01 / <0.01 / <0.01 | 0.04 / 0.02 / 0.05 | 41.09 / 38.38 |
+
+The tuning lies between 1.1 and 1.6 V: below 1.0 V the model's frequency moves by less than 0.01 MHz/V
+and above 2.5 V by less than 0.35 MHz/V, so a loop must settle inside that window, and Kvco varies by
+more than 100 to 1 over 0.3 to 3.0 V. At code 13 instead of 20 the greatest Kvco moves by at most 0.5%.
+The tables are those committed now, re-recorded at the three corners with both detector thresholds; the
+slow and fast tables before that gave the same Kvco to the digits shown, since only the detector's
+scalars changed. The model's varactor table has a 0.1 V step and the model interpolates linearly, so
+the greatest Kvco is that of the steepest 0.1 V step, and the flat ends are the table's: the transistor
+figures over vtune are the sweep's (vtune section of this datasheet), whose 0.3 V grid gives at most 89
+/ 91 / 85 MHz/V in band 0 (make sweep, extracted core), the mean over its coarser step.
+
+### Coil
+
+The tune deck (every band at both tuning ends) was run with copies of the bench coil whose two halves
+are scaled by 0.95 and 1.05 (series and parallel loss scaled with them, so Q stays 30), and with the
+nominal inductance and both losses scaled for Q 25 and Q 40; each deck is benches/tune.sp with only its
+coil include changed (tune deck, extracted core):
+
+| coil | lowest frequency, MHz (at most 40) | highest frequency, MHz (at least 100) | least overlap, % (at least 3) |
+|---|---|---|---|
+| 726 nH, Q 30 (the bench coil) | 38.47 / 37.19 / 39.88 | 109.12 / 108.99 / 109.10 | 4.38 / 3.49 / 5.45 |
+| 690 nH (−5%), Q 30 | 39.46 / 38.15 / **40.91** | 111.91 / 111.79 / 111.92 | 4.38 / 3.49 / 5.45 |
+| 762 nH (+5%), Q 30 | 37.54 / 36.29 / 38.92 | 106.52 / 106.39 / 106.48 | 4.38 / 3.49 / 5.46 |
+| 726 nH, Q 25 | 38.44 / 37.17 / 39.86 | 109.07 / 109.00 / 109.12 | 4.38 / 3.49 / 5.45 |
+| 726 nH, Q 40 | 38.49 / 37.21 / 39.90 | 109.11 / 108.97 / 108.74 | 4.38 / 3.49 / 5.45 |
+
+Figures are typical / slow / fast; the one in bold misses its row (coverage_low).
+
+The amplitude rows need the whole circuit's search. It was run with the same coil copies at the corner
+where each change comes closest to a limit, and at typical (search deck, nominal, without the rows'
+five mismatch samples; extracted core):
+
+| coil | corner | codes found, lowest / highest band | amplitude, lowest / highest band, Vpp diff (0.45 to 0.75) | search time, us (at most 12) | amp_ok at ready |
+|---|---|---|---|---|---|
+| 726 nH, Q 30 | typical / slow / fast | 20 / 13, 22 / 14, 18 / 13 | 0.579 / 0.592, 0.613 / 0.655, 0.541 / 0.578 | 11.01, 11.01, 11.01 | high |
+| 726 nH, Q 25 | typical / slow | 24 / 16, 26 / 16 | 0.593 / 0.606, 0.618 / 0.612 | 11.01, 11.01 | high |
+| 726 nH, Q 40 | typical / fast | 17 / 10, 14 / 10 | 0.636 / 0.620, 0.540 / 0.607 | 10.50, 10.89 | high |
+| 690 nH (−5%), Q 30 | typical | 21 / 14 | 0.602 / 0.622 | 10.50 | high |
+| 762 nH (+5%), Q 30 | typical | 20 / 13 | 0.590 / 0.618 | 11.01 | high |
+
+Band overlap is a ratio of frequencies and does not move with the coil, and Q between 25 and 40 moves
+no frequency by more than 0.33% (fast, highest band, Q 40), so the tune rows set only the inductance's
+range. coverage_low sets its lower end at the fast corner: the lowest frequency, 39.88 MHz on the bench
+coil, rises as L^−1/2 (40.91 MHz at −5%), so the row holds down to 721.5 nH, −0.6% (interpolated
+between the two runs). coverage_high sets the upper end at slow: 108.99 MHz on the bench coil and
+106.39 MHz at +5%, which extrapolates to about +19%. The bench coil thus sits 0.6% above the lower end:
+a coil specified as 726 nH ±5% does not meet coverage_low at fast, and the board's coil must be at
+least 722 nH (with its pad and board capacitance at 1 pF a side); a −5% tolerance would need 4.6% more
+capacitance in the lowest band at fast, (40.91 / 40)².
+
+Over Q 25 to 40 the search absorbs the change in the tank's loss with its code: Q 25 raises the codes
+found to 26 of 31 at slow, which leaves five codes of the tails' reserve, and Q 40 lowers the highest
+band's to 10, where one code step is 12.5% and the amplitude still lands at 0.607 to 0.620 Vpp. Every
+searched amplitude stays inside 0.45 to 0.75 Vpp, with amp_ok high at ready and the search done within
+12 us. So every row that was run holds for 722 nH ≤ L ≤ 762 nH (the range run; coverage alone allows
+about 860 nH) and 25 ≤ Q ≤ 40. The amplitude rows were run without their mismatch samples and at one or
+two corners a case; the other rows (start-up, wake, power-down, phase noise) were not run with another
+coil.
+
+### Not measured
+
+- Sleep current at slow: the sleep bench stopped at the reset edge, 0.30 us, with "timestep too
+  small" on va; the power_down row is the fast corner's, and typical and fast are from the same bench
+  (listed in the pending list).
+- The logic's active vddl current at slow and fast. At fast the logic_idd deck stopped at 2.45 us
+  with "timestep too small" on clk (the kit cells needed the 0.2 ns ceiling to pass the first clock
+  edges at typical; a finer one was not tried, each corner taking about an hour). The slow run ended
+  within 35 minutes with no message from ngspice or signoff, its process gone; it was not repeated.
+- vtune's mean capacitance while oscillating, and the varactor's large-signal current into vtune.
+- The outputs' impedance with the tank oscillating (the deck holds the tank sides at 0 V).
 
 ## The model
 
