@@ -113,10 +113,11 @@ frequency, amplitude, supply currents and the code that the search found. Other 
 
 | target | does |
 |---|---|
+| `make help` | every target, what it does and about how long it takes |
 | `make netlist` | netlists the xschem leaf cells into build/spice |
 | `make logic` | cumlo_search and cumlo_keep for ngspice (one Icarus co-simulation of both through d_cosim) and each as kit cells (Yosys) |
-| `make sweep` | the code found at both tuning ends, Kvco over vtune and the amplitude at iref ±10% in bands 0-4, 7, 8 and 15 at one corner, into build/; `make record-sweep` copies the table to results/ |
-| `make startup EN_EDGE=1ns` | the wake bench: power-down, then wake with the kept code; its plot into build/plots |
+| `make sweep` | frequency, amplitude, current from vddc and the detector's own decision for every band, every segment code and vtune 0.3, 1.35 and 3.0 V at one CORNER, JOBS runs at once with a progress line, into build/ (about 45 minutes on 8 free cores at typical); `make record-sweep` runs the three corners and copies the tables to results/ (the tables there are still those of the circuit before the second review's fixes: see signoff/pending) |
+| `make startup EN_EDGE=1ns SLEEP=2u` | the wake bench: a search, a power-down of SLEEP, then a wake with the kept code; en, the tank, ready and amp_ok plotted into build/plots |
 | `make cal` | the search bench |
 | `make pnr` | cumlo_search and cumlo_keep through the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate, into build/flow (about 1.5 minutes); prints violations and slack |
 | `make model` | the model's tables at the typical, slow and fast corners from the model bench's block simulations, into build/model; `make record-model` copies them to model/ |
