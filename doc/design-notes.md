@@ -565,6 +565,32 @@ input pMOS whose source and well are on vddl (about 1.4 fC). Neither is a path b
 were there before the fix, under the 300 uA loops (supply bench, typical; order 1 at slow and fast).
 A regulator with a few nF at the pin takes them.
 
+## make sweep as asked (R4-6, R4-5)
+The old sweep bisected each band's code against a fixed 0.54 Vpp after kicking the tank to 1.08 Vpp,
+covered 8 bands, printed nothing for 18 minutes and overwrote a committed table. It now runs one
+short deck a point (band, code, vtune), 1.5 us from an amplitude near the point's own, trap at 38
+points a period, and reads the detector's own decision: cmp with the search threshold selected, 0.875
+us after a 0.625 us reset, as a trial reads it. scripts/sweep.py runs the points through signoff sim
+with JOBS at once, prints progress, marks a code that does not oscillate (under 20 mVpp, or falling
+more than 3% between its last two 0.25 us windows) as none, and tables the smallest code read high in
+each band and vtune. The vtune grid is 0.3, 1.35 and 3.0 V: nearly all the tuning lies between 1.2 and
+1.5 V, so 1.2 V repeats 0.3 V within 0.6% and 2.1 V repeats 3.0 V within 0.3% (band 3, typical), and a
+fourth voltage would take the sweep to about 58 minutes.
+The whole sweep at typical, 1,536 runs, took 79 minutes of wall time on a machine shared with other
+runs (348 CPU minutes, about 44 minutes on 8 free cores); 506 points are marked none, the lowest code
+that oscillates is 7 to 12, and the comparator read monotonically in code everywhere. It ran on the
+detector's first 0.5/6.8 um string; codes pick − 2 to pick rerun on the final string at both tuning
+ends gave (make sweep's deck, typical, extracted core):
+
+| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| vtune 0.3 V | 13 | 17 | 17 | 19 | 18 | 19 | 18 | 19 | 18 | 19 | 18 | 19 | 18 | 19 | 18 | 19 |
+| vtune 3.0 V | 17 | 20 | 19 | 21 | 20 | 21 | 20 | 21 | 20 | 21 | 20 | 21 | 20 | 20 | 19 | 20 |
+
+The search bench finds 13 in band 0 at 0.3 V and 20 in band 15 at 3.0 V at typical, as here. Odd
+bands need one or two codes more than even ones, because the tail current steps only on band bits 1
+to 3. The three corners' tables (make record-sweep) were not recorded in this issue.
+
 ## CI time with the model, the logic bench and the flow
 The whole .ci/run on a clean clone (25 December 2026, commit 7de62e1, 8 cores) took 1,657 s (27.6
 minutes), within the specification's aim of 30: the whole circuit's spec group 1,244 s, its three
