@@ -79,7 +79,7 @@ the retune bench searches band 0 at 3.0 V, moves vtune to 0.3 V and pulses req (
 
 The tail current of every segment unit is stepped by the band: 1.75 uA in bands 0 and 1, and each
 band bit adds its binary weight (0.44 uA a band pair, 4.8 uA in bands 14 and 15), so that the code
-found at either tuning end lies in 13 to 23 in every band (model bench, three corners, nominal).
+found at either tuning end lies in 13 to 24 in every band (model, make model at three corners, nominal).
 
 ## Sleep and wake protocol
 
