@@ -155,12 +155,12 @@ run by ``signoff`` at the typical, slow and fast corners.
      - The search keeps the smallest code read high against the same level that amp_ok and a restore read, read while the amplitude still falls: the kept code settles from the trip to one step above it (+0.9 to +3.3% at slow, +1.0 to +3.0% at fast), and a wake at fast came at the time-out with amp_ok low.
      - high
      - Two thresholds from one rppd string, the search's 5% above the monitor's, chosen by thr through its own shifter; each trial resets the detector for five clocks while the tank settles and reads at its end; only a code read high is stored; ready and amp_ok read the monitor's.
-     - det_budget: the search's trip 4.6 to 5.9% over the monitor's at the corners and crossings. Logic bench around the model (typical tables): code_misses 0 (row logic_smallest_code), every kept code 5.5 to 12.2% over the monitor trip; model bench: the least searched amplitude 5.5% (typical), 4.8% (slow) and 5.7% (fast) over the monitor trip. search and wake (extracted core): amp_ok high at ready after every search and wake (rows search_amp_ok_low, _high, wake_amp_ok, wake_amp_ok_short_sleep); function 9.76 us (typical) and 10.50 us (slow) against 12 us. With the slow and fast tables, outside CI, one search each keeps a code settling 0.02% and 0.1% under the search's trip (still 4.8% and 5.7% over the monitor's).
+     - det_budget: the search's trip 4.6 to 5.9% over the monitor's at the corners and crossings. Logic bench around the model (typical tables): code_misses 0 (row logic_smallest_code), every kept code 5.5 to 12.2% over the monitor trip; model bench: the least searched amplitude 5.5% (typical), 4.8% (slow) and 5.7% (fast) over the monitor trip. search and wake (extracted core): amp_ok high at ready after every search and wake (rows search_amp_ok_low, _high, wake_amp_ok, wake_amp_ok_short_sleep); function 11.01 us at every corner against 12 us (clean-clone run of ac1b992). With the slow and fast tables, outside CI, one search each keeps a code settling 0.02% and 0.1% under the search's trip (still 4.8% and 5.7% over the monitor's).
    * - R4-2
      - The trip is I0·R with I0 from an ideal 10 uA: ±13% over the crossings, a 3-sigma offset from five samples only, no bench varying iref and no tolerance stated.
      - high
      - The window budget in the design notes, each part from a run; the monitor trip centred (string units 0.5/6.55 um); the datasheet asks for iref as a current V/R on rppd, ±5%; det_budget prints both trips with iref ideal or V/R.
-     - det_budget (schematic detector and bias): monitor trip 0.541, 0.572, 0.495 Vpp at typical, slow, fast; over the nine corners 0.471 to 0.622 Vpp with iref ideal, 0.522 to 0.570 with iref V/R; offset 3 sigma 0.045 Vpp from 30 samples at fast and ff_hot_lo, 0.044 at ss_bcs (over the plan's 3 mV: listed as det_offset_budget). search at slow with iref +5% and at fast with iref −5%: see the closing figures below.
+     - det_budget (schematic detector and bias): monitor trip 0.541, 0.572, 0.495 Vpp at typical, slow, fast; over the nine corners 0.471 to 0.622 Vpp with iref ideal, 0.522 to 0.570 with iref V/R; offset 3 sigma 0.045 Vpp from 30 samples at fast and ff_hot_lo, 0.044 at ss_bcs (over the plan's 3 mV: listed as det_offset_budget). search at slow with iref +5% and at fast with iref −5% (extracted core): 0.644 / 0.630 and 0.510 / 0.544 Vpp (lowest / highest band), amp_ok high at ready, 10.89 and 11.01 us.
    * - R4-3
      - The sleep bench held clk at 0; with an 8 MHz clock keep drew 6.45 uA from vddl at fast.
      - high
@@ -180,7 +180,7 @@ run by ``signoff`` at the typical, slow and fast corners.
      - make sweep covered 8 bands and the found codes only, printed nothing for 18 minutes and overwrote a committed result; make startup had no power-down phase; no make help.
      - medium
      - make sweep: every band, every code, three tuning voltages at one corner, with progress and JOBS, into build/; record-sweep for the three corners into results/; make startup plots en, the tank, ready and amp_ok with SLEEP a setting; make help.
-     - make sweep at typical on 8 cores: see the closing figures below.
+     - make sweep at typical: 1,536 runs in 79 minutes on a shared machine (348 CPU minutes, about 44 on 8 free cores), the detector's picks in the design notes; make record-sweep not run (listed in the pending list).
    * - R4-7
      - After a long sleep ready rose at the restore's first reading with the tank far below the threshold.
      - high

@@ -619,3 +619,37 @@ flow):
 The runs sum to 9,436 s. The wake bench's 50 us sleep at fast (526 s) and the midtune run at fast
 (312 s) are the longest single runs, and the search bench's eighteen runs are the largest share; the
 model bench's runs are short (47 s at most) because each block is simulated on its own.
+
+## CI time with the amplitude control's benches (over the budget)
+The whole .ci/run on a clean clone (26 December 2026, commit ac1b992, before the last documents and the pending list were written, 8
+cores, nothing else running) took 1,980 s (33.0 minutes): the whole circuit's spec group 1,501 s, its three faults
+428 s, the core's configuration about 40 s, and the build, tests and kit-rules script the rest.
+That is over the 30 minutes that the issue allows; the previous issue's run took 1,683 s. Each bench's
+share of the spec group's runs (elapsed seconds from ngspice's own line; wall time for the command
+benches):
+
+| bench | runs | elapsed s, all runs | longest run, s | share |
+|---|---|---|---|---|
+| search | 18 (3 corners, nominal and 5 mismatch samples) | 5,124 | 324 | 43.8% |
+| wake | 6 (3 corners, 10 and 2 us sleep) | 1,687 | 322 | 14.4% |
+| retune | 3 | 949 | 344 | 8.1% |
+| model | 15 (3 corners, 5 mismatch samples) | 836 | 62 | 7.1% |
+| midtune | 3 | 818 | 378 | 7.0% |
+| tune | 3 | 659 | 223 | 5.6% |
+| wake_long | 8 (3 corners, 5 mismatch samples at fast) | 593 | 79 | 5.1% |
+| supply | 12 (3 corners, orders 0-2; orders 3-5 at typical) | 497 | 46 | 4.2% |
+| pnoise | 3 | 296 | 105 | 2.5% |
+| sleep | 1 (fast, clock at 8 MHz) | 119 | 119 | 1.0% |
+| flow | 1 | 110 | 110 | 0.9% |
+| logic | 1 | 10 | 10 | 0.1% |
+| tank | 3 | 4 | 1 | 0.0% |
+
+The runs sum to 11,703 s. The same decks took longer a run than in the previous issue's measurement
+with the same timepoints and iterations (search at typical: 61,970 timepoints, 324 s here against
+61,614 and 258 s then), so part of the growth is the machine's; the rest is the new benches
+(wake_long 593 s, the supply bench's three more orders, pnoise's own search) less the wake bench's
+shorter sleep (76,577 timepoints against 179,643). Two earlier clean-clone runs of this issue, with
+other simulations on the machine, took 42.3 and 42.6 minutes with every row met. Cuts not yet made:
+the wake_long samples at fast (about 400 s of runs, which the issue allows as CI time allows), the
+wake bench's own sleep shortened to 5 us, the tune bench's detector characterisation that only the
+model's compile needs (about 26 s a corner).
