@@ -88,9 +88,10 @@ out), a slip that the transistor benches' two bands cannot see; search_result_of
 logic_bench (17 failures).
 
 The last line of the whole circuit's run was `SIGNOFF PASS`, and the core's own configuration ended
-`SIGNOFF PASS`. Only `SIGNOFF PASS` is signed off. signoff/pending still lists two items that are no
-row: the specification's crossings, run outside CI, and the detector's offset against the plan's
-budget.
+`SIGNOFF PASS`. Only `SIGNOFF PASS` is signed off. signoff/pending lists what is still unmet
+though no row: the specification's crossings (run outside CI), the detector's offset against the
+plan's budget, the sweep tables not re-recorded, the sleep bench at slow, and the CI's time (33.0
+minutes on a clean clone of ac1b992, over the 30 minutes aimed at).
 
 ## Set-up and use
 
