@@ -170,6 +170,10 @@ iverilog -g2012 -I model model/cumlo_model.sv rtl/cumlo_search.sv rtl/cumlo_keep
 iverilog -g2012 -I model -DCUMLO_TABLES='"cumlo_tables_slow.svh"' ...      # another corner
 ```
 
+In simulation, drive en and rst_n high at time 0 and low after it: the RTL's asynchronous clears act
+on a falling edge, the kit cells' by level, and without that edge the first enable gives unknown
+outputs and no ready.
+
 It reads like its equations: f = 1/(2π sqrt(L·C)), with C the sum of the bank, varactor (over
 vtune), segments, detector and buffer, and board capacitances; the amplitude A grows as dA/dt =
 (I1(A) − G·A)/2C, where I1 = (2/π)·I_tail·k_sw(Vpp, f) is the pair's fundamental, so that it settles at

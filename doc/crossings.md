@@ -77,6 +77,8 @@ and 0.496 Vpp there (not rerun here).
 
 Run folders are named CROSSING_BENCH under the `--out` root of the command above.
 
+- **Coverage low at ss_bcs fails on the current circuit**: band 15 at vtune 3.0 V does not reach 40 MHz
+  there. The 39.84 MHz in the table is the circuit of commit 5c84632.
 - **Bank Q at ss_hot: 87 at 40 MHz** against 100 (ss_hot_bank_cq). Every code from 2 up is below 100
   (95 at code 2, 87 at code 15), against 136 at slow and 111 at ff_wcs. The likely cause is the
   on-resistance of the bank's hv nMOS switches, slow devices at 85 C with a 3.0 V gate. The lowest
